@@ -1,0 +1,123 @@
+// Conversion sequencer of the Pyras converter.
+//
+// One conversion takes 64 clock cycles: the input is sampled, an 8-bit coarse SAR finds D_c,
+// 32 integration cycles run the residue through a first-order loop whose bits E_j come from the
+// loop comparator, the integrator output is sampled back onto the array and an 8-bit fine SAR
+// converts it. The output sum applies the design weights and READY is high for one cycle.
+// All outputs change on the rising clock edge, except the loop bit, which is taken from the loop
+// comparator on the falling edge so that it steers the capacitor C_E in the same cycle's phase 2.
+
+`timescale 1ns / 1ps
+
+module pyras_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cal,
+    input  logic        cmp_sar,
+    input  logic        cmp_dsm,
+    output logic [7:0]  dac_code,
+    output logic        loop_bit,
+    output logic        sample_in,
+    output logic        sample_vo,
+    output logic        integrate,
+    output logic        integrator_reset,
+    output logic [15:0] data,
+    output logic        ready,
+    output logic        cal_busy
+);
+
+    // Cycle plan
+    localparam int unsigned SampleEnd = 1;
+    localparam int unsigned CoarseFirst = 2;
+    localparam int unsigned IntegrateFirst = 10;
+    localparam int unsigned IntegrateLast = 41;
+    localparam int unsigned VoSampleFirst = 42;
+    localparam int unsigned FineFirst = 44;
+    localparam int unsigned OutputCycle = 52;
+
+    // Design weights of the output sum, in output LSB
+    localparam int signed CoarseWeight = 256;
+    localparam int signed LoopWeight = 32;
+    localparam int signed FineOffset = 127;
+
+    logic [5:0] cycle;
+    logic [7:0] sar_code;
+    logic [7:0] trial_bit;
+    logic [7:0] coarse_code;
+    logic signed [6:0] loop_sum;
+    logic loop_first;
+
+    wire in_coarse = cycle >= CoarseFirst && cycle < IntegrateFirst;
+    wire in_integration = cycle >= IntegrateFirst && cycle <= IntegrateLast;
+    wire in_vo_sample = cycle == VoSampleFirst || cycle == VoSampleFirst + 1;
+    wire in_fine = cycle >= FineFirst && cycle < OutputCycle;
+
+    // Cycle counter
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) cycle <= '0;
+        else cycle <= cycle + 6'd1;
+
+    // SAR register, shared by the coarse and the fine step
+    wire [7:0] decided_code = cmp_sar ? sar_code : (sar_code & ~trial_bit);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sar_code <= 8'h80;
+            trial_bit <= 8'h80;
+            coarse_code <= 8'h80;
+        end else if (cycle == SampleEnd || cycle == VoSampleFirst) begin
+            sar_code <= 8'h80;
+            trial_bit <= 8'h80;
+        end else if (in_coarse || in_fine) begin
+            sar_code <= decided_code | (trial_bit >> 1);
+            trial_bit <= trial_bit >> 1;
+            if (cycle == IntegrateFirst - 1) coarse_code <= decided_code;
+        end
+
+    // Loop bits, E_1 forced to +1
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            loop_bit <= 1'b1;
+            loop_sum <= '0;
+            loop_first <= 1'b1;
+        end else if (in_integration) begin
+            loop_bit <= loop_first ? 1'b1 : cmp_dsm;
+            loop_sum <= loop_sum + ((loop_first || cmp_dsm) ? 7'sd1 : -7'sd1);
+            loop_first <= 1'b0;
+        end else begin
+            loop_bit <= 1'b1;
+            if (cycle < IntegrateFirst) loop_sum <= '0;
+            loop_first <= 1'b1;
+        end
+
+    // Output sum with design weights
+    logic signed [18:0] sum;
+    always_comb
+        sum = 19'sd32768
+            + CoarseWeight * ($signed({11'd0, coarse_code}) - 19'sd128)
+            + LoopWeight * loop_sum
+            + $signed({11'd0, decided_code}) - FineOffset;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            data <= '0;
+            ready <= 1'b0;
+        end else begin
+            ready <= cycle == OutputCycle - 1;
+            if (cycle == OutputCycle - 1)
+                data <= sum < 0 ? 16'd0 : (sum > 19'sd65535 ? 16'hffff : sum[15:0]);
+        end
+
+    // Switch controls
+    always_comb begin
+        dac_code = in_integration ? coarse_code : sar_code;
+        sample_in = cycle <= SampleEnd || in_integration;
+        sample_vo = in_vo_sample;
+        integrate = in_integration;
+        integrator_reset = cycle < IntegrateFirst || cycle >= OutputCycle;
+    end
+
+    // Calibration is not built yet
+    assign cal_busy = 1'b0;
+
+endmodule
