@@ -1,0 +1,115 @@
+Design review of the Pyras plan
+===============================
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and
+the plan and worked concrete cases through it. A second review of the plan added three cases
+(rows 12 to 14). Each row gives the failing case as it stood in the plan, the fix taken into the
+design, and the bench or test that covers it now. Where the part that carries a fix is not built
+yet, the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A loop capacitor C_E of 4 units switched from VCM steps the residue by 2 coarse LSB, while the
+       output sum weighs each loop bit as 4. The two test inputs then read 64 and 192 LSB high, and
+       zero lies 128 LSB off their line.
+     - serious
+     - C_E is 8 units on the LSB side, switched from VCM, so one loop bit is 4 coarse LSB.
+     - ``convert`` (``zero_error_lsb``, ``code_error_pct``) and the sequencer testbench, whose output
+       sums are checked against an ideal core to 1 LSB.
+   * - 2
+     - With the coarse thresholds on the DAC levels, zero input sits exactly on the MSB threshold,
+       so noise picks D_c = 127 or 128, and supply ripple can tip it.
+     - serious
+     - The termination unit is at VCM during the SAR steps and at the shifted level during
+       integration, so every coarse threshold lies half a coarse LSB (4.7 mV at 1.2 V) from the level
+       that the integration subtracts. E_1 is forced to +1.
+     - ``convert`` at zero input, ``supply_ripple``, and the sequencer testbench at inputs of half a
+       coarse LSB either side of zero.
+   * - 3
+     - At 60 dB of OTA gain the integrator leaks about 1 % of V_o each cycle, which leaves a pattern
+       of 6 LSB peak to peak that calibration cannot remove.
+     - moderate
+     - The OTA is designed for 70 dB over its whole output swing at ss_cold. The model will carry the
+       leak with the gain from the block runs.
+     - ``ota_ac`` (``dc_gain_db``). The model's SNDR rows are pending until the model is built.
+   * - 4
+     - Capacitor mismatch alone gives 12 to 18 LSB rms of zero-input error with design weights, so a
+       third of mismatch samples would miss row 1.
+     - serious
+     - Row 1 is held on nominal capacitors at every corner. Mismatch is the calibration's job and is
+       judged in the model over mismatch samples.
+     - ``convert`` on nominal capacitors. The model rows and the mismatch conversions are pending.
+   * - 5
+     - The plan never checked DRC, LVS or the extracted netlist of the drawn integrator.
+     - serious
+     - The drawn integrator gets its layout key and a configuration of kind analog with gain, phase
+       margin and start-up on the integrator alone.
+     - Pending until the integrator is drawn.
+   * - 6
+     - A supply rejection computed from a whole-code shift reads 58.3 dB for 1 LSB and is undefined
+       for no shift, so 60 dB can never be shown.
+     - moderate
+     - ``psrr_db`` uses the unquantized residue, 32 times the sum of the loop bits plus V_o at the end
+       of integration in LSB.
+     - ``supply_ripple`` (``psrr_db``) and its unit tests.
+   * - 7
+     - A 1 µm² comparator pair has 5.5 mV of offset at 1σ, which alone takes 2.2 coarse LSB of the
+       loop's range at 1.08 V.
+     - serious
+     - One tolerance budget inside ±4 coarse LSB, comparator input devices of at least 4 µm², and a
+       slew limit of 0.35 V/ms in the datasheet.
+     - ``comparator_decide`` over 8 mismatch samples at ss_cold. A maximum-slew conversion on a
+       mismatch seed is not built yet.
+   * - 8
+     - A stuck converter reads 65535 three times, so zero error, agreement and code shift all read 0.
+     - serious
+     - The main-function rows use ``code_error_pct`` (at most 1 %). The converter benches print no
+       figure when READY is missing, a code is clamped, or the zero code lies outside 32768 ± 655.
+     - ``convert`` and ``supply_ripple`` refusals, and their unit tests.
+   * - 9
+     - The bootstrap's boosted node reaches VIN + VDD = 2.6 V at ff_hot, beyond the kit's 1.6 V
+       limit across the discharge device.
+     - moderate
+     - Cascoded discharge path. Oxide stays at VDD under inversion and no terminal pair exceeds
+       1.6 V.
+     - The bootstrap's own check at ff_hot. The ff_hot conversion with SWSOA = 1 is not built yet.
+   * - 10
+     - When the LSB side sampled the input, its floating node followed the bottom plates to
+       -0.35 V and the reset switch dumped charge into one cycle.
+     - serious
+     - Only the MSB side samples the input. The LSB side and C_E sample VCM, and the LSB node is
+       reset with the top plates.
+     - ``convert`` prints the LSB nodes' extremes.
+   * - 11
+     - A transistor conversion with delay chains in the drivers takes 12 to 20 minutes, which puts
+       three conversions past the sign-off time.
+     - serious
+     - Conversions run side by side, one ngspice process each. Non-overlap comes from one RC stage.
+     - ``convert`` and ``supply_ripple`` print their run times. The README records the first one.
+   * - 12
+     - The OTA offset adds to every calibration measurement, and since each weight is measured
+       against the sum of the lower ones, the error compounds to about 17 % on every weight.
+     - serious
+     - The calibration must exchange the φ1 and φ2 code sets in two of its four conversions and
+       store half the difference, and the model must carry the OTA offset.
+     - Not built yet (calibration and model).
+   * - 13
+     - Measuring C_E with the loop open for 32 cycles also integrates the OTA offset, which at 3σ
+       drives V_o past its swing.
+     - moderate
+     - The C_E measurement must integrate for 8 cycles, scale the result, and exchange the sets.
+     - Not built yet (calibration).
+   * - 14
+     - The summing nodes settle near VCM minus the input common-mode error, so a sensor common
+       mode of 0.64 V at ss_cold starves the OTA's tail.
+     - serious
+     - See the input common-mode paragraph of the README.
+     - See the input common-mode paragraph of the README.
