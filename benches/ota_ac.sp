@@ -29,54 +29,27 @@ Rrstb rstb_drive rstb 100
 
 xdut topp topn outp outn vcm ph1 ph1b ph2 ph2b sum sumb rst rstb vdd 0 integrator
 
-* Load: array, bridge branch and comparators
-* Kit capacitors stand in for the cdac and strongarm blocks. Bottom plates sit on driven
-* references, so they go to ground here.
-* C_S, 16 units a side
-XCSP1 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP2 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP3 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP4 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP5 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP6 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP7 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP8 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP9 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP10 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP11 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP12 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP13 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP14 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP15 topp 0 cap_cmim w=4.5u l=4.5u
-XCSP16 topp 0 cap_cmim w=4.5u l=4.5u
-XCSN1 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN2 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN3 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN4 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN5 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN6 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN7 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN8 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN9 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN10 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN11 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN12 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN13 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN14 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN15 topn 0 cap_cmim w=4.5u l=4.5u
-XCSN16 topn 0 cap_cmim w=4.5u l=4.5u
-* Bridge (about 1.6 C_u) into the LSB side (about 24 C_u), whose node floats in this phase
-XCBRP topp lsbp cap_cmim w=5.7u l=5.7u
-XCLSBP lsbp 0 cap_cmim w=22u l=22u
-XCBRN topn lsbn cap_cmim w=5.7u l=5.7u
-XCLSBN lsbn 0 cap_cmim w=22u l=22u
-Rlsbp lsbp 0 1T
-Rlsbn lsbn 0 1T
-* Comparator inputs, about 10 fF each (estimate)
-XCSARP topp 0 cap_cmim w=2.5u l=2.5u
-XCSARN topn 0 cap_cmim w=2.5u l=2.5u
-XCDSMP outp 0 cap_cmim w=2.5u l=2.5u
-XCDSMN outn 0 cap_cmim w=2.5u l=2.5u
+* Load: both array sides and both comparators
+* The arrays hold code 127 with E = +1, as in an integration cycle at zero input, so every bottom
+* plate sits on a reference. Input, output-sample and reset switches are open. Both comparators are in
+* reset, as they are in phase 2 of an integration cycle.
+Vrefp vrefp 0 {vdd}
+Vrefn vrefn 0 0
+Vlow low 0 0
+Vhigh high 0 {vdd}
+* The loads have their own supply, so the supply current below is the integrator's alone
+Vdd_load vdd_load 0 {vdd}
+xcdacp topp lsbp vcm low outp vrefp vrefn vcm low high low high
++ high low low low low low low low high low low low low low low low
++ high high low low low high low high high low vdd_load 0 cdac
+xcdacn topn lsbn vcm low outn vrefp vrefn vcm low high low high
++ low high high high high high high high low high high high high high high high
++ low low high high low high low high high low vdd_load 0 cdac
+* The LSB nodes float in this phase; 1 Tohm gives them a DC level only
+Rlsbp lsbp vcm 1T
+Rlsbn lsbn vcm 1T
+xcmpsar topn topp low sar_p sar_n vdd_load 0 strongarm
+xcmpdsm outp outn low dsm_p dsm_n vdd_load 0 strongarm
 
 * Operating point for the AC runs
 * The summing nodes and the CMFB node have no DC path with the phases static. In the operating
