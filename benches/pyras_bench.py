@@ -21,6 +21,7 @@ SEQUENCER_VVP = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
 OUTPUT_CYCLE = 52
 COARSE_CYCLE = 20
 LAST_INTEGRATION_CYCLE = 41
+RAMP = 50e-9
 
 
 class MeasurementError(Exception):
@@ -37,6 +38,7 @@ class Conversion:
     name: str
     input_fraction: float
     ripple_vpp: float = 0.0
+    common_mode_shift: float = 0.0
     values: dict = field(default_factory=dict)
     seconds: float = 0.0
 
@@ -47,12 +49,12 @@ def deck_text(conversion, corner):
     vdd = corner["vdd"]
     vref = corner["vref"]
     vin = conversion.input_fraction * 2 * vref
+    vicm = vref / 2 + conversion.common_mode_shift
     t_ready = cycle_start(OUTPUT_CYCLE) + 0.75 * PERIOD
     t_stop = cycle_start(OUTPUT_CYCLE) + 0.9 * PERIOD
     t_coarse = cycle_start(COARSE_CYCLE) + 0.75 * PERIOD
     t_vo = cycle_start(LAST_INTEGRATION_CYCLE + 1) - 10e-9
     t_power = (cycle_start(2), cycle_start(OUTPUT_CYCLE + 1))
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
     if conversion.ripple_vpp:
         half = conversion.ripple_vpp / 2
@@ -71,7 +73,7 @@ def deck_text(conversion, corner):
     measures += [f"meas tran data{bit} find v(data{bit}) at={t_ready}" for bit in range(16)]
     measures += [f"meas tran coarse{bit} find v(d{bit}) at={t_coarse}" for bit in range(8)]
     measures += [f"meas tran fine{bit} find v(d{bit}) at={t_ready}" for bit in range(8)]
-    measures += [f"meas tran vo_end find v(xcore.outp,xcore.outn) at={t_vo}"]
+    measures += ["let vo = v(xcore.outp) - v(xcore.outn)", f"meas tran vo_end find vo at={t_vo}"]
     for node in ("lsbp", "lsbn"):
         measures += [f"meas tran {node}_max max v(xcore.{node}) from={cycle_start(1)} to={t_stop}",
                      f"meas tran {node}_min min v(xcore.{node}) from={cycle_start(1)} to={t_stop}"]
@@ -83,27 +85,28 @@ def deck_text(conversion, corner):
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 .include {ROOT / "circuits" / "adc_core.spice"}
-.include {stdcells}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * Supplies and references through their source impedance
-vdda vdda_source 0 {vdd}
+* Every source ramps up from 0 V and the run starts from zero (uic), because the floating top plates
+* and summing nodes give the circuit no DC operating point.
+vdda vdda_source 0 pwl(0 0 {RAMP} {vdd})
 vripple vdda_source vdda_ripple {ripple}
 rdda vdda_ripple vdda 1
-vddd vddd_source 0 {vdd}
+vddd vddd_source 0 pwl(0 0 {RAMP} {vdd})
 rddd vddd_source vddd 1
-vrefp vrefp_source 0 {vref}
+vrefp vrefp_source 0 pwl(0 0 {RAMP} {vref})
 rrefp vrefp_source vrefp 10
 vrefn vrefn_source 0 0
 rrefn vrefn_source vrefn 10
-vcm vcm_source 0 {vref / 2}
+vcm vcm_source 0 pwl(0 0 {RAMP} {vref / 2})
 rcm vcm_source vcm 10
 
 * Sensor with its filter capacitor
-vinp vinp_source 0 {vref / 2 + vin / 2}
+vinp vinp_source 0 pwl(0 0 {RAMP} {vicm + vin / 2})
 rinp vinp_source vinp 1k
 cinp vinp 0 50p
-vinn vinn_source 0 {vref / 2 - vin / 2}
+vinn vinn_source 0 pwl(0 0 {RAMP} {vicm - vin / 2})
 rinn vinn_source vinn 1k
 cinn vinn 0 50p
 
@@ -130,7 +133,7 @@ save v(ready) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(xcore.outp) v(xcore.outn) v(xcore.lsbp) v(xcore.lsbn) i(vdda) i(vddd) i(vrefp) i(vcm)
-tran 1n {t_stop}
+tran 1n {t_stop} 0 10n uic
 {measure_block}
 .endc
 .end

@@ -8,7 +8,7 @@ xdrivers CLK D7 D6 D5 D4 D3 D2 D1 D0 E SAMPIN SAMPVO INT RST
 + HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 HIB7 HIB6 HIB5 HIB4 HIB3 HIB2 HIB1 HIB0
 + LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 LOB7 LOB6 LOB5 LOB4 LOB3 LOB2 LOB1 LOB0
 + TLO TLOB EHI EHIB ELO ELOB MIDL MIDLB MIDX MIDXB MID5 MID5B TOPRST TOPRSTB VOS VOSB SAMPLE SAMPLEB
-+ PH1 PH1B PH2 PH2B SUM SUMB IRST IRSTB VDDD VSS drivers
++ PH1 PH1B PH2 PH2B SUM SUMB IRST IRSTB CKSAR CKDSM VDDD VSS drivers
 
 * Input switch boost
 xbootp VINP VGP SAMPLE SAMPLEB VDDA VSS bootstrap
@@ -26,10 +26,10 @@ xcdacn TOPN LSBN VINN VGN OUTN VREFP VREFN VCM TOPRST TOPRSTB VOS VOSB
 xintegrator TOPP TOPN OUTP OUTN VCM PH1 PH1B PH2 PH2B SUM SUMB IRST IRSTB VDDA VSS integrator
 
 * SAR comparator on the top plates: a high output keeps the trial bit
-xcmpsar TOPN TOPP PH2 CMP_SAR CMP_SARB VDDA VSS strongarm
+xcmpsar TOPN TOPP CKSAR CMP_SAR CMP_SARB VDDA VSS strongarm
 
 * Loop comparator on the integrator output
-xcmpdsm OUTP OUTN PH1 CMP_DSM CMP_DSMB VDDA VSS strongarm
+xcmpdsm OUTP OUTN CKDSM CMP_DSM CMP_DSMB VDDA VSS strongarm
 
 * Estimated wire loads
 xwtopp TOPP VSS cparasitic c=4f

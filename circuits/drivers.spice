@@ -1,0 +1,108 @@
+* drivers: non-overlapping phases and switch gate drive, kit standard cells
+
+.subckt drivers CLK D7 D6 D5 D4 D3 D2 D1 D0 E SAMPIN SAMPVO INT RST
++ HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 HIB7 HIB6 HIB5 HIB4 HIB3 HIB2 HIB1 HIB0
++ LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 LOB7 LOB6 LOB5 LOB4 LOB3 LOB2 LOB1 LOB0
++ TLO TLOB EHI EHIB ELO ELOB MIDL MIDLB MIDX MIDXB MID5 MID5B TOPRST TOPRSTB VOS VOSB SAMPLE SAMPLEB
++ PH1 PH1B PH2 PH2B SUM SUMB IRST IRSTB CKSAR CKDSM VDDD VSS
+
+* Delay line
+* One RC stage delays the inverted clock, and two taps along its resistor cross the threshold ahead of
+* the capacitor node. The early tap ends PH1E, the middle tap starts and ends PH1 and the capacitor
+* node starts PH2. Every edge is read by a plain inverter at the same slope, so the readout delays
+* cancel in the gaps and the lead, which then follow RC alone (about +-21 % over the res and cap
+* corners). At tt the lead of PH1E is about 2.8 ns and the gaps are about 7 ns.
+XCLKB clock_bar CLK VDDD VSS sg13g2_inv_1
+XREARLY clock_bar tap_early VSS rppd w=0.5u l=102.3u
+XRMID tap_early tap_mid VSS rppd w=0.5u l=12.35u
+XRSLOW tap_mid tap_slow VSS rppd w=0.5u l=61.4u
+XCDLY tap_slow VSS cap_cmim w=11.5u l=11.5u
+XEARLYB early_bar tap_early VDDD VSS sg13g2_inv_1
+XMIDB mid_bar tap_mid VDDD VSS sg13g2_inv_1
+XSLOWB slow_bar tap_slow VDDD VSS sg13g2_inv_1
+
+* Phases
+XPH1B PH1B mid_bar VDDD VSS sg13g2_inv_1
+XPH1 PH1 PH1B VDDD VSS sg13g2_inv_2
+XPH1EB phase1_early_bar early_bar mid_bar VDDD VSS sg13g2_nand2_1
+XPH1E phase1_early phase1_early_bar VDDD VSS sg13g2_inv_1
+XPH2R phase2_raw CLK slow_bar VDDD VSS sg13g2_nor2_1
+XPH2B PH2B phase2_raw VDDD VSS sg13g2_inv_1
+XPH2 PH2 PH2B VDDD VSS sg13g2_inv_2
+
+* Sampling and reset switches
+XMIDLB MIDLB SAMPIN SAMPVO PH1 VDDD VSS sg13g2_o21ai_1
+XMIDL MIDL MIDLB VDDD VSS sg13g2_inv_1
+XTOPRSTB TOPRSTB SAMPIN SAMPVO phase1_early VDDD VSS sg13g2_o21ai_1
+XTOPRST TOPRST TOPRSTB VDDD VSS sg13g2_inv_1
+XVOSB VOSB SAMPVO PH1 VDDD VSS sg13g2_nand2_1
+XVOS VOS VOSB VDDD VSS sg13g2_inv_1
+XSAMPLEB SAMPLEB SAMPIN PH1 VDDD VSS sg13g2_nand2_1
+XSAMPLE SAMPLE SAMPLEB VDDD VSS sg13g2_inv_1
+
+* DAC enable, also the fifth unit's VCM switch
+XPH1W phase1_wide tap_fast tap_mid VDDD VSS sg13g2_nand2_1
+XSAMP sampling SAMPIN SAMPVO VDDD VSS sg13g2_or2_1
+XMID5 MID5 sampling phase1_wide VDDD VSS sg13g2_nand2_1
+XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
+
+* Loop DAC, termination and summing node
+XSUMB SUMB INT PH2 VDDD VSS sg13g2_nand2_1
+XSUM SUM SUMB VDDD VSS sg13g2_inv_1
+XTLOB TLOB INT PH2 VDDD VSS sg13g2_nand2_1
+XTLO TLO TLOB VDDD VSS sg13g2_inv_1
+XEHIB EHIB INT E PH2 VDDD VSS sg13g2_nand3_1
+XEHI EHI EHIB VDDD VSS sg13g2_inv_1
+XELOB ELOB E INT PH2 VDDD VSS sg13g2_nand3b_1
+XELO ELO ELOB VDDD VSS sg13g2_inv_1
+XMIDX MIDX PH1 INT VDDD VSS sg13g2_nand2b_1
+XMIDXB MIDXB MIDX VDDD VSS sg13g2_inv_1
+
+* Integrator reset
+XIRSTB IRSTB RST VDDD VSS sg13g2_inv_1
+XIRST IRST IRSTB VDDD VSS sg13g2_inv_1
+
+* Bit switches
+* Each side of a bit waits for the other to be off before it turns on, so a bit that the SAR flips
+* never connects VREFP to VREFN, not even for a few picoseconds.
+XHIB7 HIB7 D7 MID5 LOB7 VDDD VSS sg13g2_nand3_1
+XHI7 HI7 HIB7 VDDD VSS sg13g2_inv_1
+XLO7 LO7 D7 MID5B HI7 VDDD VSS sg13g2_nor3_1
+XLOB7 LOB7 LO7 VDDD VSS sg13g2_inv_1
+XHIB6 HIB6 D6 MID5 LOB6 VDDD VSS sg13g2_nand3_1
+XHI6 HI6 HIB6 VDDD VSS sg13g2_inv_1
+XLO6 LO6 D6 MID5B HI6 VDDD VSS sg13g2_nor3_1
+XLOB6 LOB6 LO6 VDDD VSS sg13g2_inv_1
+XHIB5 HIB5 D5 MID5 LOB5 VDDD VSS sg13g2_nand3_1
+XHI5 HI5 HIB5 VDDD VSS sg13g2_inv_1
+XLO5 LO5 D5 MID5B HI5 VDDD VSS sg13g2_nor3_1
+XLOB5 LOB5 LO5 VDDD VSS sg13g2_inv_1
+XHIB4 HIB4 D4 MID5 LOB4 VDDD VSS sg13g2_nand3_1
+XHI4 HI4 HIB4 VDDD VSS sg13g2_inv_1
+XLO4 LO4 D4 MID5B HI4 VDDD VSS sg13g2_nor3_1
+XLOB4 LOB4 LO4 VDDD VSS sg13g2_inv_1
+XHIB3 HIB3 D3 MID5 LOB3 VDDD VSS sg13g2_nand3_1
+XHI3 HI3 HIB3 VDDD VSS sg13g2_inv_1
+XLO3 LO3 D3 MID5B HI3 VDDD VSS sg13g2_nor3_1
+XLOB3 LOB3 LO3 VDDD VSS sg13g2_inv_1
+XHIB2 HIB2 D2 MID5 LOB2 VDDD VSS sg13g2_nand3_1
+XHI2 HI2 HIB2 VDDD VSS sg13g2_inv_1
+XLO2 LO2 D2 MID5B HI2 VDDD VSS sg13g2_nor3_1
+XLOB2 LOB2 LO2 VDDD VSS sg13g2_inv_1
+XHIB1 HIB1 D1 MID5 LOB1 VDDD VSS sg13g2_nand3_1
+XHI1 HI1 HIB1 VDDD VSS sg13g2_inv_1
+XLO1 LO1 D1 MID5B HI1 VDDD VSS sg13g2_nor3_1
+XLOB1 LOB1 LO1 VDDD VSS sg13g2_inv_1
+XHIB0 HIB0 D0 MID5 LOB0 VDDD VSS sg13g2_nand3_1
+XHI0 HI0 HIB0 VDDD VSS sg13g2_inv_1
+XLO0 LO0 D0 MID5B HI0 VDDD VSS sg13g2_nor3_1
+XLOB0 LOB0 LO0 VDDD VSS sg13g2_inv_1
+
+* Comparator clocks
+XCKSAR CKSAR PH2B INT VDDD VSS sg13g2_nor2_1
+* The loop comparator resets only in the first few ns of each cycle, before phase 1 starts, and
+* holds its decision through phase 2. Its reset kicks the integrator output by about 0.4 V in
+* common mode, which the OTA must not see while it integrates.
+XCKDSM CKDSM CLK tap_mid VDDD VSS sg13g2_nand2_1
+
+.ends drivers
