@@ -20,7 +20,7 @@ def main():
     for conversion in conversions:
         result = results[conversion.name]
         print(f"{conversion.name}: code {result['code']}, coarse {result['coarse']}, fine {result['fine']}, "
-              f"ideal {bench.ideal_code(conversion.input_fraction):.1f}, {conversion.seconds:.0f} s")
+              f"ideal {bench.ideal_code(conversion.input_fraction):.1f}, {conversion.seconds:.0f} s in {conversion.attempts} run(s)")
         bench.report(f"code_{conversion.name}", result["code"])
         bench.report(f"runtime_{conversion.name}_s", conversion.seconds)
     bench.report("code_error_pct", figures["code_error_pct"])

@@ -23,7 +23,7 @@ def main():
     for conversion in conversions:
         result = results[conversion.name]
         print(f"{conversion.name}: common mode {corner['vref'] / 2 + conversion.common_mode_shift:.3f} V, "
-              f"code {result['code']}, {conversion.seconds:.0f} s")
+              f"code {result['code']}, {conversion.seconds:.0f} s in {conversion.attempts} run(s)")
         bench.report(f"code_{conversion.name}", result["code"])
     shift = max(abs(results[name]["code"] - results["centre"]["code"]) for name in ("low", "high"))
     bench.report("code_shift_lsb", shift)

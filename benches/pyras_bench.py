@@ -23,6 +23,9 @@ COARSE_CYCLE = 20
 LAST_INTEGRATION_CYCLE = 41
 RAMP = 50e-9
 
+# Integration methods and step limits, tried in turn when ngspice stops with 'Timestep too small'
+SOLVERS = (("trap", 10e-9), ("gear", 13e-9), ("gear", 7e-9))
+
 
 class MeasurementError(Exception):
     """A run that gives no trustworthy figure."""
@@ -41,6 +44,9 @@ class Conversion:
     common_mode_shift: float = 0.0
     values: dict = field(default_factory=dict)
     seconds: float = 0.0
+    method: str = SOLVERS[0][0]
+    step_limit: float = SOLVERS[0][1]
+    attempts: int = 0
 
 
 # Deck
@@ -85,7 +91,7 @@ def deck_text(conversion, corner):
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 .include {ROOT / "circuits" / "adc_core.spice"}
-.option method=gear reltol=1e-3
+.option method={conversion.method} reltol=1e-3
 
 * Supplies and references through their source impedance
 * Every source ramps up from 0 V and the run starts from zero (uic), because the floating top plates
@@ -133,7 +139,7 @@ save v(ready) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(xcore.outp) v(xcore.outn) v(xcore.lsbp) v(xcore.lsbn) i(vdda) i(vddd) i(vrefp) i(vcm)
-tran 1n {t_stop} 0 10n uic
+tran 1n {t_stop} 0 {conversion.step_limit} uic
 {measure_block}
 .endc
 .end
@@ -152,12 +158,30 @@ osdi {osdi}/mosvar.osdi
 # Runs
 
 def run_conversions(conversions, corner, folder, timeout_s):
-    """Runs every conversion as its own ngspice process, side by side, each in its own folder."""
+    """Runs every conversion as its own ngspice process, side by side, each in its own folder.
+
+    A run that stops with 'Timestep too small' is run again with the next solver setting. Every other
+    failure, and a run that fails with every setting, ends the bench.
+    """
     if not SEQUENCER_VVP.exists():
         raise MeasurementError(f"{SEQUENCER_VVP} is missing: run make first")
+    pending = list(conversions)
+    for method, step_limit in SOLVERS:
+        for conversion in pending:
+            conversion.method = method
+            conversion.step_limit = step_limit
+        pending = _run_side_by_side(pending, corner, folder, timeout_s)
+        if not pending:
+            return
+    names = ", ".join(conversion.name for conversion in pending)
+    raise MeasurementError(f"{names}: timestep too small with every solver setting")
+
+
+def _run_side_by_side(conversions, corner, folder, timeout_s):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     running = []
     for conversion in conversions:
+        conversion.attempts += 1
         run_folder = Path(folder) / conversion.name
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
@@ -166,31 +190,38 @@ def run_conversions(conversions, corner, folder, timeout_s):
             link.unlink()
         link.symlink_to(SEQUENCER_VVP)
         (run_folder / "conversion.sp").write_text(deck_text(conversion, corner))
-        log = open(run_folder / "ngspice.log", "w")
+        log_path = run_folder / f"ngspice.{conversion.attempts}.log"
+        log = open(log_path, "w")
         process = subprocess.Popen(["ngspice", "-b", "conversion.sp"], cwd=run_folder,
                                    stdout=log, stderr=subprocess.STDOUT)
-        running.append((conversion, process, log, time.monotonic()))
+        running.append((conversion, process, log, log_path, time.monotonic()))
 
     failures = []
-    for conversion, process, log, start in running:
+    stalled = []
+    for conversion, process, log, log_path, start in running:
         try:
             status = process.wait(timeout=timeout_s)
         except subprocess.TimeoutExpired:
             process.kill()
             status = "time-out"
-        conversion.seconds = time.monotonic() - start
+        conversion.seconds += time.monotonic() - start
         log.close()
-        text = (Path(folder) / conversion.name / "ngspice.log").read_text(errors="replace")
-        if status != 0:
+        text = log_path.read_text(errors="replace")
+        if status == 0 and "Timestep too small" not in text:
+            conversion.values = parse_values(text)
+        elif status != "time-out" and "Timestep too small" in text:
+            print(f"{conversion.name}: timestep too small with {conversion.method} and a "
+                  f"{conversion.step_limit * 1e9:.0f} ns step limit")
+            stalled.append(conversion)
+        else:
             failures.append(f"{conversion.name}: ngspice ended with {status}")
-            continue
-        conversion.values = parse_values(text)
     if failures:
         raise MeasurementError("; ".join(failures))
+    return stalled
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE_LINE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
+VALUE_LINE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)", re.IGNORECASE)
 
 
 def parse_values(text):

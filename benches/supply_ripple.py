@@ -24,7 +24,7 @@ def main():
     for conversion in (clean, rippled):
         result = results[conversion.name]
         print(f"{conversion.name}: code {result['code']}, residue {result['residue_lsb']:.3f} LSB, "
-              f"{conversion.seconds:.0f} s")
+              f"{conversion.seconds:.0f} s in {conversion.attempts} run(s)")
         bench.report(f"code_{conversion.name}", result["code"])
         bench.report(f"runtime_{conversion.name}_s", conversion.seconds)
     bench.report("code_shift_lsb", abs(results["ripple"]["code"] - results["clean"]["code"]))

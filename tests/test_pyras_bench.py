@@ -104,12 +104,14 @@ def test_parse_values_reads_measures_and_skips_other_lines():
     text = "\n".join([
         "ready_now           =  1.200000e+00",
         "vo_end = -3.5e-03",
+        "lsbp_max            =  7.452243e-01 at=  4.102834e-05",
+        "i_vdda              =  -7.725253e-06 from=  1.464844e-06 to=  5.117188e-05",
         "Error: measure  data3  :  out of interval",
         "data3 = garbled",
         "No. of Data Rows : 746",
     ])
     values = bench.parse_values(text)
-    assert values == {"ready_now": 1.2, "vo_end": -3.5e-3}
+    assert values == {"ready_now": 1.2, "vo_end": -3.5e-3, "lsbp_max": 0.7452243, "i_vdda": -7.725253e-06}
 
 
 # Power and supply rejection
@@ -132,3 +134,53 @@ def test_psrr_of_one_lsb_shift(shift):
 
 def test_psrr_falls_6_db_for_twice_the_shift():
     assert bench.psrr_db(0.030, 1.0, 1.2) - bench.psrr_db(0.030, 2.0, 1.2) == pytest.approx(6.02, abs=0.01)
+
+
+# Runs, with a stand-in for ngspice
+
+FAKE_NGSPICE = """#!/bin/sh
+# Stand-in for ngspice: {behaviour}
+if [ "{behaviour}" = "stalls once" ] && [ -e attempted ]; then
+    echo "ready_now = 1.2"
+    exit 0
+fi
+touch attempted
+echo "doAnalyses: TRAN:  Timestep too small; time = 4.88e-05"
+exit 1
+"""
+
+
+def fake_environment(tmp_path, monkeypatch, behaviour):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    ngspice = tools / "ngspice"
+    ngspice.write_text(FAKE_NGSPICE.format(behaviour=behaviour))
+    ngspice.chmod(0o755)
+    vvp = tmp_path / "sequencer.vvp"
+    vvp.write_text("")
+    monkeypatch.setattr(bench, "SEQUENCER_VVP", vvp)
+    monkeypatch.setenv("PATH", f"{tools}:{bench.os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    return tmp_path / "runs"
+
+
+def test_stalled_run_is_repeated_with_the_next_step_limit(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "stalls once")
+    conversion = bench.Conversion("zero", 0.0)
+    bench.run_conversions([conversion], {"vdd": 1.2, "vref": 1.2}, folder, 60)
+    assert conversion.attempts == 2
+    assert (conversion.method, conversion.step_limit) == bench.SOLVERS[1]
+    assert conversion.values == {"ready_now": 1.2}
+    deck = (folder / "zero" / "conversion.sp").read_text()
+    assert f"method={bench.SOLVERS[1][0]} " in deck
+    assert f" 0 {bench.SOLVERS[1][1]} uic" in deck
+
+
+def test_run_that_always_stalls_is_refused(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "always stalls")
+    conversion = bench.Conversion("zero", 0.0)
+    with pytest.raises(bench.MeasurementError, match="every solver setting"):
+        bench.run_conversions([conversion], {"vdd": 1.2, "vref": 1.2}, folder, 60)
+    assert conversion.attempts == len(bench.SOLVERS)

@@ -58,13 +58,16 @@ by at most 50 mV and settles within four cycles, well before integration starts 
 
 ## Benches
 
-`benches/ota_ac.sp` loads the integrator with kit capacitors that stand in for the array (16 units
-a side), the bridge branch (1.6 C_u in series with 24 C_u) and both comparators (10 fF each, an
-estimate). The load section is a separate block of the deck so that the cdac and strongarm cells
-can replace it. The deck first runs 16 clock cycles after a two-cycle reset to let the CMFB settle.
-It then closes the summing-node and CMFB loops at DC only, through 1 TH inductors, with the output
-common mode steered to the settled value, and takes the loop gain in the integration phase
-(SUM and PH2 high, static).
+`benches/ota_ac.sp` loads the integrator with both array sides (`cdac`, holding code 127 with
+E = +1 as in an integration cycle at zero input, so every bottom plate sits on a reference) and both
+comparators (`strongarm`, in reset as in phase 2), each on a supply of its own so that the printed
+supply current is the integrator's alone. The deck first runs 16 clock cycles after a two-cycle reset
+to let the CMFB settle. It then closes the summing-node and CMFB loops at DC only, through 1 TH
+inductors, with the output common mode steered to the settled value, and takes the loop gain in the
+integration phase (SUM and PH2 high, static). The LSB nodes float in this phase and get their DC
+level through 1 Tohm. The first version of the deck used kit capacitors of the same values in place of
+the array and comparators. Its figures at tt (74.4 dB, 81.6 and 72.0 degrees) moved by less than
+3 degrees with the real cells.
 
 The loop gain comes from two current injections per loop, which give the 2x2 impedance matrix
 between the OTA's input and output ports. With the passive network reciprocal, the OTA's
