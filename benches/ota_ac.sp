@@ -45,9 +45,10 @@ xcdacp topp lsbp vcm low outp vrefp vrefn vcm low high low high
 xcdacn topn lsbn vcm low outn vrefp vrefn vcm low high low high
 + low high high high high high high high low high high high high high high high
 + low low high high low high low high high low vdd_load 0 cdac
-* The LSB nodes float in this phase; 1 Tohm gives them a DC level only
-Rlsbp lsbp vcm 1T
-Rlsbn lsbn vcm 1T
+* The LSB nodes float in this phase. 1 Gohm gives them a DC level, and with 1 Tohm the operating
+* point diverged at tt and ff_hot.
+Rlsbp lsbp vcm 1G
+Rlsbn lsbn vcm 1G
 xcmpsar topn topp low sar_p sar_n vdd_load 0 strongarm
 xcmpdsm outp outn low dsm_p dsm_n vdd_load 0 strongarm
 

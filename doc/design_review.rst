@@ -111,5 +111,8 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - The summing nodes settle near VCM minus the input common-mode error, so a sensor common
        mode of 0.64 V at ss_cold starves the OTA's tail.
      - serious
-     - See the input common-mode paragraph of the README.
-     - See the input common-mode paragraph of the README.
+     - The input common mode is specified as VCM ± 0.1 V, with each input inside the rails. The OTA
+       keeps at least 68 dB with its summing nodes anywhere from VCM − 0.237 V to VCM + 0.43 V at
+       ss_cold, which covers a sensor common-mode error from −0.47 V to +0.26 V.
+     - ``input_common_mode``, a row of the project's own configuration: zero input converted at
+       VCM − 0.1 V, VCM and VCM + 0.1 V side by side at ss_cold, code shift at most 16 LSB.

@@ -45,3 +45,12 @@ switch. The loop-gain deck therefore sets the DC-loop inductors to 1 H for the s
 and to 1 TH before the operating point. An operating point with both clock phases low leaves the
 CMFB capacitors floating and only converges as a pseudo-transient, so the deck's clocks start in
 phase 2.
+
+## Operating point with the real array as load
+
+When the kit capacitors in `ota_ac` gave way to the two `cdac` cells, the operating point for the AC
+runs diverged to NaN at tt and ff_hot, while ss_cold still solved. Without the arrays it solved at
+every corner. The LSB nodes float in phase 2 and got their DC level through 1 Tohm, which left the
+matrix too poorly conditioned once the arrays' switches were in it. 1 Gohm solves at every corner
+and moved the figures at tt by under 0.01 dB and 0.01 degrees, because the resistor only matters
+far below the loop's crossover.

@@ -65,9 +65,9 @@ supply current is the integrator's alone. The deck first runs 16 clock cycles af
 to let the CMFB settle. It then closes the summing-node and CMFB loops at DC only, through 1 TH
 inductors, with the output common mode steered to the settled value, and takes the loop gain in the
 integration phase (SUM and PH2 high, static). The LSB nodes float in this phase and get their DC
-level through 1 Tohm. The first version of the deck used kit capacitors of the same values in place of
-the array and comparators. Its figures at tt (74.4 dB, 81.6 and 72.0 degrees) moved by less than
-3 degrees with the real cells.
+level through 1 Gohm. The first version of the deck used kit capacitors of the same values in place of
+the array and comparators. Its figures at tt (74.4 dB, 81.6 and 72.0 degrees) moved by about
+3 degrees at most with the real cells.
 
 The loop gain comes from two current injections per loop, which give the 2x2 impedance matrix
 between the OTA's input and output ports. With the passive network reciprocal, the OTA's
