@@ -12,3 +12,12 @@ far inside the converter rows, so the converter benches use `reltol=1e-3`.
 The operating point cannot be found, because the top plates, the LSB nodes and the summing nodes
 see only capacitors and open switches. The benches start from zero (`uic`) and ramp every source up
 in 50 ns, while the sequencer holds the integrator in reset.
+
+With Gear and a 10 ns step limit, the +0.45 FS conversion stopped with 'timestep too small' at
+48.84 us, in a quiet stretch of the fine SAR with no node near a rail. Changing gmin or itl4 gave the
+same stop at the same time, a 7 ns limit stopped it at 13.19 us, and both a 13 ns limit and the
+trapezoidal method finished with the same code (62257). Trapezoidal runs were also 10 to 15 % faster.
+The benches therefore start with trapezoidal integration and a 10 ns limit, and run a conversion that
+stops again with Gear at 13 ns and then at 7 ns. A conversion that stops with all three settings
+gives no figure. In the first sign-off run seven of eighteen conversions needed the second setting,
+all at ss_cold or ff_hot, and none needed the third.
