@@ -35,7 +35,7 @@ xdrv clk d7 d6 d5 d4 d3 d2 d1 d0 e sampin sampvo int rst
 + hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0
 + lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 lob7 lob6 lob5 lob4 lob3 lob2 lob1 lob0
 + tlo tlob ehi ehib elo elob midl midlb midx midxb mid5 mid5b toprst toprstb vos vosb sample sampleb
-+ ph1 ph1b ph2 ph2b sum sumb irst irstb vddd 0 drivers
++ ph1 ph1b ph2 ph2b sum sumb irst irstb cksar ckdsm vddd 0 drivers
 
 * Next stage: both array sides and their bootstraps
 xbp vin vgp sample sampleb vdda 0 bootstrap
@@ -116,7 +116,7 @@ meas tran p_lo5_on when v(lo5)=$&on rise=1 td=1960n
 meas tran n_hi5_off when v(hi5)=$&on fall=1 td=1960n
 meas tran n_lo5_on when v(lob5)=$&off fall=1 td=1960n
 
-* Phases (10 % points) and the lead of PH1E (50 % points of TOPRST and SAMPLE)
+* Phases (10 % points) and the advance of PH1E (50 % points of TOPRST and SAMPLE)
 let gap_rise_ns = (ph1_rise-ph2_fall)*1e9
 let gap_fall_ns = (ph2_rise-ph1_fall)*1e9
 let ph2_after_clk_ns = (ph2_rise-clk_fall)*1e9

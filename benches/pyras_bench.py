@@ -24,7 +24,7 @@ LAST_INTEGRATION_CYCLE = 41
 RAMP = 50e-9
 
 # Integration methods and step limits, tried in turn when ngspice stops with 'Timestep too small'
-SOLVERS = (("trap", 10e-9), ("gear", 13e-9), ("gear", 7e-9))
+SOLVERS = (("trap", 10e-9), ("gear", 13e-9), ("gear", 7e-9), ("trap", 13e-9), ("trap", 7e-9))
 
 
 class MeasurementError(Exception):

@@ -10,8 +10,8 @@
 * One RC stage delays the inverted clock, and two taps along its resistor cross the threshold ahead of
 * the capacitor node. The early tap ends PH1E, the middle tap starts and ends PH1 and the capacitor
 * node starts PH2. Every edge is read by a plain inverter at the same slope, so the readout delays
-* cancel in the gaps and the lead, which then follow RC alone (about +-21 % over the res and cap
-* corners). At tt the lead of PH1E is about 2.8 ns and the gaps are about 7 ns.
+* cancel in the gaps and the advance, which then follow RC alone (about +-21 % over the res and cap
+* corners). At tt the advance of PH1E is about 2.8 ns and the gaps are about 7 ns.
 XCLKB clock_bar CLK VDDD VSS sg13g2_inv_1
 XREARLY clock_bar tap_early VSS rppd w=0.5u l=102.3u
 XRMID tap_early tap_mid VSS rppd w=0.5u l=12.35u
@@ -41,7 +41,11 @@ XSAMPLEB SAMPLEB SAMPIN PH1 VDDD VSS sg13g2_nand2_1
 XSAMPLE SAMPLE SAMPLEB VDDD VSS sg13g2_inv_1
 
 * DAC enable, also the fifth unit's VCM switch
-XPH1W phase1_wide tap_fast tap_mid VDDD VSS sg13g2_nand2_1
+* The array leaves its DAC levels only from the early tap after CLK rises to the end of PH1. SAMP
+* moves 1 to 2 ns after CLK rises, before that window opens, so the enable never drops at the end of
+* sampling. Ending the window on the capacitor node instead, together with PH2, made the converter
+* transient stop with 'timestep too small'.
+XPH1W phase1_wide early_bar PH1 VDDD VSS sg13g2_or2_1
 XSAMP sampling SAMPIN SAMPVO VDDD VSS sg13g2_or2_1
 XMID5 MID5 sampling phase1_wide VDDD VSS sg13g2_nand2_1
 XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
@@ -103,6 +107,6 @@ XCKSAR CKSAR PH2B INT VDDD VSS sg13g2_nor2_1
 * The loop comparator resets only in the first few ns of each cycle, before phase 1 starts, and
 * holds its decision through phase 2. Its reset kicks the integrator output by about 0.4 V in
 * common mode, which the OTA must not see while it integrates.
-XCKDSM CKDSM CLK tap_mid VDDD VSS sg13g2_nand2_1
+XCKDSM CKDSM CLK PH1B VDDD VSS sg13g2_nand2_1
 
 .ends drivers

@@ -35,14 +35,18 @@ clock itself.
 | ELO, ELOB | INT & !E & PH2 | NAND3 with inverted input, inverter |
 | MIDX, MIDXB | !INT or PH1 | NAND with inverted input, inverter |
 | MIDL, MIDLB | SAMP & PH1 | OAI21, inverter |
-| MID5, MID5B | DAC = !SAMP or PH2 | OAI21, inverter |
+| MID5, MID5B | DAC = !(SAMP & PH1W), PH1W from the early tap after CLK rises to the end of PH1 | OR, NAND, inverter |
 | TOPRST, TOPRSTB | SAMP & PH1E | OAI21, inverter |
 | VOS, VOSB | SAMPVO & PH1 | NAND, inverter |
 | SAMPLE, SAMPLEB | SAMPIN & PH1 | NAND, inverter |
 | SUM, SUMB | INT & PH2 | NAND, inverter |
 | IRST, IRSTB | RST | inverters |
+| CKSAR | PH2 & !INT, SAR comparator clock | NOR |
+| CKDSM | !(CLK & PH1B), loop comparator clock, low only between CLK rising and PH1 | NAND |
 
-SAMP is SAMPIN or SAMPVO, which the OAI21 cells take directly. HIk and LOk each wait for the other to
+SAMP is SAMPIN or SAMPVO, which the OAI21 cells take directly. The DAC enable was first `!SAMP | PH2`,
+which dropped for 1 to 2 ns at the clock edge that ends sampling (see the note on the DAC enable
+glitch). HIk and LOk each wait for the other to
 be off, so a bit that the SAR flips never shorts VREFP to VREFN. SAMPLEB comes from the NAND and
 SAMPLE from the inverter after it, so SAMPLEB falls first, which the bootstrap relies on.
 
@@ -50,7 +54,7 @@ SAMPLE from the inverter after it, so SAMPLEB falls first, which the bootstrap r
 
 `benches/drivers_check.sp` drives the cell with 1 ns edges and loads it with both array sides,
 both bootstraps and 10 to 25 fF on the phases and the integrator controls (estimates). Gaps are
-taken at 10 % of the supply, the lead at 50 %, and break-before-make at 10 % (90 % for a PMOS gate)
+taken at 10 % of the supply, the advance at 50 %, and break-before-make at 10 % (90 % for a PMOS gate)
 over the pairs DAC and SAMPLE, DAC and MIDL, MIDX and EHI, TOPRST and SUM, and MID5 and VOS, in both
 directions. The flip margin is the time from one switch of a flipping bit passing its threshold
 (25 % for an NMOS gate, 70 % for a PMOS gate) to the other passing its own.

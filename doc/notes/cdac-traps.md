@@ -51,8 +51,8 @@ the reference switches see up to 1.62 V for a fraction of a nanosecond. This is 
 
 **PH1E lead spread.** The first delay line read its taps with the NOR and AND gates of the phase
 logic. At ss_cold the slow tap crossed their threshold 1.3 ns late, at ff_hot slightly early, and
-the lead spread from 2.0 to 4.8 ns. Plain inverters on every tap, and PH1E ending on its own tap
-instead of on CLK, make both edges of the lead pass the same readout, and the lead now spans 2.2 to
+the advance spread from 2.0 to 4.8 ns. Plain inverters on every tap, and PH1E ending on its own tap
+instead of on CLK, make both edges of the advance pass the same readout, and the advance now spans 2.2 to
 3.8 ns.
 
 ## Simulator

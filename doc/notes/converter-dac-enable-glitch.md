@@ -8,7 +8,16 @@ a gate delay while SAMP falls only after the sequencer and its bridge, so the en
 floating, the SAR comparator's reset kick moved the whole array, plates included, and the junctions
 clamped the overshoot.
 
-Fix: the array is released for sampling only inside a widened phase 1 (`phase1_wide`, from the fast
-tap of the delay line on the rising edge to the middle tap on the falling edge). SAMP changes about
-1 ns after the rising edge, before that window opens, so the enable no longer drops. The
-break-before-make margin against the sampling switches is the 4 to 5 ns between the two taps.
+Fix: the array leaves its DAC levels only inside a window (`phase1_wide`) that opens on the early
+tap of the delay line after CLK rises and closes when PH1 falls. SAMP changes 1 to 2 ns after the
+rising edge, before the window opens at about 4 ns, so the enable no longer drops. The top plates are
+released by PH1E 2.4 ns before the window closes, so the sampled charge is already fixed when the bit
+switches return to their references. The bit switches follow PH1 through two more gates than the
+sampling switches, which keeps them break-before-make.
+
+Two versions of this fix failed first. The first read a tap that a later change of the delay line
+had renamed, so one input of the window's gate was left floating (the conversions still gave the
+right codes). A test of every subcircuit for nets that appear only once now finds such a net. The
+second closed the window on the delay line's capacitor node, at the same moment as PH2 rises. The
+bit plates, C_E, the termination and the summing-node switches then all moved together, and two of
+three conversions at tt stopped with 'timestep too small' under every solver setting.
