@@ -25,19 +25,18 @@ synthesisable SystemVerilog.
 Every figure below comes from the schematic (no block is drawn yet), with the run named beside it.
 The converter rows come from whole conversions on transistors with the sequencer in the loop.
 
-Source: the sign-off run `signoff run signoff/pyras.toml` of 2026-12-19 on a clean clone, all on the
-schematic with estimated wire loads. The `ota_ac` figures at tt and ff_hot come from
-`signoff sim signoff/pyras.toml ota_ac --corner tt,ff_hot` of the same day, after the fix to that
-bench's operating point.
+Source: the sign-off run `signoff run signoff/pyras.toml` of 2026-12-19 (`.ci/run` on a clean clone,
+commit "Drivers: DAC window from the early tap to the end of PH1"), all on the schematic with
+estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code error of the three test inputs (% of 65536) | ≤ 1 | 0.0046 | 0.032 | 0.013 |
-| Zero input from the line through ±0.45 FS (LSB) | ≤ 16 | 3 | 6 | 3 |
-| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3279, 32765, 62257 | 3262, 32765, 62280 | 3285, 32765, 62251 |
-| Power, both supplies and the references (µW) | ≤ 80 at tt | 20.8 | 6.3 | 61.2 |
-| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA (LSB) | ≤ 16 | 0 | 0 | 0 |
-| Supply rejection from the residue (dB), stretch | ≥ 60 | 88.9 | 65.7 | 77.1 |
+| Code error of the three test inputs (% of 65536) | ≤ 1 | 0.0049 | 0.030 | 0.013 |
+| Zero input from the line through ±0.45 FS (LSB) | ≤ 16 | 3.5 | 5.5 | 3.5 |
+| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3280, 32765, 62257 | 3262, 32765, 62279 | 3285, 32765, 62252 |
+| Power, both supplies and the references (µW) | ≤ 80 at tt | 11.4 | 5.6 | 26.9 |
+| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA (LSB) | ≤ 16 | 0 | 1 | 0 |
+| Supply rejection from the residue (dB), stretch | ≥ 60 | 87.4 | 68.3 | 73.5 |
 | OTA DC gain with its load (dB) | ≥ 60 | 74.4 | 77.0 | 70.4 |
 | OTA DC gain at V_o = ±0.24 V a side (dB) | | 71.6 | 74.1 | 66.5 |
 | OTA phase margin (degrees) | ≥ 60 | 84.7 | 95.0 | 84.1 |
@@ -50,14 +49,16 @@ bench's operating point.
 | Unknown sequencer outputs after reset (Icarus) | 0 | 0 | | |
 
 The power row counts the transistor blocks only. The sequencer runs in Icarus during these benches,
-so its power will come from the flow's power report once it has been through the flow.
+so its power will come from the flow's power report once it has been through the flow. The rows on
+the model, the sequencer's bench with calibration and the flow have no figure yet.
 
-A transistor conversion takes 5 to 6 minutes of CPU time (the first one of the run above took 367 s,
-with nine conversions running side by side on eight cores). Most of the time steps fall within
-15 ns of each clock edge. A conversion that stops with 'timestep too small' is run again with the
-next solver setting (trapezoidal with a 10 ns step limit, then Gear with 13 ns, then Gear with 7 ns),
-and the bench prints how many runs each conversion needed. In the run above seven of the eighteen
-conversions needed a second run, which took the longest converter bench to 13 minutes.
+A transistor conversion takes 5 to 6 minutes of CPU time. The first one to finish in the run above,
+zero input at tt, took 328 s with nine conversions running side by side on eight cores. Most of the
+time steps fall within 15 ns of each clock edge. A conversion that stops with 'timestep too small'
+is run again with the next solver setting (trapezoidal with a 10 ns step limit, then Gear with 13
+and 7 ns, then trapezoidal with 13 and 7 ns), and the bench prints how many runs each conversion
+needed. In the run above four of the eighteen conversions needed more than one run and one needed
+three, which took the longest converter bench to 14 minutes and the whole sign-off run to 26 minutes.
 
 The specification's rows that are not met, and every part not built yet, are listed in
 `signoff/pending`, which CI prints.

@@ -17,7 +17,8 @@ With Gear and a 10 ns step limit, the +0.45 FS conversion stopped with 'timestep
 48.84 us, in a quiet stretch of the fine SAR with no node near a rail. Changing gmin or itl4 gave the
 same stop at the same time, a 7 ns limit stopped it at 13.19 us, and both a 13 ns limit and the
 trapezoidal method finished with the same code (62257). Trapezoidal runs were also 10 to 15 % faster.
-The benches therefore start with trapezoidal integration and a 10 ns limit, and run a conversion that
-stops again with Gear at 13 ns and then at 7 ns. A conversion that stops with all three settings
-gives no figure. In the first sign-off run seven of eighteen conversions needed the second setting,
-all at ss_cold or ff_hot, and none needed the third.
+The benches therefore start with trapezoidal integration and a 10 ns limit. A conversion that stops
+is run again with Gear at 13 ns and at 7 ns, then with trapezoidal integration at 13 ns and at 7 ns,
+and one that stops with all five settings gives no figure. Nearly every stop falls 8 to 15 ns after
+a falling clock edge, where PH2 rises and the summing-node, loop and termination switches close
+together, or the SAR comparator starts to evaluate. The cause inside ngspice was not found.
