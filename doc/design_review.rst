@@ -80,7 +80,9 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - moderate
      - Cascoded discharge path. Oxide stays at VDD under inversion and no terminal pair exceeds
        1.6 V.
-     - The bootstrap's own check at ff_hot. The ff_hot conversion with SWSOA = 1 is not built yet.
+     - No committed bench yet. A private deck read the terminal pairs of the bootstrap and the input
+       switches from accepted points at three corners (1.49 V worst, ff_hot). The ff_hot conversion
+       with SWSOA = 1 is not built yet.
    * - 10
      - When the LSB side sampled the input, its floating node followed the bottom plates to
        -0.35 V and the reset switch dumped charge into one cycle.
