@@ -74,8 +74,8 @@ make all && make convert CORNER=tt    # builds the sequencer and converts the th
 bash .ci/run                          # builds, runs the tests and every sign-off configuration
 ```
 
-`make test` runs the project's own tests alone (the sequencer testbench against an ideal core, and the
-unit tests of the measurement code).
+`make test` runs the project's own tests alone: the sequencer testbench against an ideal core, the
+unit tests of the measurement code, and a check that no net inside a subcircuit is left open.
 
 ## Sign-off
 
