@@ -58,11 +58,14 @@ XM9 OUTN vbnc dn VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XM10 dp vbn VSS VSS sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM11 dn vbn VSS VSS sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* Feedback capacitors, two units a side
+* Feedback capacitors, three units a side
+* C_S/C_F = 16/3 keeps V_o within +/-0.2 V a side up to the loop's limit of 4 coarse LSB.
 XCF1 sump OUTP cap_cmim w=4.5u l=4.5u
 XCF2 sump OUTP cap_cmim w=4.5u l=4.5u
-XCF3 sumn OUTN cap_cmim w=4.5u l=4.5u
+XCF3 sump OUTP cap_cmim w=4.5u l=4.5u
 XCF4 sumn OUTN cap_cmim w=4.5u l=4.5u
+XCF5 sumn OUTN cap_cmim w=4.5u l=4.5u
+XCF6 sumn OUTN cap_cmim w=4.5u l=4.5u
 
 * Summing-node switches
 * Transmission gates, 4 um a side, keep R_on times C_S under 10 ns at ss_cold for VCM +/- 50 mV.
