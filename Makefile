@@ -37,10 +37,10 @@ test-python:
 # One corner of the converter benches while designing
 CORNER ?= tt
 convert: rtl
-	signoff sim signoff/pyras.toml convert --corner $(CORNER)
+	bash benches/run_bench.sh signoff/pyras.toml convert $(CORNER)
 
 supply-ripple: rtl
-	signoff sim signoff/pyras.toml supply_ripple --corner $(CORNER)
+	bash benches/run_bench.sh signoff/pyras.toml supply_ripple $(CORNER)
 
 signoff: rtl
 	signoff run signoff/pyras.toml

@@ -2,7 +2,7 @@
 
 import pyras_bench as bench
 
-TIMEOUT_S = 40 * 60
+BUDGET_S = 40 * 60
 RANGE_V = 0.1
 
 
@@ -12,21 +12,19 @@ def main():
         conversions = [bench.Conversion("centre", 0.0),
                        bench.Conversion("low", 0.0, common_mode_shift=-RANGE_V),
                        bench.Conversion("high", 0.0, common_mode_shift=RANGE_V)]
-        bench.run_conversions(conversions, corner, folder, TIMEOUT_S)
-        results = {c.name: bench.conversion_result(c.values, corner["vdd"], corner["vref"]) for c in conversions}
-        for name, result in results.items():
-            bench.check_code(name, result["code"])
+        results = bench.convert(conversions, corner, folder, BUDGET_S)
+        for result in results.values():
             bench.check_zero(result["code"])
     except bench.MeasurementError as error:
         bench.fail(str(error))
 
     for conversion in conversions:
-        result = results[conversion.name]
-        print(f"{conversion.name}: common mode {corner['vref'] / 2 + conversion.common_mode_shift:.3f} V, "
-              f"code {result['code']}, {conversion.seconds:.0f} s in {conversion.attempts} run(s)")
-        bench.report(f"code_{conversion.name}", result["code"])
+        print(f"{conversion.name}: common mode {corner['vref'] / 2 + conversion.common_mode_shift:.3f} V")
+        bench.report(f"code_{conversion.name}", results[conversion.name]["code"])
+    bench.report_runs(conversions, results)
     shift = max(abs(results[name]["code"] - results["centre"]["code"]) for name in ("low", "high"))
     bench.report("code_shift_lsb", shift)
+    bench.finish()
 
 
 if __name__ == "__main__":

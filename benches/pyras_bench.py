@@ -10,18 +10,19 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD = 1.0 / 1.024e6
 CODES = 65536
 ZERO_CODE = 32768
 ZERO_WINDOW = 655
 TEST_INPUTS = {"minus": -0.45, "zero": 0.0, "plus": 0.45}
 
-# Cycle plan of the sequencer, as times in one conversion
 SEQUENCER_VVP = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
-OUTPUT_CYCLE = 52
-COARSE_CYCLE = 20
-LAST_INTEGRATION_CYCLE = 41
-RAMP = 50e-9
+DECK = ROOT / "benches" / "conversion.sp"
+CORE = ROOT / "circuits" / "adc_core.spice"
+
+# Design values of the output sum
+GAIN = 16 / 3
+CODE_CENTRE = 127
+INTEGRATION_CYCLES = range(10, 42)
 
 # Integration methods and step limits, tried in turn when ngspice stops with 'Timestep too small'
 SOLVERS = (("trap", 10e-9), ("gear", 13e-9), ("gear", 7e-9), ("trap", 13e-9), ("trap", 7e-9))
@@ -31,17 +32,13 @@ class MeasurementError(Exception):
     """A run that gives no trustworthy figure."""
 
 
-def cycle_start(cycle):
-    """The clock's first rising edge ends cycle 0; cycle c starts at T/2 + (c - 1) T."""
-    return PERIOD / 2 + (cycle - 1) * PERIOD
-
-
 @dataclass
 class Conversion:
     name: str
     input_fraction: float
     ripple_vpp: float = 0.0
     common_mode_shift: float = 0.0
+    slew: float = 0.0
     values: dict = field(default_factory=dict)
     seconds: float = 0.0
     method: str = SOLVERS[0][0]
@@ -51,103 +48,44 @@ class Conversion:
 
 # Deck
 
-def deck_text(conversion, corner):
-    vdd = corner["vdd"]
-    vref = corner["vref"]
-    vin = conversion.input_fraction * 2 * vref
-    vicm = vref / 2 + conversion.common_mode_shift
-    t_ready = cycle_start(OUTPUT_CYCLE) + 0.75 * PERIOD
-    t_stop = cycle_start(OUTPUT_CYCLE) + 0.9 * PERIOD
-    t_coarse = cycle_start(COARSE_CYCLE) + 0.75 * PERIOD
-    t_vo = cycle_start(LAST_INTEGRATION_CYCLE + 1) - 10e-9
-    t_power = (cycle_start(2), cycle_start(OUTPUT_CYCLE + 1))
+DECK_SETTINGS = {
+    "input_fraction": r"^\.param input_fraction = .*$",
+    "common_mode_shift": r"^\.param common_mode_shift = .*$",
+    "ripple_vpp": r"^\.param ripple_vpp = .*$",
+    "slew": r"^\.param slew = .*$",
+    "method": r"^\.option method=\w+ ",
+    "step_limit": r"^tran 1n (\S+) 0 \S+ uic$",
+}
 
-    if conversion.ripple_vpp:
-        half = conversion.ripple_vpp / 2
-        # The ripple steps 20 ns after each clock edge, as a busy digital neighbour would
-        ripple = f"pulse({-half} {half} {PERIOD / 2 + 20e-9} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})"
-    else:
-        ripple = "0"
 
-    outputs = ([f"d{bit}" for bit in range(7, -1, -1)] + ["e", "sampin", "sampvo", "int", "rst", "ready", "calbusy"]
-               + [f"data{bit}" for bit in range(15, -1, -1)])
-    digital = " ".join(f"q_{name}" for name in outputs)
-    analog = " ".join(outputs)
-
-    measures = [f"meas tran ready_now find v(ready) at={t_ready}",
-                f"meas tran ready_before find v(ready) at={t_ready - PERIOD}"]
-    measures += [f"meas tran data{bit} find v(data{bit}) at={t_ready}" for bit in range(16)]
-    measures += [f"meas tran coarse{bit} find v(d{bit}) at={t_coarse}" for bit in range(8)]
-    measures += [f"meas tran fine{bit} find v(d{bit}) at={t_ready}" for bit in range(8)]
-    measures += ["let vo = v(xcore.outp) - v(xcore.outn)", f"meas tran vo_end find vo at={t_vo}"]
-    for node in ("lsbp", "lsbn"):
-        measures += [f"meas tran {node}_max max v(xcore.{node}) from={cycle_start(1)} to={t_stop}",
-                     f"meas tran {node}_min min v(xcore.{node}) from={cycle_start(1)} to={t_stop}"]
-    for source in ("vdda", "vddd", "vrefp", "vcm"):
-        measures += [f"meas tran i_{source} avg i({source}) from={t_power[0]} to={t_power[1]}"]
-    measure_block = "\n".join(measures)
-
-    return f"""* Pyras conversion {conversion.name}, input {conversion.input_fraction} of full scale
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {ROOT / "circuits" / "adc_core.spice"}
-.option method={conversion.method} reltol=1e-3
-
-* Supplies and references through their source impedance
-* Every source ramps up from 0 V and the run starts from zero (uic), because the floating top plates
-* and summing nodes give the circuit no DC operating point.
-vdda vdda_source 0 pwl(0 0 {RAMP} {vdd})
-vripple vdda_source vdda_ripple {ripple}
-rdda vdda_ripple vdda 1
-vddd vddd_source 0 pwl(0 0 {RAMP} {vdd})
-rddd vddd_source vddd 1
-vrefp vrefp_source 0 pwl(0 0 {RAMP} {vref})
-rrefp vrefp_source vrefp 10
-vrefn vrefn_source 0 0
-rrefn vrefn_source vrefn 10
-vcm vcm_source 0 pwl(0 0 {RAMP} {vref / 2})
-rcm vcm_source vcm 10
-
-* Sensor with its filter capacitor
-vinp vinp_source 0 pwl(0 0 {RAMP} {vicm + vin / 2})
-rinp vinp_source vinp 1k
-cinp vinp 0 50p
-vinn vinn_source 0 pwl(0 0 {RAMP} {vicm - vin / 2})
-rinn vinn_source vinn 1k
-cinn vinn 0 50p
-
-* Clock and reset
-vclk clk_source 0 pulse(0 {vdd} {PERIOD / 2} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})
-rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 {PERIOD / 4} 0 {PERIOD / 4 + 1e-9} {vdd})
-rrst rst_source rst_n 50
-vcal cal 0 0
-
-* Sequencer
-atobits [clk rst_n cal cmpsar cmpdsm] [q_clk q_rst_n q_cal q_cmpsar q_cmpdsm] tobits
-.model tobits adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
-asequencer [q_clk q_rst_n q_cal q_cmpsar q_cmpdsm] [{digital}] null sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
-atolevels [{digital}] [{analog}] tolevels
-.model tolevels dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-
-xcore vinp vinn vrefp vrefn vcm clk d7 d6 d5 d4 d3 d2 d1 d0 e sampin sampvo int rst cmpsar cmpdsm
-+ vdda vddd 0 adc_core
-
-.control
-save v(ready) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
-+ v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-+ v(xcore.outp) v(xcore.outn) v(xcore.lsbp) v(xcore.lsbn) i(vdda) i(vddd) i(vrefp) i(vcm)
-tran 1n {t_stop} 0 {conversion.step_limit} uic
-{measure_block}
-.endc
-.end
-"""
+def deck_text(conversion, template=None):
+    """The conversion deck with this run's input, ripple, method and step limit filled in."""
+    text = DECK.read_text() if template is None else template
+    replacements = {
+        "input_fraction": f".param input_fraction = {conversion.input_fraction!r}",
+        "common_mode_shift": f".param common_mode_shift = {conversion.common_mode_shift!r}",
+        "ripple_vpp": f".param ripple_vpp = {conversion.ripple_vpp!r}",
+        "slew": f".param slew = {conversion.slew!r}",
+        "method": f".option method={conversion.method} ",
+        "step_limit": None,
+    }
+    for key, pattern in DECK_SETTINGS.items():
+        expression = re.compile(pattern, re.MULTILINE)
+        matches = expression.findall(text)
+        if len(matches) != 1:
+            raise MeasurementError(f"the conversion deck has {len(matches)} lines for {key}, not one")
+        if key == "step_limit":
+            stop = matches[0]
+            text = expression.sub(f"tran 1n {stop} 0 {conversion.step_limit:.3g} uic", text)
+        else:
+            text = expression.sub(replacements[key], text)
+    return text
 
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
+set norefvalue
+set numdgt=10
 osdi {osdi}/psp103.osdi
 osdi {osdi}/psp103_nqs.osdi
 osdi {osdi}/r3_cmc.osdi
@@ -157,39 +95,50 @@ osdi {osdi}/mosvar.osdi
 
 # Runs
 
-def run_conversions(conversions, corner, folder, timeout_s):
+def prepare_folder(conversion, folder):
+    run_folder = Path(folder) / conversion.name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (run_folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    links = {"sequencer.vvp": SEQUENCER_VVP, "header.spice": Path(os.environ["SIGNOFF_HEADER"]),
+             "cells.spice": Path(os.environ["SIGNOFF_NETLIST"]), "adc_core.spice": CORE}
+    for name, target in links.items():
+        link = run_folder / name
+        if link.exists() or link.is_symlink():
+            link.unlink()
+        link.symlink_to(Path(target).resolve())
+    (run_folder / "conversion.sp").write_text(deck_text(conversion))
+    return run_folder
+
+
+def run_conversions(conversions, folder, budget_s, on_finish=None):
     """Runs every conversion as its own ngspice process, side by side, each in its own folder.
 
-    A run that stops with 'Timestep too small' is run again with the next solver setting. Every other
-    failure, and a run that fails with every setting, ends the bench.
+    A run that stops with 'Timestep too small' is run again with the next solver setting, and all
+    runs share one time budget. Every other failure, a run that fails with every setting and a run
+    still going when the budget is spent end the bench. on_finish(conversion) is called as each
+    conversion lands.
     """
     if not SEQUENCER_VVP.exists():
         raise MeasurementError(f"{SEQUENCER_VVP} is missing: run make first")
+    deadline = time.monotonic() + budget_s
     pending = list(conversions)
     for method, step_limit in SOLVERS:
         for conversion in pending:
             conversion.method = method
             conversion.step_limit = step_limit
-        pending = _run_side_by_side(pending, corner, folder, timeout_s)
+        pending = _run_side_by_side(pending, folder, deadline, on_finish)
         if not pending:
             return
     names = ", ".join(conversion.name for conversion in pending)
     raise MeasurementError(f"{names}: timestep too small with every solver setting")
 
 
-def _run_side_by_side(conversions, corner, folder, timeout_s):
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+def _run_side_by_side(conversions, folder, deadline, on_finish):
     running = []
     for conversion in conversions:
         conversion.attempts += 1
-        run_folder = Path(folder) / conversion.name
-        run_folder.mkdir(parents=True, exist_ok=True)
-        (run_folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
-        link = run_folder / "sequencer.vvp"
-        if link.exists() or link.is_symlink():
-            link.unlink()
-        link.symlink_to(SEQUENCER_VVP)
-        (run_folder / "conversion.sp").write_text(deck_text(conversion, corner))
+        run_folder = prepare_folder(conversion, folder)
         log_path = run_folder / f"ngspice.{conversion.attempts}.log"
         log = open(log_path, "w")
         process = subprocess.Popen(["ngspice", "-b", "conversion.sp"], cwd=run_folder,
@@ -198,23 +147,33 @@ def _run_side_by_side(conversions, corner, folder, timeout_s):
 
     failures = []
     stalled = []
-    for conversion, process, log, log_path, start in running:
-        try:
-            status = process.wait(timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            status = "time-out"
-        conversion.seconds += time.monotonic() - start
-        log.close()
-        text = log_path.read_text(errors="replace")
-        if status == 0 and "Timestep too small" not in text:
-            conversion.values = parse_values(text)
-        elif status != "time-out" and "Timestep too small" in text:
-            print(f"{conversion.name}: timestep too small with {conversion.method} and a "
-                  f"{conversion.step_limit * 1e9:.0f} ns step limit")
-            stalled.append(conversion)
-        else:
-            failures.append(f"{conversion.name}: ngspice ended with {status}")
+    while running:
+        for entry in list(running):
+            conversion, process, log, log_path, start = entry
+            status = process.poll()
+            if status is None and time.monotonic() < deadline:
+                continue
+            if status is None:
+                process.kill()
+                process.wait()
+                status = "time-out"
+            running.remove(entry)
+            conversion.seconds += time.monotonic() - start
+            log.close()
+            text = log_path.read_text(errors="replace")
+            if status == 0 and "Timestep too small" not in text:
+                conversion.values = parse_values(text)
+                if on_finish:
+                    on_finish(conversion)
+            elif status != "time-out" and "Timestep too small" in text:
+                print(f"{conversion.name}: timestep too small with {conversion.method} and a "
+                      f"{conversion.step_limit * 1e9:.0f} ns step limit, after {conversion.seconds:.0f} s",
+                      flush=True)
+                stalled.append(conversion)
+            else:
+                failures.append(f"{conversion.name}: ngspice ended with {status}")
+        if running:
+            time.sleep(1)
     if failures:
         raise MeasurementError("; ".join(failures))
     return stalled
@@ -260,8 +219,18 @@ def required(values, name):
     return values[name]
 
 
+def design_sum(coarse, loop_sum, fine):
+    """The sequencer's output sum with design weights: quarter LSB, rounded once, clamped."""
+    quarter = 4 * ZERO_CODE + 1024 * (coarse - CODE_CENTRE) + 128 * loop_sum + 6 * (fine - CODE_CENTRE)
+    return min(max((quarter + 2) // 4, 0), CODES - 1)
+
+
 def conversion_result(values, vdd, vref):
-    """Output code, codes on the bus and the unquantized residue of one conversion."""
+    """Codes, loop bits and settled integrator outputs of one conversion.
+
+    The code on the bus must equal the design sum of the coarse code, the loop bits and the fine
+    code read from the same run, so a run read at the wrong times is refused.
+    """
     if logic_bit(required(values, "ready_now"), vdd, "READY") != 1:
         raise MeasurementError("READY is missing")
     if logic_bit(required(values, "ready_before"), vdd, "READY") != 0:
@@ -269,10 +238,52 @@ def conversion_result(values, vdd, vref):
     code = read_word(values, "data", 16, vdd)
     coarse = read_word(values, "coarse", 8, vdd)
     fine = read_word(values, "fine", 8, vdd)
-    loop_part = code - ZERO_CODE - 256 * (coarse - 128) - (fine - 127)
+    loop_bits = [logic_bit(required(values, f"e_cycle_{cycle}"), vdd, f"E in cycle {cycle}")
+                 for cycle in INTEGRATION_CYCLES]
+    if loop_bits[0] != 1:
+        raise MeasurementError("the first loop bit is not forced to +1")
+    loop_sum = sum(2 * bit - 1 for bit in loop_bits)
+    if design_sum(coarse, loop_sum, fine) != code:
+        raise MeasurementError(f"code {code} is not the sum of coarse {coarse}, loop {loop_sum:+d} "
+                               f"and fine {fine}")
+    settled = [required(values, f"vo_cycle_{cycle}") for cycle in INTEGRATION_CYCLES]
     coarse_lsb = 2 * vref / 256
-    residue = loop_part + required(values, "vo_end") / coarse_lsb
-    return {"code": code, "coarse": coarse, "fine": fine, "residue_lsb": residue}
+    unquantized = (ZERO_CODE + 256 * (coarse - CODE_CENTRE) + 32 * loop_sum
+                   + 8 / GAIN * required(values, "vo_end") / coarse_lsb)
+    ideal_coarse = math.floor(required(values, "vin_sampled") / coarse_lsb + CODE_CENTRE + 0.5)
+    return {"code": code, "coarse": coarse, "fine": fine, "loop_sum": loop_sum,
+            "coarse_error_lsb": coarse - ideal_coarse, "vo_peak_v": max(abs(vo) for vo in settled),
+            "unquantized": unquantized}
+
+
+def convert(conversions, corner, folder, budget_s):
+    """Runs the conversions side by side and reads each; any conversion without a result ends the bench.
+
+    Each conversion is printed as it lands, with its code, run time and the runs that it needed.
+    """
+    results = {}
+
+    def landed(conversion):
+        result = conversion_result(conversion.values, corner["vdd"], corner["vref"])
+        results[conversion.name] = result
+        reruns = f", after {conversion.attempts - 1} stopped run(s)" if conversion.attempts > 1 else ""
+        print(f"{conversion.name}: code {result['code']} (coarse {result['coarse']}, loop {result['loop_sum']:+d}, "
+              f"fine {result['fine']}), peak V_o {result['vo_peak_v']:.3f} V, {conversion.seconds:.0f} s "
+              f"with {conversion.method} at {conversion.step_limit * 1e9:.0f} ns{reruns}", flush=True)
+
+    run_conversions(conversions, folder, budget_s, landed)
+    for conversion in conversions:
+        check_code(conversion.name, results[conversion.name]["code"])
+    return results
+
+
+def report_runs(conversions, results):
+    """Run time, reruns and loop figures of every conversion, and the worst over them."""
+    for conversion in conversions:
+        report(f"runtime_{conversion.name}_s", conversion.seconds)
+        report(f"runs_{conversion.name}", conversion.attempts)
+    report("conversions_rerun", sum(1 for conversion in conversions if conversion.attempts > 1))
+    report("vo_peak_v", max(result["vo_peak_v"] for result in results.values()))
 
 
 def ideal_code(fraction):
@@ -330,9 +341,21 @@ def corner_from_environment():
 
 
 def report(name, value):
-    print(f"{name} = {value:.6g}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def write_status(text):
+    """One line in the run folder that the make targets read: 'ok' or the reason for refusing."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        (Path(folder) / "bench_status").write_text(text + "\n")
+
+
+def finish():
+    write_status("ok")
 
 
 def fail(message):
-    print(f"refused: {message}")
+    print(f"refused: {message}", flush=True)
+    write_status(f"refused: {message}")
     sys.exit(1)

@@ -2,34 +2,29 @@
 
 import pyras_bench as bench
 
-TIMEOUT_S = 40 * 60
+BUDGET_S = 40 * 60
 RIPPLE_VPP = 0.030
 
 
 def main():
     try:
         corner, folder = bench.corner_from_environment()
-        clean = bench.Conversion("clean", 0.0)
-        rippled = bench.Conversion("ripple", 0.0, ripple_vpp=RIPPLE_VPP)
-        bench.run_conversions([clean, rippled], corner, folder, TIMEOUT_S)
-
-        results = {c.name: bench.conversion_result(c.values, corner["vdd"], corner["vref"]) for c in (clean, rippled)}
-        for name, result in results.items():
-            bench.check_code(name, result["code"])
+        conversions = [bench.Conversion("clean", 0.0), bench.Conversion("ripple", 0.0, ripple_vpp=RIPPLE_VPP)]
+        results = bench.convert(conversions, corner, folder, BUDGET_S)
         bench.check_zero(results["clean"]["code"])
     except bench.MeasurementError as error:
         bench.fail(str(error))
 
-    shift = results["ripple"]["residue_lsb"] - results["clean"]["residue_lsb"]
-    for conversion in (clean, rippled):
+    shift = results["ripple"]["unquantized"] - results["clean"]["unquantized"]
+    for conversion in conversions:
         result = results[conversion.name]
-        print(f"{conversion.name}: code {result['code']}, residue {result['residue_lsb']:.3f} LSB, "
-              f"{conversion.seconds:.0f} s in {conversion.attempts} run(s)")
+        print(f"{conversion.name}: unquantized code {result['unquantized']:.3f}")
         bench.report(f"code_{conversion.name}", result["code"])
-        bench.report(f"runtime_{conversion.name}_s", conversion.seconds)
+    bench.report_runs(conversions, results)
     bench.report("code_shift_lsb", abs(results["ripple"]["code"] - results["clean"]["code"]))
     bench.report("residue_shift_lsb", abs(shift))
     bench.report("psrr_db", bench.psrr_db(RIPPLE_VPP, shift, corner["vref"]))
+    bench.finish()
 
 
 if __name__ == "__main__":

@@ -15,12 +15,14 @@ xbootp VINP VGP SAMPLE SAMPLEB VDDA VSS bootstrap
 xbootn VINN VGN SAMPLE SAMPLEB VDDA VSS bootstrap
 
 * Arrays: the N side takes the opposite reference for every bit
+* In integration the termination units move away from VCM towards the reference of a set bit, so
+* the level subtracted lies half a coarse LSB above the SAR threshold and the residue is centred.
 xcdacp TOPP LSBP VINP VGP OUTP VREFP VREFN VCM TOPRST TOPRSTB VOS VOSB
 + HIB7 HIB6 HIB5 HIB4 HIB3 HIB2 HIB1 HIB0 LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0
-+ VDDA TLO EHIB ELO MIDL MIDLB MIDX MIDXB MID5 MID5B VDDA VSS cdac
++ TLOB VSS EHIB ELO MIDL MIDLB MIDX MIDXB MID5 MID5B VDDA VSS cdac
 xcdacn TOPN LSBN VINN VGN OUTN VREFP VREFN VCM TOPRST TOPRSTB VOS VOSB
 + LOB7 LOB6 LOB5 LOB4 LOB3 LOB2 LOB1 LOB0 HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0
-+ TLOB VSS ELOB EHI MIDL MIDLB MIDX MIDXB MID5 MID5B VDDA VSS cdac
++ VDDA TLO ELOB EHI MIDL MIDLB MIDX MIDXB MID5 MID5B VDDA VSS cdac
 
 * Residue integrator
 xintegrator TOPP TOPN OUTP OUTN VCM PH1 PH1B PH2 PH2B SUM SUMB IRST IRSTB VDDA VSS integrator

@@ -3,9 +3,10 @@
 // One conversion takes 64 clock cycles: the input is sampled, an 8-bit coarse SAR finds D_c,
 // 32 integration cycles run the residue through a first-order loop whose bits E_j come from the
 // loop comparator, the integrator output is sampled back onto the array and an 8-bit fine SAR
-// converts it. The output sum applies the design weights and READY is high for one cycle.
-// All outputs change on the rising clock edge, except the loop bit, which is taken from the loop
-// comparator on the falling edge so that it steers the capacitor C_E in the same cycle's phase 2.
+// converts it. The output sum applies the design weights in quarter LSB and is rounded once, and
+// READY is high for one cycle. All outputs change on the rising clock edge, except the loop bit,
+// which is taken from the loop comparator on the falling edge so that it steers the capacitor C_E
+// in the same cycle's phase 2.
 
 `timescale 1ns / 1ps
 
@@ -35,10 +36,15 @@ module pyras_sequencer (
     localparam int unsigned FineFirst = 44;
     localparam int unsigned OutputCycle = 52;
 
-    // Design weights of the output sum, in output LSB
-    localparam int signed CoarseWeight = 256;
-    localparam int signed LoopWeight = 32;
-    localparam int signed FineOffset = 127;
+    // Design weights of the output sum, in quarter LSB
+    // Integration subtracts the coarse level half a coarse LSB above the SAR threshold, so the
+    // residue is centred on zero and the coarse code counts from 127. The fine code weighs
+    // 256 / (32 G) = 1.5 LSB with G = 16/3.
+    localparam int signed ZeroCode = 4 * 32768;
+    localparam int signed CoarseWeight = 4 * 256;
+    localparam int signed LoopWeight = 4 * 32;
+    localparam int signed FineWeight = 6;
+    localparam int signed CodeCentre = 127;
 
     logic [5:0] cycle;
     logic [7:0] sar_code;
@@ -91,12 +97,15 @@ module pyras_sequencer (
         end
 
     // Output sum with design weights
-    logic signed [18:0] sum;
-    always_comb
-        sum = 19'sd32768
-            + CoarseWeight * ($signed({11'd0, coarse_code}) - 19'sd128)
-            + LoopWeight * loop_sum
-            + $signed({11'd0, decided_code}) - FineOffset;
+    logic signed [20:0] quarter_sum;
+    logic signed [18:0] rounded_sum;
+    always_comb begin
+        quarter_sum = 21'(ZeroCode)
+            + 21'(CoarseWeight) * ($signed({13'd0, coarse_code}) - 21'(CodeCentre))
+            + 21'(LoopWeight) * 21'(loop_sum)
+            + 21'(FineWeight) * ($signed({13'd0, decided_code}) - 21'(CodeCentre));
+        rounded_sum = 19'((quarter_sum + 21'sd2) >>> 2);
+    end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -105,7 +114,7 @@ module pyras_sequencer (
         end else begin
             ready <= cycle == OutputCycle - 1;
             if (cycle == OutputCycle - 1)
-                data <= sum < 0 ? 16'd0 : (sum > 19'sd65535 ? 16'hffff : sum[15:0]);
+                data <= rounded_sum < 0 ? 16'd0 : (rounded_sum > 19'sd65535 ? 16'hffff : rounded_sum[15:0]);
         end
 
     // Switch controls

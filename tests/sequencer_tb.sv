@@ -7,7 +7,7 @@ module sequencer_tb;
     localparam real Period = 976.5625;
     localparam real Vref = 1.2;
     localparam real CoarseLsb = 2.0 * Vref / 256.0;
-    localparam real Gain = 8.0;
+    localparam real Gain = 16.0 / 3.0;
     localparam real LoopStep = 4.0 * CoarseLsb;
 
     logic clk = 1'b0;
@@ -45,7 +45,7 @@ module sequencer_tb;
         #2;
         if (integrator_reset) vo = 0.0;
         if (integrate)
-            vo = vo + Gain * (sampled - dac_level(dac_code, -1) - (loop_bit ? LoopStep : -LoopStep));
+            vo = vo + Gain * (sampled - dac_level(dac_code, 1) - (loop_bit ? LoopStep : -LoopStep));
         else
             cmp_sar = sampled > dac_level(dac_code, 0);
     end

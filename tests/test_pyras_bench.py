@@ -13,12 +13,23 @@ def bus(prefix, word, width, high=VDD):
     return {f"{prefix}{bit}": high if (word >> bit) & 1 else 0.0 for bit in range(width)}
 
 
-def run_values(code, coarse, fine, vo_end=0.0):
-    values = {"ready_now": VDD, "ready_before": 0.0, "vo_end": vo_end}
+def run_values(coarse, loop_bits, fine, vo=None, vin=0.0, code=None):
+    """Measures of one conversion; the code on the bus is the design sum unless given."""
+    loop_sum = sum(2 * bit - 1 for bit in loop_bits)
+    if code is None:
+        code = bench.design_sum(coarse, loop_sum, fine)
+    vo = vo if vo is not None else [0.0] * 32
+    values = {"ready_now": VDD, "ready_before": 0.0, "vo_end": vo[-1], "vin_sampled": vin}
     values.update(bus("data", code, 16))
     values.update(bus("coarse", coarse, 8))
     values.update(bus("fine", fine, 8))
+    for cycle, bit, settled in zip(bench.INTEGRATION_CYCLES, loop_bits, vo):
+        values[f"e_cycle_{cycle}"] = VDD if bit else 0.0
+        values[f"vo_cycle_{cycle}"] = settled
     return values
+
+
+BALANCED = [1, 0] * 16
 
 
 # Code figures
@@ -59,45 +70,120 @@ def test_stuck_clamped_or_missing_codes_are_refused(codes):
         bench.code_figures(codes)
 
 
+# Output sum, worked by hand
+
+@pytest.mark.parametrize("coarse, loop_sum, fine, code", [
+    (127, 0, 127, 32768),
+    (128, 2, 130, 33093),        # 32768 + 256 + 64 + 4.5 = 33092.5, rounded up
+    (12, -4, 120, 3190),         # 32768 - 29440 - 128 - 10.5 = 3189.5
+    (127, 0, 126, 32767),        # 32768 - 1.5 = 32766.5, rounded up
+    (127, -2, 127, 32704),
+    (255, 32, 255, 65535),       # clamped high
+    (0, -32, 0, 0),              # clamped low
+])
+def test_design_sum(coarse, loop_sum, fine, code):
+    assert bench.design_sum(coarse, loop_sum, fine) == code
+
+
 # Reading a run
 
-def test_conversion_result_decodes_buses_and_residue():
+def test_conversion_result_decodes_buses_loop_and_residue():
     coarse_lsb = 2 * VDD / 256
-    values = run_values(code=32768 + 256 * (200 - 128) + 32 * 5 + (130 - 127), coarse=200, fine=130,
-                        vo_end=-0.5 * coarse_lsb)
+    bits = [1] * 3 + [0] * 1 + BALANCED[:28]
+    vo = [0.01 * k for k in range(32)]
+    vo[-1] = -0.5 * coarse_lsb
+    values = run_values(coarse=200, loop_bits=bits, fine=130, vo=vo, vin=0.6856)
     result = bench.conversion_result(values, VDD, VDD)
-    assert result["code"] == 51363
     assert result["coarse"] == 200
     assert result["fine"] == 130
-    assert result["residue_lsb"] == pytest.approx(32 * 5 - 0.5)
+    assert result["loop_sum"] == 2
+    assert result["code"] == bench.design_sum(200, 2, 130)
+    assert result["unquantized"] == pytest.approx(32768 + 256 * 73 + 64 - 0.75)
+    assert result["vo_peak_v"] == pytest.approx(0.30)
+    # 0.6856 V is 73.13 coarse LSB above zero, so the ideal coarse code is 200
+    assert result["coarse_error_lsb"] == 0
+
+
+@pytest.mark.parametrize("coarse, error", [(11, -1), (12, 0), (13, 1)])
+def test_coarse_error_keeps_its_sign(coarse, error):
+    # -0.45 FS is -115.2 coarse LSB, between the thresholds of codes 12 and 13
+    values = run_values(coarse=coarse, loop_bits=BALANCED, fine=127, vin=-0.45 * 2 * VDD)
+    assert bench.conversion_result(values, VDD, VDD)["coarse_error_lsb"] == error
+
+
+@pytest.mark.parametrize("first, last", [(-0.3, 0.2), (0.2, -0.3)])
+def test_peak_vo_is_the_largest_magnitude_in_either_order(first, last):
+    vo = [0.0] * 32
+    vo[3], vo[20] = first, last
+    values = run_values(coarse=127, loop_bits=BALANCED, fine=127, vo=vo)
+    assert bench.conversion_result(values, VDD, VDD)["vo_peak_v"] == pytest.approx(0.3)
+
+
+def test_code_that_is_not_the_design_sum_is_refused():
+    values = run_values(coarse=127, loop_bits=BALANCED, fine=127, code=32768 + 64)
+    with pytest.raises(bench.MeasurementError, match="not the sum"):
+        bench.conversion_result(values, VDD, VDD)
+
+
+def test_first_loop_bit_not_forced_is_refused():
+    values = run_values(coarse=127, loop_bits=[0, 1] * 16, fine=127)
+    with pytest.raises(bench.MeasurementError, match="forced"):
+        bench.conversion_result(values, VDD, VDD)
+
+
+def test_missing_loop_bit_is_refused():
+    values = run_values(coarse=127, loop_bits=BALANCED, fine=127)
+    del values["e_cycle_30"]
+    with pytest.raises(bench.MeasurementError, match="e_cycle_30"):
+        bench.conversion_result(values, VDD, VDD)
 
 
 def test_missing_ready_is_refused():
-    values = run_values(32768, 127, 127)
+    values = run_values(127, BALANCED, 127)
     values["ready_now"] = 0.0
     with pytest.raises(bench.MeasurementError, match="READY"):
         bench.conversion_result(values, VDD, VDD)
 
 
 def test_ready_longer_than_one_cycle_is_refused():
-    values = run_values(32768, 127, 127)
+    values = run_values(127, BALANCED, 127)
     values["ready_before"] = VDD
     with pytest.raises(bench.MeasurementError):
         bench.conversion_result(values, VDD, VDD)
 
 
 def test_level_between_rails_is_refused():
-    values = run_values(32768, 127, 127)
+    values = run_values(127, BALANCED, 127)
     values["data3"] = 0.6
     with pytest.raises(bench.MeasurementError, match="data3"):
         bench.conversion_result(values, VDD, VDD)
 
 
 def test_missing_measure_is_refused():
-    values = run_values(32768, 127, 127)
+    values = run_values(127, BALANCED, 127)
     del values["fine7"]
     with pytest.raises(bench.MeasurementError, match="fine7"):
         bench.conversion_result(values, VDD, VDD)
+
+
+# Deck
+
+def test_deck_takes_the_run_settings():
+    conversion = bench.Conversion("slew", -0.45, ripple_vpp=0.03, common_mode_shift=0.1, slew=250.0)
+    conversion.method, conversion.step_limit = "gear", 7e-9
+    text = bench.deck_text(conversion)
+    assert ".param input_fraction = -0.45\n" in text
+    assert ".param ripple_vpp = 0.03\n" in text
+    assert ".param common_mode_shift = 0.1\n" in text
+    assert ".param slew = 250.0\n" in text
+    assert ".option method=gear reltol" in text
+    assert "\ntran 1n 51.171875u 0 7e-09 uic\n" in text
+
+
+def test_deck_without_a_setting_line_is_refused():
+    template = bench.DECK.read_text().replace(".param slew = 0\n", "")
+    with pytest.raises(bench.MeasurementError, match="slew"):
+        bench.deck_text(bench.Conversion("zero", 0.0), template)
 
 
 def test_parse_values_reads_measures_and_skips_other_lines():
@@ -140,10 +226,10 @@ def test_psrr_falls_6_db_for_twice_the_shift():
 
 FAKE_NGSPICE = """#!/bin/sh
 # Stand-in for ngspice: {behaviour}
-if [ "{behaviour}" = "stalls once" ] && [ -e attempted ]; then
-    echo "ready_now = 1.2"
-    exit 0
-fi
+case "{behaviour}" in
+    "runs long") sleep 30 ;;
+    "stalls once") if [ -e attempted ]; then echo "ready_now = 1.2"; exit 0; fi ;;
+esac
 touch attempted
 echo "doAnalyses: TRAN:  Timestep too small; time = 4.88e-05"
 exit 1
@@ -161,26 +247,36 @@ def fake_environment(tmp_path, monkeypatch, behaviour):
     monkeypatch.setattr(bench, "SEQUENCER_VVP", vvp)
     monkeypatch.setenv("PATH", f"{tools}:{bench.os.environ['PATH']}")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     return tmp_path / "runs"
 
 
-def test_stalled_run_is_repeated_with_the_next_step_limit(tmp_path, monkeypatch):
+def test_stalled_run_is_repeated_with_the_next_solver_setting(tmp_path, monkeypatch):
     folder = fake_environment(tmp_path, monkeypatch, "stalls once")
     conversion = bench.Conversion("zero", 0.0)
-    bench.run_conversions([conversion], {"vdd": 1.2, "vref": 1.2}, folder, 60)
+    landed = []
+    bench.run_conversions([conversion], folder, 60, landed.append)
     assert conversion.attempts == 2
     assert (conversion.method, conversion.step_limit) == bench.SOLVERS[1]
     assert conversion.values == {"ready_now": 1.2}
+    assert landed == [conversion]
     deck = (folder / "zero" / "conversion.sp").read_text()
     assert f"method={bench.SOLVERS[1][0]} " in deck
-    assert f" 0 {bench.SOLVERS[1][1]} uic" in deck
+    assert f" 0 {bench.SOLVERS[1][1]:.3g} uic" in deck
 
 
 def test_run_that_always_stalls_is_refused(tmp_path, monkeypatch):
     folder = fake_environment(tmp_path, monkeypatch, "always stalls")
     conversion = bench.Conversion("zero", 0.0)
     with pytest.raises(bench.MeasurementError, match="every solver setting"):
-        bench.run_conversions([conversion], {"vdd": 1.2, "vref": 1.2}, folder, 60)
+        bench.run_conversions([conversion], folder, 60)
     assert conversion.attempts == len(bench.SOLVERS)
+
+
+def test_run_past_the_shared_budget_is_refused(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "runs long")
+    conversion = bench.Conversion("zero", 0.0)
+    with pytest.raises(bench.MeasurementError, match="time-out"):
+        bench.run_conversions([conversion], folder, 1)
+    assert conversion.attempts == 1
