@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/sequencer.sv
 PYTHON ?= python3
 
-.PHONY: all rtl test test-rtl test-python convert supply-ripple signoff clean
+.PHONY: all rtl test test-rtl test-python convert supply-ripple mismatch slew soa signoff clean
 
 all: rtl
 
@@ -42,8 +42,38 @@ convert: rtl
 supply-ripple: rtl
 	bash benches/run_bench.sh signoff/pyras.toml supply_ripple $(CORNER)
 
+# Long transistor runs, recorded in doc/results
+mismatch: rtl
+	bash benches/run_bench.sh benches/long_runs.toml mismatch tt --samples 4
+
+slew: rtl
+	bash benches/run_bench.sh benches/long_runs.toml slew ss_cold --samples 2
+
+soa: rtl
+	bash benches/run_bench.sh benches/long_runs.toml soa ff_hot
+
 signoff: rtl
 	signoff run signoff/pyras.toml
 
 clean:
 	rm -rf $(BUILD)
+
+# Integrator layout, drawn by Magic in batch. Magic's GDS lacks two layers of the rhigh
+# resistors, which the second step adds.
+LAYOUT_GDS := $(BUILD)/layout/integrator.gds
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p $(BUILD)/layout
+	rm -f $(LAYOUT_GDS)
+	LAYOUT_GDS=$(LAYOUT_GDS) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator.tcl \
+		</dev/null >$(BUILD)/layout/magic.log 2>&1
+	@test -s $(LAYOUT_GDS) || { echo "Magic wrote no GDS, see $(BUILD)/layout/magic.log"; exit 1; }
+	$(PYTHON) layout/resistor_layers.py $(LAYOUT_GDS)
+
+# Picture of the layout for the README, rendered by KLayout from the GDS
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON) layout/layout_png.py $(LAYOUT_GDS) doc/integrator_layout.png

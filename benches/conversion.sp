@@ -1,18 +1,26 @@
 Pyras conversion on transistors, with the sequencer in Icarus through d_cosim
 
 * Set per run
-* The converter benches rewrite these four values, the integration method and the tran line's step
-* limit. The input is a fraction of full scale (2 VREF) and moves at slew V/s, through its DC value
-* in the middle of integration.
+* The converter benches rewrite these four values, the integration method, the tran line's step
+* limit and the SOA settings below. The input is a fraction of full scale (2 VREF) and moves at slew
+* V/s, through its DC value in the middle of integration.
 .param input_fraction = 0
 .param common_mode_shift = 0
 .param ripple_vpp = 0
 .param slew = 0
-.option method=trap reltol=1e-3
+
+* Every node gets 0.1 fF to ground (cshunt), about the smallest wire a node can have. Without it
+* conversions stopped with 'timestep too small' a few ns after a clock edge, and with it the same
+* deck ran through (see the note on solver stops).
+.option method=trap reltol=1e-3 cshunt=1e-16
 
 .include header.spice
 .include cells.spice
 .include adc_core.spice
+
+* The kit's MOS models warn on every terminal pair past its limit when SWSOA is 1. The parameter
+* must follow the model library to take effect.
+.param SWSOA = 0
 
 * Timing
 .param period = 976.5625n
@@ -76,12 +84,20 @@ xcore vinp vinn vrefp vrefn vcm clk d7 d6 d5 d4 d3 d2 d1 d0 e sampin sampvo int 
 
 .control
 set noaskquit
+set soa_record = 0
 save v(ready) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(e)
 + v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(xcore.outp) v(xcore.outn) v(xcore.lsbp) v(xcore.lsbn) v(vinp) v(vinn)
 + i(vdda) i(vddd) i(vrefp) i(vcm)
+if $soa_record eq 1
+  save all
+end
 tran 1n 51.171875u 0 10n uic
+if $soa_record eq 1
+  write conversion.raw
+  listing e > expanded.txt
+end
 
 * READY and the output code in cycle 52, the coarse code on the bus during integration, the fine
 * code after cycle 51

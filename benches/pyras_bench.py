@@ -39,6 +39,7 @@ class Conversion:
     ripple_vpp: float = 0.0
     common_mode_shift: float = 0.0
     slew: float = 0.0
+    soa: bool = False
     values: dict = field(default_factory=dict)
     seconds: float = 0.0
     method: str = SOLVERS[0][0]
@@ -53,6 +54,8 @@ DECK_SETTINGS = {
     "common_mode_shift": r"^\.param common_mode_shift = .*$",
     "ripple_vpp": r"^\.param ripple_vpp = .*$",
     "slew": r"^\.param slew = .*$",
+    "swsoa": r"^\.param SWSOA = \d$",
+    "soa_record": r"^set soa_record = \d$",
     "method": r"^\.option method=\w+ ",
     "step_limit": r"^tran 1n (\S+) 0 \S+ uic$",
 }
@@ -66,6 +69,8 @@ def deck_text(conversion, template=None):
         "common_mode_shift": f".param common_mode_shift = {conversion.common_mode_shift!r}",
         "ripple_vpp": f".param ripple_vpp = {conversion.ripple_vpp!r}",
         "slew": f".param slew = {conversion.slew!r}",
+        "swsoa": f".param SWSOA = {int(conversion.soa)}",
+        "soa_record": f"set soa_record = {int(conversion.soa)}",
         "method": f".option method={conversion.method} ",
         "step_limit": None,
     }
@@ -114,40 +119,18 @@ def prepare_folder(conversion, folder):
 def run_conversions(conversions, folder, budget_s, on_finish=None):
     """Runs every conversion as its own ngspice process, side by side, each in its own folder.
 
-    A run that stops with 'Timestep too small' is run again with the next solver setting, and all
-    runs share one time budget. Every other failure, a run that fails with every setting and a run
-    still going when the budget is spent end the bench. on_finish(conversion) is called as each
-    conversion lands.
+    A run that stops with 'Timestep too small' starts again at once with the next solver setting,
+    and all runs share one time budget. Every other failure, a conversion that stops with every
+    setting and a run still going when the budget is spent end the bench. on_finish(conversion) is
+    called as each conversion lands.
     """
     if not SEQUENCER_VVP.exists():
         raise MeasurementError(f"{SEQUENCER_VVP} is missing: run make first")
     deadline = time.monotonic() + budget_s
-    pending = list(conversions)
-    for method, step_limit in SOLVERS:
-        for conversion in pending:
-            conversion.method = method
-            conversion.step_limit = step_limit
-        pending = _run_side_by_side(pending, folder, deadline, on_finish)
-        if not pending:
-            return
-    names = ", ".join(conversion.name for conversion in pending)
-    raise MeasurementError(f"{names}: timestep too small with every solver setting")
-
-
-def _run_side_by_side(conversions, folder, deadline, on_finish):
-    running = []
-    for conversion in conversions:
-        conversion.attempts += 1
-        run_folder = prepare_folder(conversion, folder)
-        log_path = run_folder / f"ngspice.{conversion.attempts}.log"
-        log = open(log_path, "w")
-        process = subprocess.Popen(["ngspice", "-b", "conversion.sp"], cwd=run_folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        running.append((conversion, process, log, log_path, time.monotonic()))
-
+    running = [_start(conversion, folder) for conversion in conversions]
     failures = []
-    stalled = []
     while running:
+        time.sleep(0.2)
         for entry in list(running):
             conversion, process, log, log_path, start = entry
             status = process.poll()
@@ -169,14 +152,29 @@ def _run_side_by_side(conversions, folder, deadline, on_finish):
                 print(f"{conversion.name}: timestep too small with {conversion.method} and a "
                       f"{conversion.step_limit * 1e9:.0f} ns step limit, after {conversion.seconds:.0f} s",
                       flush=True)
-                stalled.append(conversion)
+                if conversion.attempts == len(SOLVERS):
+                    failures.append(f"{conversion.name}: timestep too small with every solver setting")
+                else:
+                    conversion.method, conversion.step_limit = SOLVERS[conversion.attempts]
+                    running.append(_start(conversion, folder))
             else:
                 failures.append(f"{conversion.name}: ngspice ended with {status}")
-        if running:
-            time.sleep(1)
-    if failures:
-        raise MeasurementError("; ".join(failures))
-    return stalled
+        if failures:
+            for conversion, process, log, _, _ in running:
+                process.kill()
+                process.wait()
+                log.close()
+            raise MeasurementError("; ".join(failures))
+
+
+def _start(conversion, folder):
+    conversion.attempts += 1
+    run_folder = prepare_folder(conversion, folder)
+    log_path = run_folder / f"ngspice.{conversion.attempts}.log"
+    log = open(log_path, "w")
+    process = subprocess.Popen(["ngspice", "-b", "conversion.sp"], cwd=run_folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    return conversion, process, log, log_path, time.monotonic()
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
