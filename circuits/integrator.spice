@@ -2,13 +2,13 @@
 .subckt integrator TOPP TOPN OUTP OUTN VCM PH1 PH1B PH2 PH2B SUM SUMB RST RSTB VDD VSS
 
 * Bias core
-* Beta multiplier with K = 4. The unit NMOS (6/4 um) and unit PMOS (2/0.5 um) stay near weak
+* Beta multiplier with K = 4. The unit NMOS (6/4 um) and unit PMOS (4/1 um) stay near weak
 * inversion at the 0.25 uA unit current, and every mirror below copies their finger. The NMOS is
 * long because the tail's drain moves with VCM.
 XMB1 vbn vbn VSS VSS sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMB2 vbp vbn rb VSS sg13_lv_nmos w=24u l=4u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-XMB3 vbn vbp VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB4 vbp vbp VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB3 vbn vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB4 vbp vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRB rb VSS VSS rhigh w=0.5u l=62u
 
 * Start-up
@@ -23,7 +23,7 @@ XMS3 vbp su VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMB5 vbpc vbn VSS VSS sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMB6 vbpc vbpc rp VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRP VDD rp VSS rhigh w=0.5u l=142u
-XMB7 vbnc vbp VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB7 vbnc vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB8 vbnc vbnc rn VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRN rn VSS VSS rhigh w=0.5u l=173u
 
@@ -41,11 +41,12 @@ XM3 tail vbn VSS VSS sg13_lv_nmos w=96u l=4u ng=16 as=20.04p ad=18.24p ps=114.7u
 * Folding sources
 * Eight fixed units and three on the CMFB node, against the nine that the pair half and the sink
 * draw. The spare unit keeps the folding node up in reset, when the CMFB node is held at vbp.
-* Short devices keep the folding node and the CMFB node light.
-XM4 fp vbp VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM5 fn vbp VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XM12 fp cmc VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XM13 fn cmc VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* They carry as much current as the input pair, so their mismatch reaches the input almost one to
+* one. The 4/1 um unit halves their share of the offset against 2/0.5 um.
+XM4 fp vbp VDD VDD sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XM5 fn vbp VDD VDD sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XM12 fp cmc VDD VDD sg13_lv_pmos w=12u l=1u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XM13 fn cmc VDD VDD sg13_lv_pmos w=12u l=1u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
 * Cascodes and sinks
 * One unit of branch current keeps the NMOS side's output resistance high, and the long NMOS
@@ -101,12 +102,4 @@ XS15 csn PH1 OUTN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XS16 csn PH1B OUTN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XS17 csb PH1B cmc VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* Estimated wire loads
-XW1 sump VSS cparasitic c=3f
-XW2 sumn VSS cparasitic c=3f
-XW3 OUTP VSS cparasitic c=5f
-XW4 OUTN VSS cparasitic c=5f
-XW5 cmc VSS cparasitic c=2f
-XW6 fp VSS cparasitic c=2f
-XW7 fn VSS cparasitic c=2f
 .ends integrator

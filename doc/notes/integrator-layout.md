@@ -1,0 +1,122 @@
+# Integrator layout
+
+The integrator is drawn by `layout/integrator.tcl`, a Magic script that places the kit's generated
+devices and draws every wire with plain paint commands. `make layout` runs it in batch and writes
+`build/layout/integrator.gds`. Magic leaves EXTBlock and nSD out of the GDS of an rhigh resistor,
+and without them the kit's LVS finds no resistor at all, so a second step
+(`layout/resistor_layers.py`, KLayout) adds both layers 0.18 um around each resistor's poly.
+`make layout-png` renders `doc/integrator_layout.png` from the same GDS.
+
+![integrator layout](../integrator_layout.png)
+
+## Floorplan
+
+Every device is drawn in one-finger units, so a schematic device with ng fingers becomes ng units
+wired in parallel, which LVS merges back. The units sit in six rows, from the bottom:
+
+| Row | Contents |
+|---|---|
+| 1, 2 | NMOS units of 6/4 um on vbn: the 16 tail units (XM3), XMB2, XMS2, XMB1, XMB5 and the sinks XM10, XM11, with a dummy at each end |
+| 3 | input pair (XM1, XM2, two 8/2 um units each) with a dummy at each end, then XM8, XMB8, XM9 |
+| 4 | NMOS switches and XMS3 |
+| 5 | PMOS switches, the cascodes XM6, XMB6, XM7 and the start-up pull-up XMS1 (0.15/40 um) |
+| 6 | PMOS units of 2/0.5 um: XM4, XM5, XM12, XM13 and the bias units XMB3, XMB4, XMB7, with a dummy at each end |
+
+The three rhigh resistors are series chains of equal segments (XRB 4 x 15.5 um, XRP 6 x 23.665 um,
+XRN 8 x 21.625 um, all 0.5 um wide) in a block right of rows 3 and 4, where no other wire runs.
+Both ends of each chain are at the top. The capacitors sit above row 6, the two 8 x 8 um bias
+capacitors, the C_F array and the four CMFB capacitors side by side.
+
+Each row has its own guard ring: substrate taps around the NMOS rows, and an n-well with n-taps
+around the PMOS rows. The ring is tapped along both sides, and along the top and bottom every 3 um
+between the wires that cross it.
+
+## Wiring
+
+Sources and drains go up and gates go down, each on a Metal2 stub, to a Metal3 track of its net in
+the channel between two rows. Tracks of the row below sit in the lower half of a channel and gate
+tracks of the row above in the upper half, so stubs from the two rows never overlap. A net with
+tracks in more than one channel gets a Metal4 trunk, placed where it lengthens the net's tracks
+least. Each capacitor brings its bottom plate out on Metal5 and its top plate on TopMetal1 to a
+via stack, and drops on Metal4 to the top channel.
+
+The first version bundled every trunk left of the rows and ran every track from its trunk across
+the whole row. The extracted netlist then had 9.9 fF between OUTP and OUTN, 14.3 fF between cmc
+and csb and 14.7 fF between csp and csn (the CMFB's refresh capacitors are 20 fF). Three changes
+brought these down:
+
+- a signal net (sump, sumn, TOPP, TOPN, OUTP, OUTN, fp, fn, cmc, csb, csp, csn) never lies next to
+  another signal net or a clock: a supply, bias or VCM track goes between them and is stretched to
+  cover both, or else a VSS shield track,
+- trunks sit near their stubs, and two trunks of clashing nets are at least 4 um apart,
+- tracks are only as long as their stubs and trunk need.
+
+## Matching
+
+- The input pair is ABBA in one row (XM1, XM2, XM2, XM1), each unit mirrored about the middle so
+  the drain-source direction cancels too, with dummies at both ends.
+- The tail units are spread over both mirror rows. The reference XMB1 sits between the two sinks
+  XM10 and XM11 in the middle of row 1, and XMB5 between the halves of XMS2 in row 2.
+- XM4 and XM5 are in ABBA groups with XM12 and XM13 between them, and the bias units XMB3, XMB4
+  and XMB7 in the middle.
+- C_F is a 2 x 3 array, A B A over B A B (A on sump and OUTP, B on sumn and OUTN). The centroids
+  coincide along x and differ by a third of the row pitch along y. Three units a side can't share
+  a centroid exactly on a grid without dummies.
+- The CMFB capacitors are XCC1, XCR1, XCR2, XCC2 in a row, mirrored about their middle.
+
+## Results
+
+All figures come from the extracted layout (Magic, capacitance only). Sign-off is the run
+`signoff run signoff/integrator.toml`, and the OTA figures come from `signoff sim` of the ota_ac
+bench with the extracted integrator and the schematic array and comparators, the load that the
+converter's configuration will use once the integrator's layout key is set there.
+
+The cell is 93.7 by 150.9 um (14146 um^2). It is clean in the kit's KLayout DRC deck (antenna
+rules are not run), LVS matches, and the extraction holds 731 fF of wiring capacitance in all
+(integrator.wiring_fF).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Bias current, zero-current start over forced start | 1.00 | 1.00 | 1.00 |
+| Bias current, slow ramp over forced start | 1.00 | 1.00 | 1.00 |
+| Supply current after start-up (uA) | 7.24 | 3.88 | 15.28 |
+| OTA DC gain with its load (dB) | 74.4 | 76.9 | 70.5 |
+| OTA phase margin (degrees) | 79.6 | 87.1 | 79.6 |
+| CMFB loop phase margin (degrees) | 89.4 | 89.3 | 89.2 |
+
+On the schematic with the estimated wire loads the phase margin was 84.7 degrees at tt. The
+extracted folding nodes carry about 35 fF of wiring each instead of the estimated 2 fF, which lowers
+the folding pole and costs about 5 degrees. The CMFB loop gains phase margin because cmc now carries
+35 fF of wiring against the 20 fF of sensing capacitance, which lowers its loop gain.
+
+Wiring capacitance of the nets that the schematic had estimates for, from the same extraction:
+
+| Net | Estimate (fF) | Extracted, total (fF) |
+|---|---|---|
+| sump, sumn | 3, 3 | 45.9, 62.4 |
+| OUTP, OUTN | 5, 5 | 45.5, 52.9 |
+| cmc | 2 | 35.3 |
+| fp, fn | 2, 2 | 34.9, 35.9 |
+
+Most of it is to VSS and VDD. Between signal nets, the largest are OUTP to OUTN (5.6 fF), TOPN to
+sumn (5.2 fF), sump to sumn (4.9 fF) and cmc to csb (4.0 fF). A summing node to its own output adds
+to C_F and a summing node to the other output takes from it: the P side gains a net 2.4 fF and
+the N side 1.4 fF on about 93 fF, a 1 % difference between the sides. The P and N wiring is not
+mirrored, so sumn carries 16 fF more than sump, which matters little on a virtual ground.
+
+The start-up bench's deck at tt, run again with the bias nets saved, shows the bias at its final
+state within 5 us of a start from zero current: vbn 0.18 V, vbp 0.85 V, tail 0.36 V, the start-up
+node su at 10 mV (pull-down off), and both outputs at VCM in reset. The slow ramp and the forced
+start end at the same values.
+
+## Problems met
+
+- Latch-up rule LU.d: tap diffusion without contacts across the top and bottom of each ring was
+  more than 6 um from a contact. Taps now sit every 3 um along both, clear of the stubs.
+- M1.b on the small switches: the end of a source or drain stub came 0.17 um from the gate stub.
+  Both stubs now start 0.05 um past their contact centres, away from each other.
+- M3.b: a trunk's via pad next to a stub's via pad on the same track left a 0.09 um notch. Tracks
+  are now as wide as the pads (0.38 um).
+- The first shield tracks in the top channel lay above the VSS trunk's end and floated. The VSS
+  trunk now reaches every shield.
+- LVS found no rhigh: see the second step of `make layout` above.
