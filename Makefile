@@ -45,12 +45,15 @@ supply-ripple: rtl
 # Long transistor runs, recorded in doc/results
 mismatch: rtl
 	bash benches/run_bench.sh benches/long_runs.toml mismatch tt --samples 4
+	bash benches/record.sh mismatch tt
 
 slew: rtl
 	bash benches/run_bench.sh benches/long_runs.toml slew ss_cold --samples 2
+	bash benches/record.sh slew ss_cold
 
 soa: rtl
 	bash benches/run_bench.sh benches/long_runs.toml soa ff_hot
+	bash benches/record.sh soa ff_hot
 
 signoff: rtl
 	signoff run signoff/pyras.toml

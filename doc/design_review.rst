@@ -3,7 +3,8 @@ Design review of the Pyras plan
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and
 the plan and worked concrete cases through it. A second review of the plan added three cases
-(rows 12 to 14). Each row gives the failing case as it stood in the plan, the fix taken into the
+(rows 12 to 14). The first converter on transistors was then reviewed from its waveforms and by
+hand, which gave rows 15 to 21. Each row gives the failing case as it stood in the plan, the fix taken into the
 design, and the bench or test that covers it now. Where the part that carries a fix is not built
 yet, the row says so, and the part stands in ``signoff/pending``.
 
@@ -118,3 +119,64 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        ss_cold, which covers a sensor common-mode error from −0.47 V to +0.26 V.
      - ``input_common_mode``, a row of the project's own configuration: zero input converted at
        VCM − 0.1 V, VCM and VCM + 0.1 V side by side at ss_cold, code shift at most 16 LSB.
+   * - 15
+     - At -0.45 FS, tt, the bit-2 trial of the coarse SAR sat at +4.3 mV of top-plate difference.
+       The SAR comparator's kick moved the top plates by -14 and -25 mV within 0.4 ns, the
+       comparator kept the wrong sign, and coarse codes came out up to 2 LSB low. The bottom plates
+       hang on reference switches whose resistance differed between the P and N sides, so the
+       common-mode kick turned differential.
+     - serious
+     - The MSB side's reference PMOS matches its NMOS in on-resistance, so both top plates see the
+       same switch network and the kick stays common mode. The coarse code is held against the
+       ideal code of each test input.
+     - ``sar_kick`` (differential kick at three corners) and ``convert`` (``coarse_error_lsb``, the
+       project's row ``coarse_step``, at most 1 coarse LSB at every corner).
+   * - 16
+     - The residue sat at +1 coarse LSB at zero input and reached 1.8 at -0.45 FS, and with G = 8 the
+       integrator output at the loop's own limit (4 coarse LSB) needed 0.6 V at tt, past the 0.48 V
+       over which the OTA keeps 66 dB. Offsets or a moving input would overload the integrator.
+     - serious
+     - The termination units move towards the reference of a set bit during integration, so the
+       level subtracted lies half a coarse LSB above the SAR threshold and the residue is centred.
+       C_F is three units a side (G = 16/3), the fine code weighs 1.5 LSB, the output sum is kept in
+       quarter LSB and rounded once, and the datasheet's slew limit is 0.25 V/ms.
+     - ``convert`` (``vo_peak_v``, the project's row ``integrator_swing``, at most 0.48 V at every
+       corner), the sequencer testbench (ideal core with G = 16/3 and the centred level), and the
+       recorded ``make mismatch`` and ``make slew`` runs.
+   * - 17
+     - Converter conversions stopped with 'timestep too small' a few ns after a clock edge and ran
+       again with another solver setting, which cost up to twice the run time.
+     - moderate
+     - Every node of the conversion deck carries 0.1 fF (cshunt). The fallback ladder stays, and
+       every converter bench prints the runs that each conversion needed.
+     - ``convert``, ``supply_ripple`` and ``input_common_mode`` (``runs_NAME``,
+       ``conversions_rerun``); the README gives the count of the sign-off run.
+   * - 18
+     - A calibrated sum that weighs each loop bit by w_E/2 reads -0.45 FS 3 % off, because C_E is
+       measured against bit 3 and w_E is about 2048 LSB.
+     - serious
+     - Each loop bit must weigh w_E/64, with the sum in quarter LSB and rounded once.
+     - Not built yet (calibration). The design sum is already kept in quarter LSB and checked
+       against hand-worked vectors in the unit tests of the measurement code.
+   * - 19
+     - A model without the bridge error cannot agree with the transistors within 8 LSB, because the
+       bridge is the main part of the zero error on nominal capacitors.
+     - serious
+     - The model must take the LSB-side unit weight, C_E and G from a block run at its corner and
+       run noiseless for the agreement.
+     - Not built yet (model).
+   * - 20
+     - With the residue centred, zero input lands on a loop tie, and the leak makes the two outcomes
+       differ by about 3 LSB at 70 dB of OTA gain.
+     - moderate
+     - The accuracy budget carries 3 LSB for the tie. The model must carry the leak with the gain of
+       the block run.
+     - ``convert`` (``zero_error_lsb``); the model rows are not built yet.
+   * - 21
+     - The start-up bench ramped the supply slowly, which starts the bias by itself, so a dead
+       start-up circuit still read 1.00 at every corner.
+     - serious
+     - The bench also starts from the zero-current state (initial conditions on the bias nets) and
+       prints the ratio against a forced start for both starts.
+     - ``startup`` (row ``bias_startup`` and, on the drawn integrator, ``integrator_bias_startup``)
+       and the planted fault that ties the start-up pull-down's gate to VSS.

@@ -150,8 +150,20 @@ gate voltage.
 The estimate adds up to 1.40 mV (3 sigma 4.18 mV), right at the budget, and the sampled runs lie
 above it. The folding sources carry about as much current as the input devices, both in weak
 inversion, so their threshold mismatch reaches the input almost one to one, and at 8 um^2 they
-contribute more than the input pair. Making XM4, XM5, XM12 and XM13 four times larger (twice the
-width and twice the length, the same current density) would halve their share and bring the
-estimate to about 1.03 mV (3 sigma 3.1 mV). That is a change to the integrator, which also adds
-capacitance on the folding nodes, so the phase margin in both phases would have to be checked
-again with the loop-gain bench. It has not been made, and the row fails until then.
+contribute more than the input pair.
+
+### Fix
+
+The PMOS unit of the integrator went from 2/0.5 um to 4/1 um: XM4 and XM5 are now 32/1 um, XM12 and
+XM13 12/1 um, and the bias PMOS XMB3, XMB4 and XMB7 4/1 um, so every PMOS mirror still copies one
+unit at the same current density. The same 8 seeds at ss_cold, on the schematic, then gave:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| offset_mv | 0.504 | 0.882 | 3.599 | 0.207 | 0.507 | 0.688 | 0.731 | 0.838 |
+
+Sample 3 is still the worst, at 3.60 mV against 4.22 mV, and the signed values spread with a sigma
+of 1.44 mV. The loop-gain bench on the same schematic (no wire loads) read 75.3, 77.9 and 71.4 dB of
+DC gain, 79.1, 91.0 and 78.2 degrees of phase margin and 81.6, 83.2 and 81.6 degrees of common-mode
+phase margin at tt, ss_cold and ff_hot, and 72.6, 75.0 and 68.0 dB at V_o = +/-0.24 V a side, each
+a little better than before. The start-up ratios stayed at 1.000 at all three corners.

@@ -2,11 +2,12 @@
 
 The integrator is a fully differential switched-capacitor integrator around a folded-cascode OTA
 with an NMOS input pair. In the integration phase (SUM high) the array top plates reach the summing
-nodes through transmission gates and their charge moves onto the feedback capacitors (two cap_cmim
-units a side, so C_S/C_F = 8). Outside SUM the summing nodes float and the output holds V_o. A
+nodes through transmission gates and their charge moves onto the feedback capacitors (three cap_cmim
+units a side, so C_S/C_F = 16/3; the first build had two and G = 8). Outside SUM the summing nodes float and the output holds V_o. A
 switched-capacitor CMFB sets the output common mode to VCM, and a self-biased beta multiplier with
 a start-up circuit feeds everything. The schematic is `circuits/integrator.spice`, with 41 MOS,
-10 cap_cmim, 3 rhigh resistors and 7 estimated wire loads.
+12 cap_cmim and 3 rhigh resistors. It is drawn (see the note on the integrator layout), so it
+carries no estimated wire loads, and the converter simulates its extracted netlist.
 
 ## Ports
 
@@ -23,7 +24,8 @@ a start-up circuit feeds everything. The schematic is `circuits/integrator.spice
 ## OTA
 
 Everything is built from two unit devices carrying the unit current I_u (0.28 uA at tt, 0.15 uA
-at ss_cold, 0.59 uA at ff_hot). The NMOS unit is 6/4 um and the PMOS unit is 2/0.5 um, and every
+at ss_cold, 0.59 uA at ff_hot). The NMOS unit is 6/4 um and the PMOS unit is 4/1 um (2/0.5 um in the first build, changed for
+offset as the note on the integrator benches explains), and every
 mirror copies their finger width. The tail is 16 units, so each input device carries about 8 I_u,
 and each folded branch carries one unit. The small branch current is what gives the gain. The
 sg13_lv NMOS has an intrinsic gain of only 25 to 45 even at L = 4 um, so the NMOS side of the output
@@ -123,6 +125,8 @@ integrator alone allows a sensor common-mode error from at least -0.47 V up to +
 
 ## Not yet done
 
-The OTA's noise (a .noise estimate), its input offset under mismatch, the hold phase at tt, and the
-load of cycles 42 and 43 (0.5 pF of bottom plates a side in phase 1) have not been simulated. The
-benches have not been run on the cdac and strongarm cells or on an extracted layout.
+The OTA's noise (a .noise estimate), the hold phase at tt, and the load of cycles 42 and 43 (0.5 pF
+of bottom plates a side in phase 1) have not been simulated. The results table above is from the
+first build (G = 8, 2/0.5 um PMOS unit, estimated wire loads). The input offset under mismatch and
+the figures of the drawn, extracted integrator are in the notes on the integrator benches and the
+integrator layout, and in the README.
