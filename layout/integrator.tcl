@@ -123,18 +123,18 @@ lappend rows [list pmos {
     {XS9 pmos 0.5 0.13 cmc RSTB vbp} {XS12 pmos 0.15 0.13 csb PH2B vbp} {XS17 pmos 0.15 0.13 csb PH1B cmc}
 }]
 
-# Folding sources and PMOS bias units (2/0.5 um), interdigitated with the bias units in the middle
+# Folding sources and PMOS bias units (4/1 um), interdigitated with the bias units in the middle
 lappend rows [list pmos {
-    {XD7 pmos 2 0.5 VDD VDD VDD}
-    {XM4_1 pmos 2 0.5 fp vbp VDD} {XM5_1 pmos 2 0.5 fn vbp VDD} {XM5_2 pmos 2 0.5 fn vbp VDD} {XM4_2 pmos 2 0.5 fp vbp VDD}
-    {XM12_1 pmos 2 0.5 fp cmc VDD} {XM13_1 pmos 2 0.5 fn cmc VDD}
-    {XM4_3 pmos 2 0.5 fp vbp VDD} {XM5_3 pmos 2 0.5 fn vbp VDD} {XM5_4 pmos 2 0.5 fn vbp VDD} {XM4_4 pmos 2 0.5 fp vbp VDD}
-    {XM13_2 pmos 2 0.5 fn cmc VDD} {XM12_2 pmos 2 0.5 fp cmc VDD}
-    {XMB3 pmos 2 0.5 vbn vbp VDD} {XMB4 pmos 2 0.5 vbp vbp VDD} {XMB7 pmos 2 0.5 VDD vbp vbnc}
-    {XM4_5 pmos 2 0.5 VDD vbp fp} {XM5_5 pmos 2 0.5 VDD vbp fn} {XM5_6 pmos 2 0.5 VDD vbp fn} {XM4_6 pmos 2 0.5 VDD vbp fp}
-    {XM13_3 pmos 2 0.5 VDD cmc fn} {XM12_3 pmos 2 0.5 VDD cmc fp}
-    {XM4_7 pmos 2 0.5 VDD vbp fp} {XM5_7 pmos 2 0.5 VDD vbp fn} {XM5_8 pmos 2 0.5 VDD vbp fn} {XM4_8 pmos 2 0.5 VDD vbp fp}
-    {XD8 pmos 2 0.5 VDD VDD VDD}
+    {XD7 pmos 4 1 VDD VDD VDD}
+    {XM4_1 pmos 4 1 fp vbp VDD} {XM5_1 pmos 4 1 fn vbp VDD} {XM5_2 pmos 4 1 fn vbp VDD} {XM4_2 pmos 4 1 fp vbp VDD}
+    {XM12_1 pmos 4 1 fp cmc VDD} {XM13_1 pmos 4 1 fn cmc VDD}
+    {XM4_3 pmos 4 1 fp vbp VDD} {XM5_3 pmos 4 1 fn vbp VDD} {XM5_4 pmos 4 1 fn vbp VDD} {XM4_4 pmos 4 1 fp vbp VDD}
+    {XM13_2 pmos 4 1 fn cmc VDD} {XM12_2 pmos 4 1 fp cmc VDD}
+    {XMB3 pmos 4 1 vbn vbp VDD} {XMB4 pmos 4 1 vbp vbp VDD} {XMB7 pmos 4 1 VDD vbp vbnc}
+    {XM4_5 pmos 4 1 VDD vbp fp} {XM5_5 pmos 4 1 VDD vbp fn} {XM5_6 pmos 4 1 VDD vbp fn} {XM4_6 pmos 4 1 VDD vbp fp}
+    {XM13_3 pmos 4 1 VDD cmc fn} {XM12_3 pmos 4 1 VDD cmc fp}
+    {XM4_7 pmos 4 1 VDD vbp fp} {XM5_7 pmos 4 1 VDD vbp fn} {XM5_8 pmos 4 1 VDD vbp fn} {XM4_8 pmos 4 1 VDD vbp fp}
+    {XD8 pmos 4 1 VDD VDD VDD}
 }]
 
 # Resistors: series segments of rhigh (w = 0.5 um), both ends of each chain at the top. They sit

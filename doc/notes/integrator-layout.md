@@ -20,7 +20,7 @@ wired in parallel, which LVS merges back. The units sit in six rows, from the bo
 | 3 | input pair (XM1, XM2, two 8/2 um units each) with a dummy at each end, then XM8, XMB8, XM9 |
 | 4 | NMOS switches and XMS3 |
 | 5 | PMOS switches, the cascodes XM6, XMB6, XM7 and the start-up pull-up XMS1 (0.15/40 um) |
-| 6 | PMOS units of 2/0.5 um: XM4, XM5, XM12, XM13 and the bias units XMB3, XMB4, XMB7, with a dummy at each end |
+| 6 | PMOS units of 4/1 um: XM4, XM5 (eight each), XM12, XM13 (three each) and the bias units XMB3, XMB4, XMB7, with a dummy at each end |
 
 The three rhigh resistors are series chains of equal segments (XRB 4 x 15.5 um, XRP 6 x 23.665 um,
 XRN 8 x 21.625 um, all 0.5 um wide) in a block right of rows 3 and 4, where no other wire runs.
@@ -71,43 +71,62 @@ All figures come from the extracted layout (Magic, capacitance only). Sign-off i
 bench with the extracted integrator and the schematic array and comparators, the load that the
 converter's configuration will use once the integrator's layout key is set there.
 
-The cell is 93.7 by 150.9 um (14146 um^2). It is clean in the kit's KLayout DRC deck (antenna
-rules are not run), LVS matches, and the extraction holds 731 fF of wiring capacitance in all
-(integrator.wiring_fF).
+The cell is 93.7 by 152.9 um (14334 um^2). It is clean in the kit's KLayout DRC deck (antenna
+rules are not run), LVS matches, and the extraction holds 745 fF of wiring capacitance in all
+(integrator.wiring_fF). The 4/1 um PMOS unit made row 6 71 um long instead of 58 um and 2 um
+taller. The capacitor row still sets the width.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Bias current, zero-current start over forced start | 1.00 | 1.00 | 1.00 |
 | Bias current, slow ramp over forced start | 1.00 | 1.00 | 1.00 |
-| Supply current after start-up (uA) | 7.24 | 3.88 | 15.28 |
-| OTA DC gain with its load (dB) | 74.4 | 76.9 | 70.5 |
-| OTA phase margin (degrees) | 79.6 | 87.1 | 79.6 |
-| CMFB loop phase margin (degrees) | 89.4 | 89.3 | 89.2 |
+| Supply current after start-up (uA) | 7.17 | 3.91 | 14.94 |
+| OTA DC gain with its load (dB) | 75.3 | 77.8 | 71.4 |
+| OTA DC gain at full output swing (dB) | 72.4 | 74.6 | 67.7 |
+| OTA phase margin (degrees) | 76.2 | 83.4 | 76.6 |
+| CMFB loop phase margin (degrees) | 94.2 | 92.7 | 95.6 |
 
-On the schematic with the estimated wire loads the phase margin was 84.7 degrees at tt. The
-extracted folding nodes carry about 35 fF of wiring each instead of the estimated 2 fF, which lowers
-the folding pole and costs about 5 degrees. The CMFB loop gains phase margin because cmc now carries
-35 fF of wiring against the 20 fF of sensing capacitance, which lowers its loop gain.
+On the schematic, which has no wire loads, the same bench gives the same gain within 0.4 dB, but
+phase margins of 79.1, 91.0 and 78.2 degrees and CMFB margins of 81.6, 83.2 and 81.6 degrees. The
+extracted folding nodes carry about 39 fF of wiring each, which lowers the folding pole. The phase
+margin drops by 3 degrees at tt, 2 at ff_hot and 8 at ss_cold, where the OTA runs on the least
+current. The CMFB loop
+gains phase margin because cmc carries 39 fF of wiring against the 20 fF of sensing capacitance,
+which lowers its loop gain.
 
-Wiring capacitance of the nets that the schematic had estimates for, from the same extraction:
+Wiring capacitance of the OTA's sensitive nets, from the same extraction:
 
-| Net | Estimate (fF) | Extracted, total (fF) |
-|---|---|---|
-| sump, sumn | 3, 3 | 45.9, 62.4 |
-| OUTP, OUTN | 5, 5 | 45.5, 52.9 |
-| cmc | 2 | 35.3 |
-| fp, fn | 2, 2 | 34.9, 35.9 |
+| Net | Extracted, total (fF) |
+|---|---|
+| sump, sumn | 46.8, 62.9 |
+| OUTP, OUTN | 45.6, 53.5 |
+| cmc | 38.7 |
+| fp, fn | 38.4, 39.2 |
 
-Most of it is to VSS and VDD. Between signal nets, the largest are OUTP to OUTN (5.6 fF), TOPN to
-sumn (5.2 fF), sump to sumn (4.9 fF) and cmc to csb (4.0 fF). A summing node to its own output adds
-to C_F and a summing node to the other output takes from it: the P side gains a net 2.4 fF and
-the N side 1.4 fF on about 93 fF, a 1 % difference between the sides. The P and N wiring is not
-mirrored, so sumn carries 16 fF more than sump, which matters little on a virtual ground.
+Most of it is to VSS, VDD and the decoupled bias nets (sumn has 12.2 fF to vbp). Between signal
+nets, the largest are OUTP to OUTN (5.6 fF), TOPN to sumn (5.2 fF), sump to sumn (4.8 fF) and
+cmc to csb (4.0 fF). A summing node to its own output adds to C_F and a summing node to the
+other output takes from it: the P side gains a net 2.4 fF and the N side 1.4 fF on about 93 fF,
+a 1 % difference between the sides. The P and N wiring is not mirrored, so sumn carries 16 fF
+more than sump, which matters little on a virtual ground.
 
 The start-up bench's deck at tt, run again with the bias nets saved, shows the bias at its final
-state within 5 us of a start from zero current: vbn 0.18 V, vbp 0.85 V, tail 0.36 V, the start-up
+state within 5 us of a start from zero current: vbn 0.18 V, vbp 0.86 V, tail 0.36 V, the start-up
 node su at 10 mV (pull-down off), and both outputs at VCM in reset. The slow ramp and the forced
 start end at the same values.
+
+## Planted faults
+
+Both faults are caught in the sign-off run above.
+
+| Fault | Caught by |
+|---|---|
+| One C_F unit (XCF2) on sumn instead of sump, in the layout only | LVS |
+| The gate of the start-up pull-down XMS3 on VSS, in the schematic and the layout alike | the start-up row at ss_cold |
+
+With XMS3's gate on VSS, LVS still matches. At tt and ff_hot leakage starts the bias before the
+bench measures (ratio 1.00), but at ss_cold the zero-current start still draws 0.33 nA against
+3.91 uA after the forced start (ratio 8.5e-5).
 
 ## Problems met
 
