@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all rtl test test-rtl test-python convert supply-ripple mismatch slew soa signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/rtl/sequencer_cosim.vvp $(BUILD)/rtl/sequencer.json
 
@@ -36,26 +36,26 @@ test-python:
 
 # One corner of the converter benches while designing
 CORNER ?= tt
-convert: rtl
+convert: rtl layout
 	bash benches/run_bench.sh signoff/pyras.toml convert $(CORNER)
 
-supply-ripple: rtl
+supply-ripple: rtl layout
 	bash benches/run_bench.sh signoff/pyras.toml supply_ripple $(CORNER)
 
 # Long transistor runs, recorded in doc/results
-mismatch: rtl
+mismatch: rtl layout
 	bash benches/run_bench.sh benches/long_runs.toml mismatch tt --samples 4
 	bash benches/record.sh mismatch tt
 
-slew: rtl
+slew: rtl layout
 	bash benches/run_bench.sh benches/long_runs.toml slew ss_cold --samples 2
 	bash benches/record.sh slew ss_cold
 
-soa: rtl
+soa: rtl layout
 	bash benches/run_bench.sh benches/long_runs.toml soa ff_hot
 	bash benches/record.sh soa ff_hot
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/pyras.toml
 
 clean:
