@@ -120,16 +120,18 @@ XMOFN VO VOS bottom_fifth VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.0
 XMOFP VO VOSB bottom_fifth VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Reference switches
-* Near the rails even minimum devices give a few kOhm, so tau stays near 1 ns. Only the 8 C_u groups
-* get a wider PMOS. On the sampling groups the PMOS is 0.3 um long, which cuts its leakage into the
-* input by three at ff_hot.
-XMR7P VREFP RPB7 bottom7 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Near the rails even minimum devices give a few kOhm, so tau stays near 1 ns. On the MSB side the
+* PMOS matches the NMOS in on-resistance (1.4 um by 0.3 um against 0.15 um by 0.13 um, within 10 %
+* at every corner). The comparator's kick then meets the same switch network on both top plates,
+* whichever reference a bit is on, so it stays common mode. The 0.3 um length of these PMOS cuts
+* their leakage into the input by three at ff_hot.
+XMR7P VREFP RPB7 bottom7 VDD sg13_lv_pmos w=1.4u l=0.3u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XMR7N VREFN RN7 bottom7 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMR6P VREFP RPB6 bottom6 VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR6P VREFP RPB6 bottom6 VDD sg13_lv_pmos w=1.4u l=0.3u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XMR6N VREFN RN6 bottom6 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMR5P VREFP RPB5 bottom5 VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR5P VREFP RPB5 bottom5 VDD sg13_lv_pmos w=1.4u l=0.3u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XMR5N VREFN RN5 bottom5 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMR4P VREFP RPB4 bottom4 VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMR4P VREFP RPB4 bottom4 VDD sg13_lv_pmos w=1.4u l=0.3u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XMR4N VREFN RN4 bottom4 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMR3P VREFP RPB3 bottom3 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMR3N VREFN RN3 bottom3 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
