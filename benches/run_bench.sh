@@ -8,6 +8,8 @@ config=${1:?config} bench=${2:?bench} corner=${3:?corner}
 shift 3
 out=build/sim/$bench-$corner
 
+# A log left by an earlier run must not be shown as this one's
+rm -rf "$out" "$out.signoff.log"
 mkdir -p build/sim
 signoff sim "$config" "$bench" --corner "$corner" --out "$out" "$@" > "$out.signoff.log" 2>&1 &
 signoff_pid=$!
