@@ -8,11 +8,7 @@ Pyras conversion on transistors, with the sequencer in Icarus through d_cosim
 .param common_mode_shift = 0
 .param ripple_vpp = 0
 .param slew = 0
-
-* Every node gets 0.1 fF to ground (cshunt), about the smallest wire a node can have. Without it
-* conversions stopped with 'timestep too small' a few ns after a clock edge, and with it the same
-* deck ran through (see the note on solver stops).
-.option method=trap reltol=1e-3 cshunt=1e-16
+.option method=trap reltol=1e-3
 
 .include header.spice
 .include cells.spice

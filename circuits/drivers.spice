@@ -103,7 +103,16 @@ XLO0 LO0 D0 MID5B HI0 VDDD VSS sg13g2_nor3_1
 XLOB0 LOB0 LO0 VDDD VSS sg13g2_inv_1
 
 * Comparator clocks
-XCKSAR CKSAR PH2B INT VDDD VSS sg13g2_nor2_1
+* The SAR comparator evaluates only for the first 25 to 30 ns of phase 2 and its set-reset latch
+* holds the decision until the clock edge. Left in its decided state, the input device on the high
+* top plate sits in deep triode, and its gate current drained 15 fC from that plate in one phase 2
+* at ff_hot, which moved the coarse code by two. A current-starved inverter on PH2 ends the window.
+XMWP window PH2 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWN window PH2 starve VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWS starve VDDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 1.4 uA at tt
+XCW window VSS cap_cmim w=6u l=6u $ 55 fF, so the window falls through mid-rail about 26 ns after PH2
+XWINE window_end window VDDD VSS sg13g2_inv_1
+XCKSAR CKSAR PH2B INT window_end VDDD VSS sg13g2_nor3_1
 * The loop comparator resets only in the first few ns of each cycle, before phase 1 starts, and
 * holds its decision through phase 2. Its reset kicks the integrator output by about 0.4 V in
 * common mode, which the OTA must not see while it integrates.

@@ -31,7 +31,9 @@ Each plate group has its own node and switches:
 
 The switches near the rails are small, because even a minimum device gives a few kOhm there and the
 plates settle with a tau near 1 ns. The PMOS of the sampling groups is 0.3 um long, which cuts its
-leakage into the input by three at ff_hot. Near VCM only the NMOS conducts at ss_cold, so the VCM
+leakage into the input by three at ff_hot, and 1.4 um wide, so that it matches the NMOS in
+on-resistance and the SAR comparator's kick reaches both top plates alike (see the note on SAR
+comparator kickback; the figures in this note's tables were taken before that change). Near VCM only the NMOS conducts at ss_cold, so the VCM
 switches and the reset switches are sized on their NMOS (2 um on the 8 C_u groups and on the
 resets, about 30 kOhm at ss_cold). The VO switches serve the fine SAR, which needs only about
 10 bits, and are kept small.
