@@ -3,34 +3,35 @@
 In the last sign-off run of the first converter, 4 of the 6 non-zero-input conversions at tt and
 ss_cold stopped with 'timestep too small' (a step of 1.25e-20 s) 7 to 10 ns after a clock edge, and
 ran again with the next solver setting. A stopped run costs its whole run time again, so one code took
-up to 752 s. The first run of the reworked deck (`benches/conversion.sp`, G = 16/3, centred residue)
-showed the same thing: at tt the -0.45 FS conversion stopped at 33.21 us, 7 ns after the falling
-clock edge of cycle 34, where PH2 rises and the summing-node, termination and loop switches close
-together. ngspice gives no cause ('cause unrecorded').
+up to 752 s. The reworked deck (`benches/conversion.sp`, G = 16/3, centred residue, extracted
+integrator) does the same. ngspice names no node or device ('cause unrecorded').
 
-## Attempts
+## Three attempts at the cause
 
-Each attempt reran the stopped deck (tt, -0.45 FS, trapezoidal, 10 ns step limit, reltol 1e-3) with
-one change, side by side.
+Each attempt reran stopped decks with one change. An unchanged copy of a stopped deck stops again at
+the same time point (the tt zero-input deck at 11.73 us, the ss_cold ramp deck at 17 ns, during the
+supply ramp), so the stops are repeatable.
 
-| # | Change to the stopped deck | Result |
+| # | Change | Result |
 |---|---|---|
-| 1 | `.option cshunt=1e-16`, which puts 0.1 fF from each of the deck's 363 nodes to ground | ran through in one run, code 3284 |
-| 2 | Gear integration (order 2), 10 ns step limit, no cshunt | ran through in one run, code 3279 |
-| 3 | The benches' own ladder: Gear with a 13 ns limit | ran through, code 3279, after the stopped run |
+| 1 | `.option cshunt=1e-16`, 0.1 fF from each of the deck's 363 nodes to ground, against a node with no capacitance of its own | The first stopped deck (tt, -0.45 FS, stop at 33.21 us) ran through. With cshunt in every deck, 4 of the next 7 first runs stopped (tt zero and +0.45 FS, the ff_hot SOA run, one ss_cold ramp at 17 ns), and the same decks without cshunt ran past those points. cshunt was taken out. |
+| 2 | The delay line's rppd resistors (r3_cmc, which printed 'V(i1,c) voltage is greater than specified by vmax' next to several stops) replaced by ideal resistors of the same value, in copies of two stopped decks, as a diagnosis only | The tt deck ran through. The ss_cold deck stopped at 0.50 us instead of 17 ns. The resistors are not the whole cause. |
+| 3 | reltol 1e-4 in place of 1e-3 on the stopped tt deck | Ran through, in 1.7 times the run time (22 min against 13 min on a loaded machine). Gear at a 10 or 13 ns step limit also ran through decks that stopped with the trapezoidal method, and stopped on others. |
 
-Earlier runs, recorded in the note on simulation time, had also seen Gear stop once at 10 ns, and
-the design review had seen rshunt, xmu = 0.4 and gmin = 1e-11 stop while reltol = 1e-4 ran through
-at 1.8 times the run time. Trapezoidal steps ring by about 2 mV on standard-cell output nodes near
-the stops, which points at a node that carries almost no capacitance of its own. cshunt gives every
-node the 0.1 fF that any wire has, costs nothing in run time, and changes the LSB nodes' capacitance
-by about 0.013 % (0.3 LSB of bridge error), so the deck now carries it. The fallback ladder stays,
-and every converter bench prints the runs that each conversion needed (`runs_NAME`) and the count of
-conversions that needed more than one (`conversions_rerun`).
+Every change tried moves the stop or removes it on one deck, and none removes it on all. We read that
+as a Newton failure that any small change of the time steps avoids or shifts, not as one node or one
+model. The cause was not found.
 
-## What is left
+## What the benches do
 
-Codes of the same conversion moved by up to 5 LSB between the trapezoidal and the Gear runs (3284
-against 3279), and the peak settled V_o by 20 mV. That is the solver's own scatter at reltol 1e-3,
-well inside the converter rows, but it sets a floor of a few LSB on the agreement between any two
-transistor runs. The node that lacks capacitance was not identified.
+The fallback ladder stays: a conversion that stops starts again at once with the next setting
+(trapezoidal at 10 ns, Gear at 13 and 7 ns, trapezoidal at 13 and 7 ns), side by side with the
+others, and all runs of a bench share one time budget. Every converter bench prints the runs that each
+conversion needed (`runs_NAME`) and the count of conversions that needed more than one
+(`conversions_rerun`), and the README gives the count of the sign-off run. reltol 1e-4 would likely
+cut the reruns but costs 1.7 times the run time of every conversion, which the sign-off time can't
+carry with three corners.
+
+Codes of the same conversion move by up to 5 LSB between a trapezoidal and a Gear run (3284 against
+3279 at -0.45 FS, tt). That is the solver's own scatter at reltol 1e-3, well inside the converter
+rows, but it sets a floor of a few LSB on the agreement between any two transistor runs.
