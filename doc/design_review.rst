@@ -127,8 +127,10 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        common-mode kick turned differential.
      - serious
      - The MSB side's reference PMOS matches its NMOS in on-resistance, so both top plates see the
-       same switch network and the kick stays common mode. The coarse code is held against the
-       ideal code of each test input.
+       same switch network and the kick stays common mode. The SAR comparator evaluates only for
+       the first 25 to 30 ns of phase 2, because in its decided state its gate current drained the
+       high top plate by two coarse LSB at ff_hot. The coarse code is held against the ideal code
+       of each test input.
      - ``sar_kick`` (differential kick at three corners) and ``convert`` (``coarse_error_lsb``, the
        project's row ``coarse_step``, at most 1 coarse LSB at every corner).
    * - 16
