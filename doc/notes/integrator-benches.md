@@ -88,11 +88,12 @@ digits.
 
 ### Planted fault
 
-`tests/faults/integrator_startup_disconnected.patch` ties XMS3's gate to VSS. The fault entry
-expects `spec:bias_startup` to fail. With the patch the row reads 0.00009 and 1.000 at ss_cold and
-fails, and it passes at tt and ff_hot. Without the patch it passes at every corner. A faults run
-checks every spec row on a clean copy first, the converter benches included, so the row was
-checked here with `signoff sim` on a patched copy of the project.
+`tests/faults/integrator_startup_disconnected.patch` ties XMS3's gate to VSS in both the schematic
+and the layout script, so LVS still matches and only the start-up bench can catch it. It is a
+`[[fault]]` of `signoff/integrator.toml` and must fail `spec:integrator_bias_startup`, which runs on
+the extracted integrator. With the patch the row reads 0.00009 at ss_cold and fails, and it passes at
+tt and ff_hot, where leakage starts the bias. The "without" columns above came from the first form of
+the patch, which changed the schematic alone, run with `signoff sim` on a patched copy.
 
 ## OTA offset
 
