@@ -8,7 +8,7 @@ Pyras conversion on transistors, with the sequencer in Icarus through d_cosim
 .param common_mode_shift = 0
 .param ripple_vpp = 0
 .param slew = 0
-.option method=trap reltol=1e-3
+.option method=gear reltol=1e-3
 
 .include header.spice
 .include cells.spice
@@ -89,7 +89,7 @@ save v(ready) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(e)
 if $soa_record eq 1
   save all
 end
-tran 1n 51.171875u 0 10n uic
+tran 1n 51.171875u 0 13n uic
 if $soa_record eq 1
   write conversion.raw
   listing e > expanded.txt

@@ -25,7 +25,8 @@ CODE_CENTRE = 127
 INTEGRATION_CYCLES = range(10, 42)
 
 # Integration methods and step limits, tried in turn when ngspice stops with 'Timestep too small'
-SOLVERS = (("trap", 10e-9), ("gear", 13e-9), ("gear", 7e-9), ("trap", 13e-9), ("trap", 7e-9))
+# Gear first: it stopped on 1 of 6 conversions where the trapezoidal method stopped on 13 of 24.
+SOLVERS = (("gear", 13e-9), ("trap", 10e-9), ("gear", 7e-9), ("trap", 13e-9), ("trap", 7e-9))
 
 
 class MeasurementError(Exception):

@@ -24,9 +24,11 @@ model. The cause was not found.
 
 ## What the benches do
 
-The fallback ladder stays: a conversion that stops starts again at once with the next setting
-(trapezoidal at 10 ns, Gear at 13 and 7 ns, trapezoidal at 13 and 7 ns), side by side with the
-others, and all runs of a bench share one time budget. Every converter bench prints the runs that each
+Over the runs of this work the trapezoidal method at a 10 ns step limit stopped on 13 of 24 first
+runs, and Gear at 13 ns on 1 of 6, so the benches now start with Gear. The fallback ladder stays: a
+conversion that stops starts again at once with the next setting (Gear at 13 ns, trapezoidal at
+10 ns, Gear at 7 ns, trapezoidal at 13 and 7 ns), side by side with the others, and all runs of a
+bench share one time budget. Every converter bench prints the runs that each
 conversion needed (`runs_NAME`) and the count of conversions that needed more than one
 (`conversions_rerun`), and the README gives the count of the sign-off run. reltol 1e-4 would likely
 cut the reruns but costs 1.7 times the run time of every conversion, which the sign-off time can't
