@@ -5,7 +5,7 @@ from pathlib import Path
 import pyras_bench as bench
 import terminal_voltages
 
-BUDGET_S = 40 * 60
+BUDGET_S = 60 * 60
 WORST_SHOWN = 10
 
 

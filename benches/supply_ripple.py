@@ -2,7 +2,7 @@
 
 import pyras_bench as bench
 
-BUDGET_S = 40 * 60
+BUDGET_S = 60 * 60
 RIPPLE_VPP = 0.030
 
 
