@@ -65,7 +65,10 @@ VCM + 0.1 V of input common mode reads 32730, 32770 and 32813 at ss_cold, a shif
 (a stretch row, 3 to 4 LSB of code shift against the row's 16). Both move the summing nodes in
 common mode, and the drawn summing-node and top-plate wiring is not mirrored (sumn carries 16 fF
 more than sump, and 12 fF to the bias line vbp). We read the two misses as common mode turned
-differential by that asymmetry. @@ICMCHECK@@
+differential by that asymmetry.
+The same input common-mode bench on the integrator's schematic read 32767 at VCM and 32765 at
+VCM + 0.1 V, so the drawn wiring is the cause (doc/notes/integrator-layout-common-mode.md). The row
+stands in `signoff/pending` until the wiring is mirrored.
 
 The whole run took 65 minutes on 8 cores, past the 45 minutes aimed at. One conversion now takes
 about 1,000 s with nine side by side (about 330 s on the first build). The extracted integrator adds
