@@ -67,7 +67,7 @@ common mode, and the drawn summing-node and top-plate wiring is not mirrored (su
 more than sump, and 12 fF to the bias line vbp). We read the two misses as common mode turned
 differential by that asymmetry.
 The same input common-mode bench on the integrator's schematic read 32767 at VCM and 32765 at
-VCM + 0.1 V, so the drawn wiring is the cause (doc/notes/integrator-layout-common-mode.md). The row
+VCM + 0.1 V, which points at the drawn wiring (doc/notes/integrator-layout-common-mode.md). The row
 stands in `signoff/pending` until the wiring is mirrored.
 
 The whole run took 65 minutes on 8 cores, past the 45 minutes aimed at. One conversion now takes
