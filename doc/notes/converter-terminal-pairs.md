@@ -17,6 +17,7 @@ while its inputs move, is the change to try, followed by the drivers' timing che
 
 ## Array
 
-N-side array switches reach 1.615 to 1.619 V (Vsb of XMR4N, XMO4N, XMR5N, XMO5N), from bottom plates
-pushed a little below VSS while they float between two switches. The input switches, which saw
+N-side array switches reach 1.615 to 1.619 V (Vsb or Vgs of XMR4N, XMO4N, XMR5N, XMO5N): the N-side
+plates of bits 4 and 5 reach 1.619 and 1.615 V, about 0.3 V above the supply, for a few time points
+while they float between two switches. The input switches, which saw
 1.62 V in the first build, no longer appear among the worst ten.
