@@ -128,9 +128,21 @@ def run_conversions(conversions, folder, budget_s, on_finish=None):
     if not SEQUENCER_VVP.exists():
         raise MeasurementError(f"{SEQUENCER_VVP} is missing: run make first")
     deadline = time.monotonic() + budget_s
-    running = [_start(conversion, folder) for conversion in conversions]
+    running = []
+    try:
+        running += [_start(conversion, folder) for conversion in conversions]
+        _watch(running, folder, deadline, on_finish)
+    finally:
+        # A refusal, a failed run or an interrupt must not leave ngspice processes behind
+        for _, process, log, _, _ in running:
+            process.kill()
+            process.wait()
+            log.close()
+
+
+def _watch(running, folder, deadline, on_finish):
     failures = []
-    while running:
+    while running and not failures:
         time.sleep(0.2)
         for entry in list(running):
             conversion, process, log, log_path, start = entry
@@ -160,12 +172,8 @@ def run_conversions(conversions, folder, budget_s, on_finish=None):
                     running.append(_start(conversion, folder))
             else:
                 failures.append(f"{conversion.name}: ngspice ended with {status}")
-        if failures:
-            for conversion, process, log, _, _ in running:
-                process.kill()
-                process.wait()
-                log.close()
-            raise MeasurementError("; ".join(failures))
+    if failures:
+        raise MeasurementError("; ".join(failures))
 
 
 def _start(conversion, folder):

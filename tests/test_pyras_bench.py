@@ -228,6 +228,7 @@ FAKE_NGSPICE = """#!/bin/sh
 # Stand-in for ngspice: {behaviour}
 case "{behaviour}" in
     "runs long") sleep 30 ;;
+    "one lands") if [ "$(basename "$PWD")" = "fast" ]; then echo "ready_now = 1.2"; exit 0; fi; sleep 30 ;;
     "stalls once") if [ -e attempted ]; then echo "ready_now = 1.2"; exit 0; fi ;;
 esac
 touch attempted
@@ -280,3 +281,17 @@ def test_run_past_the_shared_budget_is_refused(tmp_path, monkeypatch):
     with pytest.raises(bench.MeasurementError, match="time-out"):
         bench.run_conversions([conversion], folder, 1)
     assert conversion.attempts == 1
+
+
+def test_a_refused_conversion_stops_the_others(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "one lands")
+    fast, slow = bench.Conversion("fast", 0.0), bench.Conversion("slow", 0.0)
+
+    def refuse(conversion):
+        raise bench.MeasurementError(f"{conversion.name} refused")
+
+    start = bench.time.monotonic()
+    with pytest.raises(bench.MeasurementError, match="fast refused"):
+        bench.run_conversions([fast, slow], folder, 60, refuse)
+    assert bench.time.monotonic() - start < 20
+    assert slow.values == {}
