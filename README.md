@@ -29,7 +29,9 @@ comparators and drivers are schematics with estimated wire loads.
 Source: the run `bash .ci/run` on a clean clone of 2026-12-20 (commit "Converter benches start with
 Gear at 13 ns"), which ran `signoff run` on both configurations. `signoff/integrator.toml` ended
 SIGNOFF PASS. `signoff/pyras.toml` ended SIGNOFF FAIL on the row input_common_mode, which the drawn
-integrator missed (below) and which now stands in `signoff/pending`, so the verdict is SIGNOFF OPEN.
+integrator missed (below). That row now stands in `signoff/pending`, with which the verdict becomes
+SIGNOFF OPEN; the run was not repeated after the pending row and a longer time budget for the
+converter benches were added.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -65,17 +67,17 @@ VCM + 0.1 V of input common mode reads 32730, 32770 and 32813 at ss_cold, a shif
 (a stretch row, 3 to 4 LSB of code shift against the row's 16). Both move the summing nodes in
 common mode, and the drawn summing-node and top-plate wiring is not mirrored (sumn carries 16 fF
 more than sump, and 12 fF to the bias line vbp). We read the two misses as common mode turned
-differential by that asymmetry.
-The same input common-mode bench on the integrator's schematic read 32767 at VCM and 32765 at
+differential by that asymmetry. The same input common-mode bench on the integrator's schematic read 32767 at VCM and 32765 at
 VCM + 0.1 V, which points at the drawn wiring (doc/notes/integrator-layout-common-mode.md). The row
 stands in `signoff/pending` until the wiring is mirrored.
 
 The whole run took 65 minutes on 8 cores, past the 45 minutes aimed at. One conversion now takes
 about 1,000 s with nine side by side (about 330 s on the first build). The extracted integrator adds
 about 480 capacitors, and the benches now start with Gear, which stopped less often than the
-trapezoidal method but ran about a third longer on the same deck. The two were not timed apart. Seven of the eighteen conversions stopped with
-'timestep too small' once and finished on their second run, so no conversion needed a third. The
-note on solver stops gives the three attempts at the cause, which was not found.
+trapezoidal method but ran about a third longer on the same deck. The two were not timed apart.
+Seven of the eighteen conversions stopped with 'timestep too small' once and finished on their
+second run, so no conversion needed a third. The note on solver stops gives the three attempts at
+the cause, which was not found.
 
 
 ## Long runs
