@@ -2,14 +2,12 @@
 
 import pyras_bench as bench
 
-BUDGET_S = 60 * 60
-
 
 def main():
     try:
         corner, folder = bench.corner_from_environment()
         conversions = [bench.Conversion(name, fraction) for name, fraction in bench.TEST_INPUTS.items()]
-        results = bench.convert(conversions, corner, folder, BUDGET_S)
+        results = bench.convert(conversions, corner, folder)
         figures = bench.code_figures({name: result["code"] for name, result in results.items()})
         power = bench.power_uw(next(c for c in conversions if c.name == "zero").values, corner)
     except bench.MeasurementError as error:

@@ -2,7 +2,6 @@
 
 import pyras_bench as bench
 
-BUDGET_S = 60 * 60
 RANGE_V = 0.1
 
 
@@ -12,7 +11,7 @@ def main():
         conversions = [bench.Conversion("centre", 0.0),
                        bench.Conversion("low", 0.0, common_mode_shift=-RANGE_V),
                        bench.Conversion("high", 0.0, common_mode_shift=RANGE_V)]
-        results = bench.convert(conversions, corner, folder, BUDGET_S)
+        results = bench.convert(conversions, corner, folder)
         for result in results.values():
             bench.check_zero(result["code"])
     except bench.MeasurementError as error:

@@ -24,6 +24,9 @@ GAIN = 16 / 3
 CODE_CENTRE = 127
 INTEGRATION_CYCLES = range(10, 42)
 
+# Time for all runs of one bench, reruns included
+BUDGET_S = 60 * 60
+
 # Integration methods and step limits, tried in turn when ngspice stops with 'Timestep too small'
 # Gear first: it stopped on 1 of 6 conversions where the trapezoidal method stopped on 13 of 24.
 SOLVERS = (("gear", 13e-9), ("trap", 10e-9), ("gear", 7e-9), ("trap", 13e-9), ("trap", 7e-9))
@@ -263,7 +266,7 @@ def conversion_result(values, vdd, vref):
             "unquantized": unquantized}
 
 
-def convert(conversions, corner, folder, budget_s):
+def convert(conversions, corner, folder, budget_s=BUDGET_S):
     """Runs the conversions side by side and reads each; any conversion without a result ends the bench.
 
     Each conversion is printed as it lands, with its code, run time and the runs that it needed.

@@ -2,7 +2,6 @@
 
 import pyras_bench as bench
 
-BUDGET_S = 60 * 60
 SLEW_V_PER_S = 250.0
 
 
@@ -10,7 +9,7 @@ def main():
     try:
         corner, folder = bench.corner_from_environment()
         conversions = [bench.Conversion("ramp", 0.0, slew=SLEW_V_PER_S)]
-        results = bench.convert(conversions, corner, folder, BUDGET_S)
+        results = bench.convert(conversions, corner, folder)
         bench.check_zero(results["ramp"]["code"])
     except bench.MeasurementError as error:
         bench.fail(str(error))

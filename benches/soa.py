@@ -5,7 +5,6 @@ from pathlib import Path
 import pyras_bench as bench
 import terminal_voltages
 
-BUDGET_S = 60 * 60
 WORST_SHOWN = 10
 
 
@@ -13,7 +12,7 @@ def main():
     try:
         corner, folder = bench.corner_from_environment()
         conversion = bench.Conversion("minus", -0.45, soa=True)
-        results = bench.convert([conversion], corner, folder, BUDGET_S)
+        results = bench.convert([conversion], corner, folder)
         run_folder = Path(folder) / conversion.name
         log = (run_folder / f"ngspice.{conversion.attempts}.log").read_text(errors="replace")
         devices = terminal_voltages.mos_devices((run_folder / "expanded.txt").read_text(errors="replace"))

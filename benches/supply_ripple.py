@@ -2,7 +2,6 @@
 
 import pyras_bench as bench
 
-BUDGET_S = 60 * 60
 RIPPLE_VPP = 0.030
 
 
@@ -10,7 +9,7 @@ def main():
     try:
         corner, folder = bench.corner_from_environment()
         conversions = [bench.Conversion("clean", 0.0), bench.Conversion("ripple", 0.0, ripple_vpp=RIPPLE_VPP)]
-        results = bench.convert(conversions, corner, folder, BUDGET_S)
+        results = bench.convert(conversions, corner, folder)
         bench.check_zero(results["clean"]["code"])
     except bench.MeasurementError as error:
         bench.fail(str(error))
