@@ -47,6 +47,11 @@ proc topvia {x y} {
     via 4 $x $y
 }
 
+proc add_unique {listname item} {
+    upvar $listname l
+    if {[lsearch -exact $l $item] < 0} { lappend l $item }
+}
+
 # Generated cells, one per parameter set, placed by their own origin
 array set cell_def {}
 proc place {kind parameters x y name} {
@@ -114,13 +119,14 @@ lappend rows [list nmos {
     {XS6 nmos 1 0.13 VCM RST OUTN} {XS8 nmos 1 0.13 VCM RST sumn} {XS3 nmos 4 0.13 sumn SUM TOPN}
 }]
 
-# PMOS switches, cascodes and the start-up pull-up
+# PMOS switches and cascodes, mirrored about XMB6, with the CMFB switches on the left and the
+# start-up pull-up on the right
 lappend rows [list pmos {
-    {XMS1 pmos 0.15 40 su VSS VDD}
+    {XS9 pmos 0.5 0.13 cmc RSTB vbp} {XS12 pmos 0.15 0.13 csb PH2B vbp} {XS17 pmos 0.15 0.13 csb PH1B cmc}
     {XS2 pmos 4 0.13 TOPP SUMB sump} {XS14 pmos 0.3 0.13 OUTP PH1B csp}
     {XM6 pmos 4 1 OUTP vbpc fp} {XMB6 pmos 4 1 vbpc vbpc rp} {XM7 pmos 4 1 fn vbpc OUTN}
     {XS16 pmos 0.3 0.13 csn PH1B OUTN} {XS4 pmos 4 0.13 sumn SUMB TOPN}
-    {XS9 pmos 0.5 0.13 cmc RSTB vbp} {XS12 pmos 0.15 0.13 csb PH2B vbp} {XS17 pmos 0.15 0.13 csb PH1B cmc}
+    {XMS1 pmos 0.15 40 su VSS VDD}
 }]
 
 # Folding sources and PMOS bias units (4/1 um), interdigitated with the bias units in the middle
@@ -149,22 +155,104 @@ set resistor_rows {3 4}
 # Capacitors: {name w top bottom column level}. C_F is A B A over B A B, so both sides share a
 # centroid along x, and the CMFB pairs mirror about their middle.
 set capacitors {
-    {XCBN 8 vbn VSS 0 0} {XCBP 8 vbp VDD 1 0}
-    {XCF1 4.5 sump OUTP 2 0} {XCF4 4.5 sumn OUTN 3 0} {XCF2 4.5 sump OUTP 4 0}
-    {XCF5 4.5 sumn OUTN 2 1} {XCF3 4.5 sump OUTP 3 1} {XCF6 4.5 sumn OUTN 4 1}
+    {XCF1 4.5 sump OUTP 0 0} {XCF4 4.5 sumn OUTN 1 0} {XCF2 4.5 sump OUTP 2 0}
+    {XCF5 4.5 sumn OUTN 0 1} {XCF3 4.5 sump OUTP 1 1} {XCF6 4.5 sumn OUTN 2 1}
+    {XCBN 8 vbn VSS 3 0} {XCBP 8 vbp VDD 4 0}
     {XCC1 2.6 cmc OUTP 5 0} {XCR1 3.6 csb csp 6 0} {XCR2 3.6 csb csn 7 0} {XCC2 2.6 cmc OUTN 8 0}
 }
 
 set track_pitch 0.8
 set device_gap 1.0
 
+# Mirror axis
+#
+# The summing nodes and top plates are drawn as mirror images about the middle of C_F, so that a
+# common-mode step on them meets the same capacitance on both sides. Each entry is {P N offset}.
+# The trunks sit at the offset either side of the axis, the tracks lie between VSS shields, and
+# other trunks keep out of the band around them.
+set mirrored {{sump sumn 5.9} {TOPP TOPN 7.2}}
+set mirror_keep_out 4.0
+
+# Devices whose midpoint is placed on the axis, one pair a row
+set axis_pairs {{XM1_1 XM1_2} {XS1 XS3} {XS2 XS4}}
+
+proc mirror_pair {net} {
+    foreach pair $::mirrored {
+        if {$net in [lrange $pair 0 1]} { return $pair }
+    }
+    return ""
+}
+
+# Capacitor columns along x: plate width and the space left of it. The wide space after C_F
+# keeps the bias capacitor's drop 5 um from the N-side drops of C_F, as clear as the P side.
+set column_width {5.7 5.7 5.7 9.2 9.2 3.8 4.8 4.8 3.8}
+set column_space {2.2 1.8 1.8 8.3 3.8 3.8 3.8 3.8 3.8}
+set cap_column_x {}
+set x 0.0
+foreach plate $column_width space $column_space {
+    set x [expr {$x + $space}]
+    lappend cap_column_x [expr {$x + $plate / 2.0}]
+    set x [expr {$x + $plate}]
+}
+
+set feedback_columns {}
+foreach spec $capacitors {
+    if {[lindex $spec 5]} { add_unique feedback_columns [lindex $spec 4] }
+}
+set feedback_columns [lsort -integer $feedback_columns]
+set first_column [lindex $cap_column_x [lindex $feedback_columns 0]]
+set last_column [lindex $cap_column_x [lindex $feedback_columns end]]
+set axis [expr {($first_column + $last_column) / 2.0}]
+
+# C_F wiring. Every lead runs into the space between the two rows, to a bus of its net: the P
+# buses below the middle, the N buses above. The upper row's leads are the lower row's turned by
+# 180 degrees, which maps A onto B, so both sides see the same leads and crossings. The buses
+# leave on their own side and drop to the channel outside the array.
+set feedback_plate 2.85
+set feedback_top_lead 1.7
+set feedback_bottom_lead 0.5
+set feedback_reach [expr {$axis - $first_column + $feedback_plate}]
+set feedback_buses [list \
+    [list OUTP m4 -1.2 [expr {$axis - $feedback_reach - 0.75}]] \
+    [list sump m3 -0.4 [expr {$axis - $feedback_reach - 1.95}]] \
+    [list sumn m3 0.4 [expr {$axis + $feedback_reach + 1.95}]] \
+    [list OUTN m4 1.2 [expr {$axis + $feedback_reach + 0.75}]]]
+
+# Pairs whose trunks alone are placed either side of the axis: the folding nodes inside the
+# summing-node trunks, and the outputs in line with their C_F drops
+set paired [list {fp fn 2.5} [list OUTP OUTN [expr {$feedback_reach + 0.75}]]]
+
+# Unit centres along a row, before the row's shift
+proc unit_positions {devices} {
+    set x 0.0
+    set positions {}
+    foreach d $devices {
+        set half [expr {[lindex $d 3] / 2.0 + 0.34}]
+        set x [expr {$x + $half}]
+        lappend positions $x
+        set x [expr {$x + $half + $::device_gap}]
+    }
+    return $positions
+}
+
+# Row shifts: each row with an axis pair is moved so that the pair straddles the axis
+set index 1
+foreach row $rows {
+    lassign $row kind devices
+    set shift($index) 0.0
+    set positions [unit_positions $devices]
+    foreach pair $axis_pairs {
+        set i [lsearch -index 0 $devices [lindex $pair 0]]
+        set j [lsearch -index 0 $devices [lindex $pair 1]]
+        if {$i < 0 || $j < 0} { continue }
+        set middle [expr {([lindex $positions $i] + [lindex $positions $j]) / 2.0}]
+        set shift($index) [expr {round(($axis - $middle) * 200.0) / 200.0}]
+    }
+    incr index
+}
+
 # Channel contents: channel N lies below row N (the last row holds the capacitors) and lists the
 # nets of the row below it (lower) and of the row above it (upper).
-
-proc add_unique {listname item} {
-    upvar $listname l
-    if {[lsearch -exact $l $item] < 0} { lappend l $item }
-}
 
 set nrows [llength $rows]
 set cap_row [expr {$nrows + 1}]
@@ -191,8 +279,32 @@ foreach row $rows {
 }
 foreach spec $capacitors {
     lassign $spec name w top bottom column level
+    if {$column in $feedback_columns} { continue }
     add_unique upper($cap_row) $top
     add_unique upper($cap_row) $bottom
+}
+foreach bus $feedback_buses { add_unique upper($cap_row) [lindex $bus 0] }
+
+# Where the mirrored nets reach each channel, known before the tracks are placed
+proc note_mirrored {c part net x} {
+    if {[mirror_pair $net] ne ""} { lappend ::mirrored_x($c,$part,$net) $x }
+}
+set index 1
+foreach row $rows {
+    lassign $row kind devices
+    foreach d $devices x [unit_positions $devices] {
+        lassign $d name type w l left gate right
+        set x [expr {$x + $shift($index)}]
+        set column [expr {$l / 2.0 + 0.19}]
+        note_mirrored $index upper $gate $x
+        note_mirrored [expr {$index + 1}] lower $left [expr {$x - $column}]
+        note_mirrored [expr {$index + 1}] lower $right [expr {$x + $column}]
+    }
+    incr index
+}
+foreach bus $feedback_buses {
+    lassign $bus net layer offset drop
+    note_mirrored $cap_row upper $net $drop
 }
 
 # Track positions. Sources and drains go up and gates go down on Metal2 stubs to a Metal3 track of
@@ -235,22 +347,64 @@ proc separated {nets} {
     return [concat $order $quiet]
 }
 
+# A mirrored pair shares one track height where P stays left of the axis and N right of it
+proc shares_level {c part pair} {
+    lassign $pair p n offset
+    set xs_p [list [expr {$::axis - $offset}]]
+    set xs_n [list [expr {$::axis + $offset}]]
+    if {[info exists ::mirrored_x($c,$part,$p)]} { lappend xs_p {*}$::mirrored_x($c,$part,$p) }
+    if {[info exists ::mirrored_x($c,$part,$n)]} { lappend xs_n {*}$::mirrored_x($c,$part,$n) }
+    return [expr {[tcl::mathfunc::max {*}$xs_p] < $::axis - 0.3 && [tcl::mathfunc::min {*}$xs_n] > $::axis + 0.3}]
+}
+
+# Mirrored tracks of one part of a channel, each between two VSS shields
+proc fence {c part} {
+    set items {}
+    foreach pair $::mirrored {
+        lassign $pair p n offset
+        set nets [set ::${part}($c)]
+        if {$p ni $nets && $n ni $nets} { continue }
+        if {[shares_level $c $part $pair]} {
+            lappend items shield [list $p $n]
+        } else {
+            lappend items shield $p shield $n
+        }
+    }
+    if {[llength $items]} { lappend items shield }
+    return $items
+}
+
 proc place_tracks {c} {
     global lower upper track_y track_list channel_base channel_top track_pitch shields
     set y $channel_base($c)
     set previous ""
     foreach part {lower upper} {
-        set order [separated [set ${part}($c)]]
+        set plain {}
+        foreach net [set ${part}($c)] {
+            if {[mirror_pair $net] eq ""} { lappend plain $net }
+        }
+        set order [separated $plain]
+
+        # The fence lies nearest the row whose stubs it takes
+        if {$part eq "lower"} {
+            set order [concat [fence $c $part] $order]
+        } else {
+            set order [concat $order [fence $c $part]]
+        }
         if {[clash $previous [lindex $order 0]]} { set order [linsert $order 0 shield] }
-        foreach net $order {
+
+        foreach item $order {
+            if {$item eq "shield" && $previous eq "shield"} { continue }
             set y [expr {round(($y + $track_pitch) * 1000) / 1000.0}]
-            if {$net eq "shield"} {
+            if {$item eq "shield"} {
                 lappend shields [list $c $y]
             } else {
-                set track_y($c,$part,$net) $y
-                lappend track_list [list $c $part $net $y]
+                foreach net $item {
+                    set track_y($c,$part,$net) $y
+                    lappend track_list [list $c $part $net $y]
+                }
             }
-            set previous $net
+            set previous [lindex $item end]
         }
     }
     set channel_top($c) [expr {$y + $track_pitch}]
@@ -286,13 +440,11 @@ foreach row $rows {
     lassign $row kind devices
     set yc $center($index)
     set origin [expr {$yc - 0.095}]
-    set x 0.0
     set sd_x {}
     set gate_x {}
-    foreach d $devices {
+    foreach d $devices x [unit_positions $devices] {
         lassign $d name type w l left gate right
-        set half [expr {$l / 2.0 + 0.34}]
-        set x [expr {$x + $half}]
+        set x [expr {$x + $shift($index)}]
         place sg13_lv_$type [list w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 1] \
             $x $origin $name
         set column [expr {$l / 2.0 + 0.19}]
@@ -321,16 +473,14 @@ foreach row $rows {
         vwire m2 $x $gate_via($index) $yt
         via 2 $x $yt
         stub $index upper $gate $x
-
-        set x [expr {$x + $half + $device_gap}]
+        set row_right [expr {$x + $l / 2.0 + 0.34}]
     }
-    set row_right [expr {$x - $device_gap}]
     set right_end($index) $row_right
 
     # Guard ring: taps on the sides, bare diffusion across the stubs
     set tap [expr {$kind eq "nmos" ? "ptap" : "ntap"}]
     set supply [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
-    set xl -1.8
+    set xl [expr {$shift($index) - 1.8}]
     set xr [expr {$row_right + 1.3}]
     set yb [expr {$yc - $width($index) / 2.0 - 1.0}]
     set yt [expr {$yc + $width($index) / 2.0 + 0.9}]
@@ -403,28 +553,19 @@ foreach spec $resistors {
     set x [expr {$x + 1.0}]
 }
 
-# Capacitor row: bottom plate out to the left on Metal5, top plate out to the right on
-# TopMetal1, each down to the top channel on Metal4. The upper C_F row uses the inner positions
-# so that its lines pass the lower row's pads.
+# Capacitor row. The bias and CMFB capacitors bring the bottom plate out to the left on Metal5 and
+# the top plate out to the right on TopMetal1, each down to the top channel on Metal4.
 
-set cap_column_x {}
 set cap_drops {}
-set x 0.0
-set column_width {9.2 9.2 5.7 5.7 5.7 3.8 4.8 4.8 3.8}
-set stacked_columns {}
-foreach spec $capacitors {
-    if {[lindex $spec 5]} { add_unique stacked_columns [lindex $spec 4] }
-}
-set column 0
-foreach plate $column_width {
-    set stacked [expr {$column in $stacked_columns}]
-    set x [expr {$x + ($stacked ? 2.2 : 1.6)}]
-    lappend cap_column_x [expr {$x + $plate / 2.0}]
-    set x [expr {$x + $plate + ($stacked ? 3.2 : 2.2)}]
-    incr column
-}
 set cap_y0 [expr {$channel_top($cap_row) + 1.2 + 4.6}]
-set cap_y1 [expr {$cap_y0 + 5.7 + 3.6}]
+# 10 um between the C_F rows keeps a crossing lead's TopMetal1 pad 1.64 um from the far plate
+set cap_y1 [expr {$cap_y0 + 10.0}]
+set cap_middle [expr {($cap_y0 + $cap_y1) / 2.0}]
+foreach bus $feedback_buses {
+    lassign $bus net layer offset drop
+    set bus_offset($net) $offset
+    set bus_x($net) [list $drop]
+}
 
 foreach spec $capacitors {
     lassign $spec name w top bottom column level
@@ -433,7 +574,26 @@ foreach spec $capacitors {
     place cap_cmim [list w $w l $w] $cx $cy $name
     set plate [expr {$w / 2.0 + 0.6}]
 
-    set xb [expr {$cx - $plate - ($level ? 0.5 : 1.3)}]
+    if {$column in $feedback_columns} {
+        # Top plate on TopMetal1 to a stack down to its Metal3 bus, bottom plate on Metal5 to its
+        # Metal4 bus. The upper row takes the lower row's positions turned about the unit.
+        set turn [expr {$level ? -1 : 1}]
+        set xt [expr {$cx + $turn * $feedback_top_lead}]
+        set yt [expr {$cap_middle + $bus_offset($top)}]
+        rect m6 [expr {$xt - 0.82}] [expr {min($cy, $yt)}] [expr {$xt + 0.82}] [expr {max($cy, $yt)}]
+        topvia $xt $yt
+        via 3 $xt $yt
+        lappend bus_x($top) $xt
+
+        set xb [expr {$cx - $turn * $feedback_bottom_lead}]
+        set yb [expr {$cap_middle + $bus_offset($bottom)}]
+        vwire m5 $xb $cy $yb 0.3
+        via 4 $xb $yb
+        lappend bus_x($bottom) $xb
+        continue
+    }
+
+    set xb [expr {$cx - $plate - 1.3}]
     hwire m5 $cy $xb [expr {$cx - $plate + 0.3}] 0.6
     via 4 $xb $cy
     set yt $track_y($cap_row,upper,$bottom)
@@ -442,7 +602,7 @@ foreach spec $capacitors {
     stub $cap_row upper $bottom $xb
     lappend cap_drops $xb
 
-    set xt [expr {$cx + $plate + ($level ? 2.2 : 1.2)}]
+    set xt [expr {$cx + $plate + 1.2}]
     rect m6 $cx [expr {$cy - 0.82}] $xt [expr {$cy + 0.82}]
     topvia $xt $cy
     set yt $track_y($cap_row,upper,$top)
@@ -452,10 +612,25 @@ foreach spec $capacitors {
     lappend cap_drops $xt
 }
 
+# C_F buses and their drops. The drops lie beyond the ends of the other side's buses, except
+# that OUTN's drop crosses the sumn bus, which is why the summing-node buses are on Metal3.
+foreach bus $feedback_buses {
+    lassign $bus net layer offset drop
+    set y [expr {$cap_middle + $offset}]
+    hwire $layer $y [tcl::mathfunc::min {*}$bus_x($net)] [tcl::mathfunc::max {*}$bus_x($net)] 0.3
+    if {$layer eq "m3"} { via 3 $drop $y }
+    set yt $track_y($cap_row,upper,$net)
+    vwire m4 $drop $y $yt 0.3
+    via 3 $drop $yt
+    stub $cap_row upper $net $drop
+    lappend cap_drops $drop
+}
+
 # Tracks and trunks
 #
 # A net on one track needs no trunk. A trunk is a Metal4 line placed where it lengthens the net's
-# tracks least, at least 0.9 um from other trunks and from the capacitor drops.
+# tracks least, at least 0.9 um from other trunks and from the capacitor drops. The mirrored and
+# paired nets' trunks are fixed about the axis first.
 
 foreach s $stubs {
     lassign $s c part net x
@@ -476,16 +651,44 @@ foreach net [array names track_count] {
 foreach net $trunk_nets {
     set ys {}
     foreach t $net_tracks($net) { lappend ys [lindex $t 3] }
+    # The VSS trunk reaches the shields too
+    if {$net eq "VSS"} {
+        foreach shield $shields { lappend ys [lindex $shield 1] }
+    }
     set trunk_span($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
+
+set placed {}
+set band_y1 {}
+set band_y2 {}
+set band 0.0
+foreach pair [concat $mirrored $paired] {
+    lassign $pair p n offset
+    if {$p ni $trunk_nets || $n ni $trunk_nets} { error "$p and $n need a trunk each" }
+    set trunk_x($p) [expr {$axis - $offset}]
+    set trunk_x($n) [expr {$axis + $offset}]
+    lappend placed $p $n
+}
+foreach pair $mirrored {
+    lassign $pair p n offset
+    foreach net [list $p $n] {
+        lappend band_y1 [lindex $trunk_span($net) 0]
+        lappend band_y2 [lindex $trunk_span($net) 1]
+    }
+    set band [expr {max($band, $offset + $mirror_keep_out)}]
+}
+set band_y1 [tcl::mathfunc::min {*}$band_y1]
+set band_y2 [tcl::mathfunc::max {*}$band_y2]
+
 set trunk_nets [lsort -command {apply {{a b} {
     expr {$::track_count($b) - $::track_count($a)}
 }}} [lsort $trunk_nets]]
-set placed {}
 foreach net $trunk_nets {
+    if {$net in $placed} { continue }
     lassign $trunk_span($net) y1 y2
     set best ""
     for {set x -3.0} {$x < 100.0} {set x [expr {$x + 0.1}]} {
+        if {$y2 >= $band_y1 && $y1 <= $band_y2 && abs($x - $axis) < $band} { continue }
         set free 1
         foreach xb $cap_drops {
             if {abs($x - $xb) < 0.9} { set free 0; break }
@@ -514,42 +717,78 @@ foreach net $trunk_nets {
     lappend placed $net
 }
 
-# Track spans, then the shields, which cover their neighbours and reach the VSS trunk
+# Track spans
 foreach t $track_list {
     lassign $t c part net y
     if {![info exists track_x($c,$part,$net)]} { continue }
     set xs $track_x($c,$part,$net)
     if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
-    set span($c,$y) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    set span($c,$part,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
-proc neighbour_track {y} {
-    foreach t $::track_list {
-        if {abs([lindex $t 3] - $y) < 0.01} { return $t }
-    }
-    return ""
-}
-foreach t $track_list {
-    lassign $t c part net y
-    if {![info exists span($c,$y)]} { continue }
-    set below [neighbour_track [expr {$y - $track_pitch}]]
-    set above [neighbour_track [expr {$y + $track_pitch}]]
-    if {$below eq "" || $above eq ""} { continue }
-    if {![clash [lindex $below 2] [lindex $above 2]]} { continue }
-    set xs $span($c,$y)
-    foreach neighbour [list $below $above] {
-        set key [lindex $neighbour 0],[lindex $neighbour 3]
-        if {[info exists span($key)]} { lappend xs {*}$span($key) }
-    }
-    set span($c,$y) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-}
-foreach shield $shields {
-    lassign $shield c y
-    set xs [list $trunk_x(VSS)]
-    foreach neighbour [list [expr {$y - $track_pitch}] [expr {$y + $track_pitch}]] {
-        foreach key [array names span $c,*] {
-            if {abs([lindex [split $key ,] 1] - $neighbour) < 0.01} { lappend xs {*}$span($key) }
+
+# Mirrored spans: on a shared height P and N cover mirror images of the union of both sides, on
+# two heights both cover the same span about the axis
+foreach pair $mirrored {
+    lassign $pair p n offset
+    foreach t $track_list {
+        lassign $t c part net y
+        if {$net ne $p || ![info exists track_x($c,$part,$n)]} { continue }
+        set reach {}
+        foreach x [concat $track_x($c,$part,$p) $trunk_x($p)] { lappend reach [expr {$axis - $x}] }
+        foreach x [concat $track_x($c,$part,$n) $trunk_x($n)] { lappend reach [expr {$x - $axis}] }
+        set near [tcl::mathfunc::min {*}$reach]
+        set far [tcl::mathfunc::max {*}$reach]
+        if {$track_y($c,$part,$p) == $track_y($c,$part,$n)} {
+            set span($c,$part,$p) [list [expr {$axis - $far}] [expr {$axis - $near}]]
+            set span($c,$part,$n) [list [expr {$axis + $near}] [expr {$axis + $far}]]
+        } else {
+            set far [expr {max($far, -$near)}]
+            set span($c,$part,$p) [list [expr {$axis - $far}] [expr {$axis + $far}]]
+            set span($c,$part,$n) $span($c,$part,$p)
         }
     }
+}
+
+proc tracks_at {c y} {
+    set found {}
+    foreach t $::track_list {
+        if {[lindex $t 0] == $c && abs([lindex $t 3] - $y) < 0.01} { lappend found $t }
+    }
+    return $found
+}
+
+proc neighbour_spans {c y} {
+    set xs {}
+    foreach y_next [list [expr {$y - $::track_pitch}] [expr {$y + $::track_pitch}]] {
+        foreach t [tracks_at $c $y_next] {
+            lassign $t nc part net
+            if {[info exists ::span($nc,$part,$net)]} { lappend xs {*}$::span($nc,$part,$net) }
+        }
+    }
+    return $xs
+}
+
+# A quiet track between two clashing nets is stretched to cover both
+foreach t $track_list {
+    lassign $t c part net y
+    if {![info exists span($c,$part,$net)] || [mirror_pair $net] ne ""} { continue }
+    set below [tracks_at $c [expr {$y - $track_pitch}]]
+    set above [tracks_at $c [expr {$y + $track_pitch}]]
+    set clashing 0
+    foreach b $below {
+        foreach a $above {
+            if {[clash [lindex $b 2] [lindex $a 2]]} { set clashing 1 }
+        }
+    }
+    if {!$clashing} { continue }
+    set xs [concat $span($c,$part,$net) [neighbour_spans $c $y]]
+    set span($c,$part,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# Shields cover their neighbours and reach the VSS trunk
+foreach shield $shields {
+    lassign $shield c y
+    set xs [concat $trunk_x(VSS) [neighbour_spans $c $y]]
     hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.38
     via 3 $trunk_x(VSS) $y
     lappend trunk_y(VSS) $y
@@ -558,7 +797,7 @@ foreach shield $shields {
 foreach t $track_list {
     lassign $t c part net y
     if {![info exists track_x($c,$part,$net)]} { continue }
-    lassign $span($c,$y) x1 x2
+    lassign $span($c,$part,$net) x1 x2
     if {[info exists trunk_x($net)]} {
         via 3 $trunk_x($net) $y
         lappend trunk_y($net) $y

@@ -19,13 +19,17 @@ wired in parallel, which LVS merges back. The units sit in six rows, from the bo
 | 1, 2 | NMOS units of 6/4 um on vbn: the 16 tail units (XM3), XMB2, XMS2, XMB1, XMB5 and the sinks XM10, XM11, with a dummy at each end |
 | 3 | input pair (XM1, XM2, two 8/2 um units each) with a dummy at each end, then XM8, XMB8, XM9 |
 | 4 | NMOS switches and XMS3 |
-| 5 | PMOS switches, the cascodes XM6, XMB6, XM7 and the start-up pull-up XMS1 (0.15/40 um) |
+| 5 | the CMFB switches, the PMOS switches with the cascodes XM6, XMB6, XM7, and the start-up pull-up XMS1 (0.15/40 um) |
 | 6 | PMOS units of 4/1 um: XM4, XM5 (eight each), XM12, XM13 (three each) and the bias units XMB3, XMB4, XMB7, with a dummy at each end |
+
+Rows 3, 4 and 5 are shifted so that the input pair, the NMOS switches and the PMOS switches are
+centred on the middle of C_F, with every P device opposite its N device. We call that line the
+axis below.
 
 The three rhigh resistors are series chains of equal segments (XRB 4 x 15.5 um, XRP 6 x 23.665 um,
 XRN 8 x 21.625 um, all 0.5 um wide) in a block right of rows 3 and 4, where no other wire runs.
-Both ends of each chain are at the top. The capacitors sit above row 6, the two 8 x 8 um bias
-capacitors, the C_F array and the four CMFB capacitors side by side.
+Both ends of each chain are at the top. Above row 6 sit the capacitors, from the left the C_F
+array, the two 8 x 8 um bias capacitors and the four CMFB capacitors.
 
 Each row has its own guard ring: substrate taps around the NMOS rows, and an n-well with n-taps
 around the PMOS rows. The ring is tapped along both sides, and along the top and bottom every 3 um
@@ -37,8 +41,8 @@ Sources and drains go up and gates go down, each on a Metal2 stub, to a Metal3 t
 the channel between two rows. Tracks of the row below sit in the lower half of a channel and gate
 tracks of the row above in the upper half, so stubs from the two rows never overlap. A net with
 tracks in more than one channel gets a Metal4 trunk, placed where it lengthens the net's tracks
-least. Each capacitor brings its bottom plate out on Metal5 and its top plate on TopMetal1 to a
-via stack, and drops on Metal4 to the top channel.
+least. Each bias and CMFB capacitor brings its bottom plate out on Metal5 and its top plate on
+TopMetal1 to a via stack, and drops on Metal4 to the top channel.
 
 The first version bundled every trunk left of the rows and ran every track from its trunk across
 the whole row. The extracted netlist then had 9.9 fF between OUTP and OUTN, 14.3 fF between cmc
@@ -51,6 +55,29 @@ brought these down:
 - trunks sit near their stubs, and two trunks of clashing nets are at least 4 um apart,
 - tracks are only as long as their stubs and trunk need.
 
+### Mirrored summing nodes and top plates
+
+A common-mode step on the summing nodes turns any difference between the P and N capacitance into
+a differential charge (note on the input common mode), so sump, sumn, TOPP and TOPN are drawn as
+mirror images about the axis. In the script they are the mirrored nets:
+
+- The trunks of sump and sumn sit 5.9 um either side of the axis, those of TOPP and TOPN 7.2 um.
+  No other trunk comes within 4 um of them over their height.
+- Each of their tracks lies between two VSS shields, nearest the row whose stubs it takes. In the
+  switch channels and the top channel the P track stays left of the axis and the N track right,
+  and both share one height. Under the input pair the gates of both nets spread across the axis,
+  so the two tracks lie at two heights and cover the same span.
+- The trunks of fp and fn sit 2.5 um either side of the axis, and those of OUTP and OUTN in line
+  with their C_F drops, 11.1 um out. Only their trunks are fixed, and their tracks follow the
+  rules above.
+
+C_F brings both plates of every unit into the space between its two rows, where each net has a
+bus: OUTP (Metal4) and sump (Metal3) below the middle, sumn and OUTN above it. The upper row's
+leads are the lower row's turned by 180 degrees about the unit, which maps A onto B, so both sides
+have the same leads and crossings. The P buses leave to the left and the N buses to the right, and
+each drops to the top channel outside the array. The rows are 10 um apart so that a lead crossing
+the middle keeps its TopMetal1 pad 1.64 um from the far plate.
+
 ## Matching
 
 - The input pair is ABBA in one row (XM1, XM2, XM2, XM1), each unit mirrored about the middle so
@@ -61,7 +88,8 @@ brought these down:
   and XMB7 in the middle.
 - C_F is a 2 x 3 array, A B A over B A B (A on sump and OUTP, B on sumn and OUTN). The centroids
   coincide along x and differ by a third of the row pitch along y. Three units a side can't share
-  a centroid exactly on a grid without dummies.
+  a centroid exactly on a grid without dummies. The middle of the array is the axis of the
+  mirrored wiring.
 - The CMFB capacitors are XCC1, XCR1, XCR2, XCC2 in a row, mirrored about their middle.
 
 ## Results
@@ -71,8 +99,8 @@ All figures come from the extracted layout (Magic, capacitance only). Sign-off i
 bench with the extracted integrator and the schematic array and comparators, the load that the
 converter's configuration will use once the integrator's layout key is set there.
 
-The cell is 93.7 by 152.9 um (14334 um^2). It is clean in the kit's KLayout DRC deck (antenna
-rules are not run), LVS matches, and the extraction holds 745 fF of wiring capacitance in all
+The cell is 90.0 by 152.8 um (13762 um^2). It is clean in the kit's KLayout DRC deck (antenna
+rules are not run), LVS matches, and the extraction holds 722 fF of wiring capacitance in all
 (integrator.wiring_fF). The 4/1 um PMOS unit made row 6 71 um long instead of 58 um and 2 um
 taller. The capacitor row still sets the width.
 
@@ -82,33 +110,34 @@ taller. The capacitor row still sets the width.
 | Bias current, slow ramp over forced start | 1.00 | 1.00 | 1.00 |
 | Supply current after start-up (uA) | 7.17 | 3.91 | 14.94 |
 | OTA DC gain with its load (dB) | 75.3 | 77.8 | 71.4 |
-| OTA DC gain at full output swing (dB) | 72.4 | 74.6 | 67.7 |
-| OTA phase margin (degrees) | 76.2 | 83.4 | 76.6 |
-| CMFB loop phase margin (degrees) | 94.2 | 92.7 | 95.6 |
+| OTA DC gain at full output swing (dB) | 72.4 | 74.4 | 67.8 |
+| OTA phase margin (degrees) | 76.4 | 84.1 | 76.6 |
+| CMFB loop phase margin (degrees) | 92.6 | 93.5 | 92.8 |
 
 On the schematic, which has no wire loads, the same bench gives the same gain within 0.4 dB, but
 phase margins of 79.1, 91.0 and 78.2 degrees and CMFB margins of 81.6, 83.2 and 81.6 degrees. The
-extracted folding nodes carry about 39 fF of wiring each, which lowers the folding pole. The phase
-margin drops by 3 degrees at tt, 2 at ff_hot and 8 at ss_cold, where the OTA runs on the least
-current. The CMFB loop
-gains phase margin because cmc carries 39 fF of wiring against the 20 fF of sensing capacitance,
-which lowers its loop gain.
+extracted folding nodes carry about 31 fF of wiring each, which lowers the folding pole. The phase
+margin drops by 3 degrees at tt, 2 at ff_hot and 7 at ss_cold, where the OTA runs on the least
+current. The CMFB loop gains phase margin because cmc carries 45 fF of wiring against the 20 fF of
+sensing capacitance, which lowers its loop gain.
 
 Wiring capacitance of the OTA's sensitive nets, from the same extraction:
 
 | Net | Extracted, total (fF) |
 |---|---|
-| sump, sumn | 46.8, 62.9 |
-| OUTP, OUTN | 45.6, 53.5 |
-| cmc | 38.7 |
-| fp, fn | 38.4, 39.2 |
+| sump, sumn | 32.9, 32.9 |
+| TOPP, TOPN | 6.4, 6.6 |
+| OUTP, OUTN | 46.5, 48.9 |
+| cmc | 45.2 |
+| fp, fn | 30.9, 31.7 |
 
-Most of it is to VSS, VDD and the decoupled bias nets (sumn has 12.2 fF to vbp). Between signal
-nets, the largest are OUTP to OUTN (5.6 fF), TOPN to sumn (5.2 fF), sump to sumn (4.8 fF) and
-cmc to csb (4.0 fF). A summing node to its own output adds to C_F and a summing node to the
-other output takes from it: the P side gains a net 2.4 fF and the N side 1.4 fF on about 93 fF,
-a 1 % difference between the sides. The P and N wiring is not mirrored, so sumn carries 16 fF
-more than sump, which matters little on a virtual ground.
+Most of it is to VSS, VDD and the decoupled bias nets. The summing nodes and top plates see almost
+only VSS, and sump and sumn have 0.2 fF each to vbp. Between signal nets, the largest are OUTN to
+csn (5.2 fF) and OUTP to csp (3.4 fF) across the CMFB sampling switches, sump to sumn (4.0 fF),
+and each summing node to its own output (3.8 fF) and to its own top plate (3.4 fF). A summing
+node to its own output adds to C_F and a summing node to the other output takes from it, so each
+side gains a net 3.0 fF on about 93 fF, and the two sides differ by 0.03 fF. The summing nodes
+differ by 0.01 fF in total and the top plates by 0.2 fF.
 
 The start-up bench's deck at tt, run again with the bias nets saved, shows the bias at its final
 state within 5 us of a start from zero current: vbn 0.18 V, vbp 0.86 V, tail 0.36 V, the start-up
