@@ -111,6 +111,24 @@ let cm_first = 0.5*(v(outp)+v(outn)) - v(vcm)
 let cm_correction = $cm_settled - cm_first
 alter vcmoff dc = $&cm_correction
 op
+
+* When Newton fails, ngspice takes a transient operating point in which the inductors leave the DC
+* loops open, and every loop figure below would be wrong. The bench goes on only when the point
+* holds the settled output common mode and no differential output.
+let op_held = 0
+let cm_miss = abs(0.5*(v(outp)+v(outn)) - v(vcm) - $cm_settled)
+let dm_out = abs(v(outp)-v(outn))
+echo "op_cm_miss_v = $&cm_miss"
+echo "op_differential_out_v = $&dm_out"
+if cm_miss < 5m
+  if dm_out < 20m
+    let op_held = 1
+  end
+end
+if op_held = 0
+  echo "error: the operating point does not hold the DC loops"
+  quit 1
+end
 let tail_v = v(xdut.tail)
 let supply_ua = -i(vdd)*1e6
 let power_uw = supply_ua*v(vdd)

@@ -111,3 +111,12 @@ transient operating point, which leaves the deck's DC loops open, so the loop fi
 offset from its own transient (0.0296 V) was replaced by the old layout's (0.0258 V), so the
 capacitance itself is not at fault. The final drawing converges at every corner, but the bench's
 operating point is close to the edge at ss_cold.
+
+Since then `ota_ac` refuses such a point. After its second operating point it prints the miss of the
+output common mode against the settled one and the differential output, and it stops with an error
+and no loop figure unless they are below 5 mV and 20 mV. On the final drawing they read 0.11, 1.18
+and 0.35 mV and below 10 uV at tt, ss_cold and ff_hot. Two copies of the ss_cold deck were run to
+see it refuse: one with the common-mode bound set to 0.1 mV, and one with Newton cut to two
+iterations and no stepping for the operating point, where ngspice found no point at all. Both ended
+with status 1 and printed no loop figure. A transient operating point that converges with the
+loops open, as on the redraw, was not reproduced.
