@@ -44,6 +44,7 @@ class Conversion:
     common_mode_shift: float = 0.0
     slew: float = 0.0
     soa: bool = False
+    stop_s: float = 0.0
     values: dict = field(default_factory=dict)
     seconds: float = 0.0
     method: str = SOLVERS[0][0]
@@ -84,7 +85,7 @@ def deck_text(conversion, template=None):
         if len(matches) != 1:
             raise MeasurementError(f"the conversion deck has {len(matches)} lines for {key}, not one")
         if key == "step_limit":
-            stop = matches[0]
+            stop = f"{conversion.stop_s:.6g}" if conversion.stop_s else matches[0]
             text = expression.sub(f"tran 1n {stop} 0 {conversion.step_limit:.3g} uic", text)
         else:
             text = expression.sub(replacements[key], text)

@@ -1,4 +1,4 @@
-"""Converts -0.45 FS once with the kit's SOA warnings on and reads every MOS terminal pair."""
+"""Converts -0.45 FS with the kit's SOA warnings on and reads every MOS terminal pair."""
 
 from pathlib import Path
 
@@ -7,11 +7,16 @@ import terminal_voltages
 
 WORST_SHOWN = 10
 
+# The run goes on to the second conversion's fine code, because only from then on is the input
+# sampled onto plates that hold the previous fine code
+PERIOD_S = 976.5625e-9
+STOP_S = (64 + 52.4) * PERIOD_S
+
 
 def main():
     try:
         corner, folder = bench.corner_from_environment()
-        conversion = bench.Conversion("minus", -0.45, soa=True)
+        conversion = bench.Conversion("minus", -0.45, soa=True, stop_s=STOP_S)
         results = bench.convert([conversion], corner, folder)
         run_folder = Path(folder) / conversion.name
         log = (run_folder / f"ngspice.{conversion.attempts}.log").read_text(errors="replace")

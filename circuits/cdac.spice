@@ -84,11 +84,13 @@ XPE bottom_e VSS cparasitic c=6f
 XPW well VSS cparasitic c=2f $ isolated p-well of the input switches
 
 * Top plate and LSB node reset
-* At ss_cold only the NMOS conducts near VCM (about 30 kOhm at 2 um), which settles a 0.5 V kick to
-* 16 bits within the sampling phase. The injected charge, estimated near 0.3 fC, cancels between the
-* sides.
-XMTN TOP TOPRST VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTP TOP TOPRSTB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* At ss_cold only the NMOS conducts near VCM (about 15 kOhm at 4 um), which settles a 0.5 V kick to
+* 16 bits within the sampling phase. The reset must also hold TOP when sampling starts. A plate that
+* sat on VREFN then charges towards an input near VDD at once, while the plates left above the input
+* float until VG passes VIN + Vt and follow TOP. With 2 um the floating plates reached 0.3 V above
+* VDD at ff_hot. When the reset opens, both top plates step down by about 5 mV, in common mode.
+XMTN TOP TOPRST VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds TOP as sampling starts
+XMTP TOP TOPRSTB VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the NMOS
 XMLN LSB TOPRST VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLP LSB TOPRSTB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

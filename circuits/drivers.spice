@@ -55,9 +55,13 @@ XSUMB SUMB INT PH2 VDDD VSS sg13g2_nand2_1
 XSUM SUM SUMB VDDD VSS sg13g2_inv_1
 XTLOB TLOB INT PH2 VDDD VSS sg13g2_nand2_1
 XTLO TLO TLOB VDDD VSS sg13g2_inv_1
+* Both E gates put INT on the NMOS at the output and PH2 on the one at VSS. At the end of integration
+* PH2 and then INT fall while E holds the stack open. In the kit's NAND3B, whose inverted input drives
+* the output NMOS, the two edges added up and took its stack nodes 0.27 V below VSS under a high ELOB.
 XEHIB EHIB INT E PH2 VDDD VSS sg13g2_nand3_1
 XEHI EHI EHIB VDDD VSS sg13g2_inv_1
-XELOB ELOB E INT PH2 VDDD VSS sg13g2_nand3b_1
+XEB e_bar E VDDD VSS sg13g2_inv_1 $ in place of the NAND3B's own inverter
+XELOB ELOB INT e_bar PH2 VDDD VSS sg13g2_nand3_1 $ INT at the output, PH2 at VSS
 XELO ELO ELOB VDDD VSS sg13g2_inv_1
 XMIDX MIDX PH1 INT VDDD VSS sg13g2_nand2b_1
 XMIDXB MIDXB MIDX VDDD VSS sg13g2_inv_1
@@ -69,37 +73,40 @@ XIRST IRST IRSTB VDDD VSS sg13g2_inv_1
 * Bit switches
 * Each side of a bit waits for the other to be off before it turns on, so a bit that the SAR flips
 * never connects VREFP to VREFN, not even for a few picoseconds.
-XHIB7 HIB7 D7 MID5 LOB7 VDDD VSS sg13g2_nand3_1
+* The kit's NAND3 stacks its NMOS from input A at the output to C at VSS, and its NOR3 stacks the
+* PMOS from A at VDDD to C at the output. MID5 and MID5B go on the device at the rail. On the middle
+* NMOS, MID5 falling with Dk low pushed the cut-off stack node 0.32 V below VSS under a high HIBk.
+XHIB7 HIB7 LOB7 D7 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI7 HI7 HIB7 VDDD VSS sg13g2_inv_1
-XLO7 LO7 D7 MID5B HI7 VDDD VSS sg13g2_nor3_1
+XLO7 LO7 MID5B D7 HI7 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB7 LOB7 LO7 VDDD VSS sg13g2_inv_1
-XHIB6 HIB6 D6 MID5 LOB6 VDDD VSS sg13g2_nand3_1
+XHIB6 HIB6 LOB6 D6 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI6 HI6 HIB6 VDDD VSS sg13g2_inv_1
-XLO6 LO6 D6 MID5B HI6 VDDD VSS sg13g2_nor3_1
+XLO6 LO6 MID5B D6 HI6 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB6 LOB6 LO6 VDDD VSS sg13g2_inv_1
-XHIB5 HIB5 D5 MID5 LOB5 VDDD VSS sg13g2_nand3_1
+XHIB5 HIB5 LOB5 D5 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI5 HI5 HIB5 VDDD VSS sg13g2_inv_1
-XLO5 LO5 D5 MID5B HI5 VDDD VSS sg13g2_nor3_1
+XLO5 LO5 MID5B D5 HI5 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB5 LOB5 LO5 VDDD VSS sg13g2_inv_1
-XHIB4 HIB4 D4 MID5 LOB4 VDDD VSS sg13g2_nand3_1
+XHIB4 HIB4 LOB4 D4 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI4 HI4 HIB4 VDDD VSS sg13g2_inv_1
-XLO4 LO4 D4 MID5B HI4 VDDD VSS sg13g2_nor3_1
+XLO4 LO4 MID5B D4 HI4 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB4 LOB4 LO4 VDDD VSS sg13g2_inv_1
-XHIB3 HIB3 D3 MID5 LOB3 VDDD VSS sg13g2_nand3_1
+XHIB3 HIB3 LOB3 D3 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI3 HI3 HIB3 VDDD VSS sg13g2_inv_1
-XLO3 LO3 D3 MID5B HI3 VDDD VSS sg13g2_nor3_1
+XLO3 LO3 MID5B D3 HI3 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB3 LOB3 LO3 VDDD VSS sg13g2_inv_1
-XHIB2 HIB2 D2 MID5 LOB2 VDDD VSS sg13g2_nand3_1
+XHIB2 HIB2 LOB2 D2 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI2 HI2 HIB2 VDDD VSS sg13g2_inv_1
-XLO2 LO2 D2 MID5B HI2 VDDD VSS sg13g2_nor3_1
+XLO2 LO2 MID5B D2 HI2 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB2 LOB2 LO2 VDDD VSS sg13g2_inv_1
-XHIB1 HIB1 D1 MID5 LOB1 VDDD VSS sg13g2_nand3_1
+XHIB1 HIB1 LOB1 D1 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI1 HI1 HIB1 VDDD VSS sg13g2_inv_1
-XLO1 LO1 D1 MID5B HI1 VDDD VSS sg13g2_nor3_1
+XLO1 LO1 MID5B D1 HI1 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB1 LOB1 LO1 VDDD VSS sg13g2_inv_1
-XHIB0 HIB0 D0 MID5 LOB0 VDDD VSS sg13g2_nand3_1
+XHIB0 HIB0 LOB0 D0 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI0 HI0 HIB0 VDDD VSS sg13g2_inv_1
-XLO0 LO0 D0 MID5B HI0 VDDD VSS sg13g2_nor3_1
+XLO0 LO0 MID5B D0 HI0 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB0 LOB0 LO0 VDDD VSS sg13g2_inv_1
 
 * Comparator clocks

@@ -180,6 +180,13 @@ def test_deck_takes_the_run_settings():
     assert "\ntran 1n 51.171875u 0 7e-09 uic\n" in text
 
 
+def test_deck_runs_on_to_a_later_stop():
+    conversion = bench.Conversion("minus", -0.45, soa=True, stop_s=113.671875e-6)
+    text = bench.deck_text(conversion)
+    assert "\ntran 1n 0.000113672 0 1.3e-08 uic\n" in text
+    assert ".param SWSOA = 1\n" in text
+
+
 def test_deck_without_a_setting_line_is_refused():
     template = bench.DECK.read_text().replace(".param slew = 0\n", "")
     with pytest.raises(bench.MeasurementError, match="slew"):

@@ -32,7 +32,7 @@ clock itself.
 | LOk, LOBk | !Dk & DAC, and HI off | NOR3, inverter |
 | TLO, TLOB | INT & PH2 | NAND, inverter |
 | EHI, EHIB | INT & E & PH2 | NAND3, inverter |
-| ELO, ELOB | INT & !E & PH2 | NAND3 with inverted input, inverter |
+| ELO, ELOB | INT & !E & PH2 | inverter, NAND3, inverter |
 | MIDX, MIDXB | !INT or PH1 | NAND with inverted input, inverter |
 | MIDL, MIDLB | SAMP & PH1 | OAI21, inverter |
 | MID5, MID5B | DAC = !(SAMP & PH1W), PH1W from the early tap after CLK rises to the end of PH1 | OR, NAND, inverter |
@@ -61,12 +61,17 @@ directions. The flip margin is the time from one switch of a flipping bit passin
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PH2 falls to PH1 rises (ns) | 6.69 | 9.39 | 5.45 |
-| PH1 falls to PH2 rises (ns) | 7.29 | 8.32 | 6.13 |
-| CLK falls to PH2 rises (ns) | 15.1 | 19.1 | 12.2 |
-| PH1E lead (ns) | 2.75 | 3.76 | 2.18 |
-| smallest break-before-make margin (ns) | 5.30 | 8.11 | 4.01 |
-| SAR flip margin (ns) | 0.068 | 0.126 | 0.035 |
+| PH2 falls to PH1 rises (ns) | 6.73 | 9.44 | 5.47 |
+| PH1 falls to PH2 rises (ns) | 7.24 | 8.25 | 6.10 |
+| CLK falls to PH2 rises (ns) | 15.1 | 19.1 | 12.3 |
+| PH1E lead (ns) | 2.66 | 3.45 | 2.14 |
+| smallest break-before-make margin (ns) | 0.024 | 0.050 | 0.014 |
+| SAR flip margin (ns) | 0.071 | 0.124 | 0.038 |
+
+The smallest break-before-make margin is MID5 closing the fifth unit's VCM switch against VOS opening
+its V_o switch, at the end of PH1. Since the DAC window ends with PH1, the DAC, SAMPLE, MIDL and VOS
+edges there are ordered by gate delays alone (DAC against SAMPLE 0.109 ns and against MIDL 0.059 ns
+at ff_hot). The margins at the start of PH1 are about 2 ns at ff_hot.
 
 PH2 rises 12 ns or more after CLK falls, so E, which the sequencer moves 1 to 2 ns after that edge,
 is settled well before EHI and ELO can rise.
