@@ -78,6 +78,12 @@ meas tran sample_on when v(sample)=$&low rise=1 td=2935n
 meas tran midl_on when v(midl)=$&low rise=1 td=2935n
 meas tran lo4_off when v(lo4)=$&low fall=1 td=2935n
 meas tran hib7_off when v(hib7)=$&high rise=1 td=2935n
+meas tran toprst_start when v(toprst)=$&mid rise=1 td=2935n
+meas tran lo4_off_mid when v(lo4)=$&mid fall=1 td=2935n
+meas tran hib7_off_mid when v(hib7)=$&mid rise=1 td=2935n
+
+* End of sampling: CLK rises at 986.6 ns and SAMPIN falls, the reset must stay open
+meas tran toprst_glitch max v(toprst) from=986n to=1010n
 
 * End of its sampling phase: CLK falls at 3428.1 ns
 meas tran clk_fall when v(clk)=$&mid fall=1 td=3425n
@@ -125,6 +131,11 @@ echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
 echo "ph2_after_clk_ns = $&ph2_after_clk_ns"
 echo "ph1e_lead_ns = $&ph1e_lead_ns"
+
+* Top-plate reset ahead of the DAC window at the start of phase 1 (50 % points)
+let reset_lead_ns = (min(lo4_off_mid, hib7_off_mid)-toprst_start)*1e9
+echo "reset_lead_ns = $&reset_lead_ns"
+echo "toprst_glitch_v = $&toprst_glitch"
 
 * Break-before-make, smallest margin over the pairs on one node (10 % points; 90 % for a PMOS gate)
 let dac_off = max(lo4_off, hib7_off)

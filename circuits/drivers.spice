@@ -7,45 +7,53 @@
 + PH1 PH1B PH2 PH2B SUM SUMB IRST IRSTB CKSAR CKDSM VDDD VSS
 
 * Delay line
-* One RC stage delays the inverted clock, and two taps along its resistor cross the threshold ahead of
-* the capacitor node. The early tap ends PH1E, the middle tap starts and ends PH1 and the capacitor
-* node starts PH2. Every edge is read by a plain inverter at the same slope, so the readout delays
-* cancel in the gaps and the advance, which then follow RC alone (about +-21 % over the res and cap
-* corners). At tt the advance of PH1E is about 2.8 ns and the gaps are about 7 ns.
+* One RC stage delays the inverted clock, and three taps along its resistor cross the threshold ahead
+* of the capacitor node. Every edge is read by a plain inverter at the same slope, so the readout
+* delays cancel in the gaps and the advances, which then follow RC alone (about +-21 % over the res
+* and cap corners). At tt the early, middle and late taps cross about 4, 6.4 and 8.4 ns after a clock
+* edge and the capacitor node about 14 ns after it.
 XCLKB clock_bar CLK VDDD VSS sg13g2_inv_1
 XREARLY clock_bar tap_early VSS rppd w=0.5u l=102.3u
 XRMID tap_early tap_mid VSS rppd w=0.5u l=12.35u
-XRSLOW tap_mid tap_slow VSS rppd w=0.5u l=61.4u
+XRLATE tap_mid tap_late VSS rppd w=0.5u l=14u $ sampling switches about 2 ns after the DAC window
+XRSLOW tap_late tap_slow VSS rppd w=0.5u l=47.4u $ shorter by the late segment, so PH2 keeps its delay
 XCDLY tap_slow VSS cap_cmim w=11.5u l=11.5u
 XEARLYB early_bar tap_early VDDD VSS sg13g2_inv_1
 XMIDB mid_bar tap_mid VDDD VSS sg13g2_inv_1
 XSLOWB slow_bar tap_slow VDDD VSS sg13g2_inv_1
+XLATEB late_bar tap_late VDDD VSS sg13g2_inv_1
 
 * Phases
 XPH1B PH1B mid_bar VDDD VSS sg13g2_inv_1
 XPH1 PH1 PH1B VDDD VSS sg13g2_inv_2
-XPH1EB phase1_early_bar early_bar mid_bar VDDD VSS sg13g2_nand2_1
-XPH1E phase1_early phase1_early_bar VDDD VSS sg13g2_inv_1
+XPH1LB phase1_late_bar late_bar mid_bar VDDD VSS sg13g2_nand2_1 $ late_bar at the output, so the stack node never floats at VSS
+XPH1L phase1_late phase1_late_bar VDDD VSS sg13g2_inv_1
 XPH2R phase2_raw CLK slow_bar VDDD VSS sg13g2_nor2_1
 XPH2B PH2B phase2_raw VDDD VSS sg13g2_inv_1
 XPH2 PH2 PH2B VDDD VSS sg13g2_inv_2
 
 * Sampling and reset switches
-XMIDLB MIDLB SAMPIN SAMPVO PH1 VDDD VSS sg13g2_o21ai_1
+* A sampling phase starts in three steps: the top-plate reset on the early tap while the DAC still
+* drives every plate, the DAC window on the middle tap, and the input, V_o and LSB-side VCM switches on
+* the late tap. A reset that closed together with the input switches snapped TOP back while the plates
+* floated, and they followed to 1.80 V at ff_hot. The reset stays within CLK high delayed by the early
+* tap, so it never overlaps PH2, when the top plates sit on the summing nodes or the SAR comparator.
+XMIDLB MIDLB SAMPIN SAMPVO phase1_late VDDD VSS sg13g2_o21ai_1
 XMIDL MIDL MIDLB VDDD VSS sg13g2_inv_1
-XTOPRSTB TOPRSTB SAMPIN SAMPVO phase1_early VDDD VSS sg13g2_o21ai_1
+XTOPRSTB TOPRSTB SAMPIN SAMPVO early_bar VDDD VSS sg13g2_o21ai_1
 XTOPRST TOPRST TOPRSTB VDDD VSS sg13g2_inv_1
-XVOSB VOSB SAMPVO PH1 VDDD VSS sg13g2_nand2_1
+XVOSB VOSB SAMPVO phase1_late VDDD VSS sg13g2_nand2_1
 XVOS VOS VOSB VDDD VSS sg13g2_inv_1
-XSAMPLEB SAMPLEB SAMPIN PH1 VDDD VSS sg13g2_nand2_1
+XSAMPLEB SAMPLEB SAMPIN phase1_late VDDD VSS sg13g2_nand2_1
 XSAMPLE SAMPLE SAMPLEB VDDD VSS sg13g2_inv_1
 
 * DAC enable, also the fifth unit's VCM switch
-* The array leaves its DAC levels only from the early tap after CLK rises to the end of PH1. SAMP
-* moves 1 to 2 ns after CLK rises, before that window opens, so the enable never drops at the end of
-* sampling. Ending the window on the capacitor node instead, together with PH2, made the converter
-* transient stop with 'timestep too small'.
-XPH1W phase1_wide early_bar PH1 VDDD VSS sg13g2_or2_1
+* The array leaves its DAC levels from the middle tap after CLK rises until both PH1 and the late
+* phase have fallen, so the DAC comes back only after the switches on the late phase are off. SAMP
+* moves 1 to 2 ns after CLK rises, before the early tap, so neither the enable nor the reset drops or
+* glitches at the end of sampling. Ending the window on the capacitor node instead, together with PH2,
+* made the converter transient stop with 'timestep too small'.
+XPH1W phase1_wide phase1_late PH1 VDDD VSS sg13g2_or2_1
 XSAMP sampling SAMPIN SAMPVO VDDD VSS sg13g2_or2_1
 XMID5 MID5 sampling phase1_wide VDDD VSS sg13g2_nand2_1
 XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
@@ -63,7 +71,7 @@ XEHI EHI EHIB VDDD VSS sg13g2_inv_1
 XEB e_bar E VDDD VSS sg13g2_inv_1 $ in place of the NAND3B's own inverter
 XELOB ELOB INT e_bar PH2 VDDD VSS sg13g2_nand3_1 $ INT at the output, PH2 at VSS
 XELO ELO ELOB VDDD VSS sg13g2_inv_1
-XMIDX MIDX PH1 INT VDDD VSS sg13g2_nand2b_1
+XMIDX MIDX phase1_late INT VDDD VSS sg13g2_nand2b_1 $ C_E and termination reach VCM with the LSB bits
 XMIDXB MIDXB MIDX VDDD VSS sg13g2_inv_1
 
 * Integrator reset

@@ -113,12 +113,13 @@ We saw three ways a plate leaves the rails:
   bit turning on through the weak PMOS lagged the bit moving the other way through its NMOS, and the
   lagging plate was dragged 0.24 V below VSS. With matched switches both move together, and a held
   plate still overshoots by up to 0.16 V.
-- At the start of phase 1 in a sampling cycle the DAC window opens on the early tap, 2.4 ns before PH1,
-  and the MSB plates float. At PH1 the top-plate reset, the input or V_o switches and the LSB side's
-  VCM switches close together. When TOP was left away from VCM by the preceding phase 2 (the DAC code
-  on a freshly sampled input, or the SAR register reset in the second V_o sampling cycle), the reset
-  snaps TOP back faster than the input or V_o switches take the plates, and the floating plates follow
-  the snap. This gives the 0.16 to 0.19 V overshoots above VDD.
+- In the timing of that run, at the start of phase 1 in a sampling cycle the DAC window opened on the
+  early tap, 2.4 ns before PH1, and the MSB plates floated. At PH1 the top-plate reset, the input or
+  V_o switches and the LSB side's VCM switches closed together. When TOP was left away from VCM by the
+  preceding phase 2 (the DAC code on a freshly sampled input, or the SAR register reset in the second
+  V_o sampling cycle), the reset snapped TOP back faster than the input or V_o switches took the
+  plates, and the floating plates followed the snap. This gave the 0.16 to 0.19 V overshoots above
+  VDD.
 - When the reference PMOS turns off at the window's start, its gate charge pushes the floating plate
   up by 0.04 V on bit 7 and by about 0.1 V on the 2 C_u plate, more than with the old small PMOS.
 
@@ -136,11 +137,16 @@ bit 5 and bit 4 plates went 0.11 V below VSS at the start of integration, so we 
 
 ## Open points
 
-- The snap at PH1 is the remaining cause. A robust fix is to reset TOP while the MSB plates are
-  still driven, which means opening the DAC window later than the top-plate reset by a few of the
-  reset's time constants, and closing the sampling switches later still. That needs another tap on
-  the delay line and a rerun of the drivers' checks and of the conversions.
-- The full ff_hot conversion with SWSOA on has to confirm the figures above over a whole conversion.
+- The snap at PH1 is fixed. A sampling phase now closes the top-plate reset on the early tap, opens the
+  DAC window on the middle tap and closes the input and V_o switches on a new late tap, so TOP is at
+  VCM before the MSB plates float (the note on terminal pairs past 1.6 V at ff_hot, Second
+  conversion). In the bench above the worst reference switch pair fell from 1.490 to 1.472 V and the
+  input switch pair from 1.475 to 1.472 V. What remains is the SAR register's return to 0x80 onto a
+  floating TOP after a code of 0x70 to 0x7F, which takes the N-side bit 7 plate to 1.79 V (same note,
+  Open points). Scaling the MSB reference switches to their capacitors cured it but raised
+  kick_diff_mv to 1.31 at ff_hot.
+- `make soa` now converts -0.45 FS at ff_hot through the second conversion with SWSOA on. It reads
+  no point past 1.6 V, worst pair 1.545 V.
 - The LSB-side PMOS stay unmatched. Their share of the kick reaches TOP through the bridge and is
   inside the 0.15 mV above.
 - No mismatch run was made. Random mismatch of the minimum switches moves their resistance by a few
