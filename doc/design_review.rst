@@ -4,7 +4,7 @@ Design review of the Pyras plan
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and
 the plan and worked concrete cases through it. A second review of the plan added three cases
 (rows 12 to 14). The first converter on transistors was then reviewed from its waveforms and by
-hand, which gave rows 15 to 21. Each row gives the failing case as it stood in the plan, the fix taken into the
+hand, which gave rows 15 to 21, and the drawn integrator and the SOA run gave rows 22 to 24. Each row gives the failing case as it stood in the plan, the fix taken into the
 design, and the bench or test that covers it now. Where the part that carries a fix is not built
 yet, the row says so, and the part stands in ``signoff/pending``.
 
@@ -185,3 +185,32 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        prints the ratio against a forced start for both starts.
      - ``startup`` (row ``bias_startup`` and, on the drawn integrator, ``integrator_bias_startup``)
        and the planted fault that ties the start-up pull-down's gate to VSS.
+   * - 22
+     - With the integrator simulated as drawn, zero input read 32730, 32770 and 32813 at VCM − 0.1 V,
+       VCM and VCM + 0.1 V of input common mode at ss_cold (43 LSB against 16), and the supply
+       rejection fell to 46 to 48 dB. The summing-node and top-plate wiring was not mirrored (sumn
+       carried 16 fF more than sump, 12 fF of it to vbp), so a common-mode step of the summing nodes
+       became a differential charge each cycle.
+     - serious
+     - The summing nodes, the top plates and their paths to the pair, the switches and C_F are drawn
+       as mirror images between VSS shields. sump and sumn now carry 32.9 fF each.
+     - ``input_common_mode`` (the project's row, 0 LSB on the bench alone) and ``supply_ripple``.
+   * - 23
+     - At ff_hot the drivers' bit NAND3 gates had a stack node cut off when the data bit was low, and
+       MID5 falling on the middle NMOS pushed it to −0.318 V under a high output (1.637 V across the
+       output NMOS). The N-side MSB plates floated above the supply at the first input sampling.
+     - serious
+     - MID5 and MID5B drive the device at the rail, ELOB is a NAND3 with INT at the output, and the
+       top-plate reset is twice as wide.
+     - ``make soa`` (every MOS terminal pair at the accepted points, recorded in doc/results).
+   * - 24
+     - From the second conversion on, the top-plate reset closed together with the input switches and
+       snapped TOPN back by 0.44 V while the N-side plates of bits 6 to 4 floated, which took them to
+       1.80 V at ff_hot. The SAR register's return to 0x80 from 0x70 to 0x7F, which zero input passes
+       through, still takes the N-side bit 7 plate to 1.78 V in short decks of the core.
+     - serious
+     - The top-plate reset closes on an early tap of the delay line while the DAC drives every
+       plate, the DAC window opens on the middle tap and the input switches close on a new late tap.
+       The return to 0x80 is not fixed after three attempts.
+     - ``make soa``, now through the second conversion (1.545 V worst); the return to 0x80 stands in
+       ``signoff/pending``.

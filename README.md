@@ -26,34 +26,33 @@ The converter rows come from whole conversions on transistors with the sequencer
 integrator is simulated as drawn (Magic extraction, capacitance only); the arrays, bootstraps,
 comparators and drivers are schematics with estimated wire loads.
 
-Source: the run `bash .ci/run` on a clean clone of 2026-12-20 (commit "Converter benches start with
-Gear at 13 ns"), which ran `signoff run` on both configurations. `signoff/integrator.toml` ended
-SIGNOFF PASS. `signoff/pyras.toml` ended SIGNOFF FAIL on the row input_common_mode, which the drawn
-integrator missed (below). That row now stands in `signoff/pending`, with which the verdict becomes
-SIGNOFF OPEN; the run was not repeated after the pending row and a longer time budget for the
-converter benches were added.
+Source: the run `bash .ci/run` on a clean clone of 2026-12-20 (commit "Drivers: top-plate reset
+closes on the early tap, input switches on a new late tap"), which ran `signoff run` on both
+configurations. `signoff/integrator.toml` ended SIGNOFF PASS. `signoff/pyras.toml` ended SIGNOFF
+OPEN: every row with a figure was met, and the rows still open are those on the pending list (the
+model, the sequencer bench with calibration and the flow, which are not built yet).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code error of the three test inputs (% of 65536) | ≤ 1 | 0.010 | 0.033 | 0.012 |
-| Zero input from the line through ±0.45 FS (LSB) | ≤ 16 | 0 | 1 | 2.5 |
-| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3282, 32774, 62266 | 3261, 32770, 62281 | 3281, 32776, 62266 |
+| Code error of the three test inputs (% of 65536) | ≤ 1 | 0.012 | 0.012 | 0.015 |
+| Zero input from the line through ±0.45 FS (LSB) | ≤ 16 | 0.5 | 3.5 | 1 |
+| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3269, 32761, 62254 | 3269, 32761, 62260 | 3267, 32761, 62253 |
 | Coarse error against the ideal coarse code (coarse LSB), own row | ≤ 1 | 0 | 0 | 0 |
-| Peak settled V_o, differential (V), own row | ≤ 0.48 | 0.200 | 0.189 | 0.222 |
-| Power, both supplies and the references (µW) | ≤ 80 at tt | 11.3 | 5.6 | 26.6 |
-| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA (LSB) | ≤ 16 | 3 | 4 | 4 |
-| Supply rejection from the residue (dB), stretch | ≥ 60 | 47.7 | 48.0 | 46.5 |
+| Peak settled V_o, differential (V), own row | ≤ 0.48 | 0.203 | 0.185 | 0.222 |
+| Power, both supplies and the references (µW) | ≤ 80 at tt | 11.6 | | |
+| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA (LSB) | ≤ 16 | 0 | 0 | 0 |
+| Supply rejection from the residue (dB), stretch | ≥ 60 | 80.0 | 85.8 | 75.8 |
 | OTA DC gain with its load (dB) | ≥ 60 | 75.3 | 77.8 | 71.4 |
-| OTA DC gain at V_o = ±0.24 V a side (dB), own row | ≥ 66 | 72.4 | 74.6 | 67.7 |
-| OTA phase margin (degrees) | ≥ 60 | 76.2 | 83.4 | 76.6 |
-| CMFB loop phase margin (degrees) | ≥ 60 | 94.2 | 92.7 | 95.6 |
+| OTA DC gain at V_o = ±0.24 V a side (dB), own row | ≥ 66 | 72.4 | 74.4 | 67.8 |
+| OTA phase margin (degrees) | ≥ 60 | 76.4 | 84.1 | 76.6 |
+| CMFB loop phase margin (degrees) | ≥ 60 | 92.6 | 93.5 | 92.7 |
 | Bias current, zero-current start and slow ramp over forced start | 0.9 to 1.1 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 |
 | Comparator noise, an estimate from .noise (µV rms) | ≤ 300 | 150 | 122 | 178 |
 | Comparator decision, 1 mV beyond its offset (ns) | ≤ 20 | 5.3 | 7.5 | 4.6 |
 | Same, 8 mismatch samples (ns, worst) | ≤ 20 | | 7.59 | |
-| SAR kick on the top-plate difference (mV), own row | ≤ 1 | 0.79 | 0.66 | 0.79 |
-| OTA input-referred offset, 8 mismatch samples (mV, worst), own row | ≤ 4.22 | | 1.43 | |
-| Zero-input code shift, input common mode at VCM ± 0.1 V (LSB), own row | ≤ 16 | | **43, unmet** | |
+| SAR kick on the top-plate difference (mV), own row | ≤ 1 | 0.78 | 0.65 | 0.78 |
+| OTA input-referred offset, 8 mismatch samples (mV, worst), own row | ≤ 4.22 | | 2.22 | |
+| Zero-input code shift, input common mode at VCM ± 0.1 V (LSB), own row | ≤ 16 | | 0 | |
 | Unknown sequencer outputs after reset (Icarus) | 0 | 0 | | |
 | Integrator: DRC, LVS, extraction (`signoff/integrator.toml`) | clean, match | pass | | |
 
@@ -61,25 +60,24 @@ The power row counts the transistor blocks only. The sequencer runs in Icarus du
 so its power will come from the flow's power report once it has been through the flow. The rows on
 the model, the sequencer's bench with calibration and the flow have no figure yet.
 
-The drawn integrator missed two figures that its schematic met. Zero input at VCM − 0.1 V, VCM and
-VCM + 0.1 V of input common mode reads 32730, 32770 and 32813 at ss_cold, a shift of 43 LSB against
-2 LSB on the first build's schematic, and the supply rejection fell from 68 to 87 dB to 46 to 48 dB
-(a stretch row, 3 to 4 LSB of code shift against the row's 16). Both move the summing nodes in
-common mode, and the drawn summing-node and top-plate wiring was not mirrored (sumn carried 16 fF
-more than sump, and 12 fF to the bias line vbp). We read the two misses as common mode turned
-differential by that asymmetry. The same input common-mode bench on the integrator's schematic read 32767 at VCM and 32765 at
-VCM + 0.1 V, which points at the drawn wiring (doc/notes/integrator-layout-common-mode.md). That
-wiring has since been redrawn as mirror images, and on the new extraction the input common-mode
-bench alone read 32761 at all three common modes at ss_cold and the supply bench 77.2 dB at tt.
-The row stands in `signoff/pending` until a whole sign-off run confirms it.
+Every zero-input conversion of the run, at all three corners, with and without ripple and at all
+three input common modes, read 32761 (coarse 127, loop sum 0, fine 122). The first drawing of the
+integrator had turned common mode into a differential charge, because its summing-node and top-plate
+wiring was not mirrored, and read 32730 to 32813 over the input common mode at ss_cold. The wiring is
+now drawn as mirror images (`doc/notes/integrator-layout-common-mode.md`).
 
-The whole run took 65 minutes on 8 cores, past the 45 minutes aimed at. One conversion now takes
-about 1,000 s with nine side by side (about 330 s on the first build). The extracted integrator adds
-about 480 capacitors, and the benches now start with Gear, which stopped less often than the
-trapezoidal method but ran about a third longer on the same deck. The two were not timed apart.
-Seven of the eighteen conversions stopped with 'timestep too small' once and finished on their
-second run, so no conversion needed a third. The note on solver stops gives the three attempts at
-the cause, which was not found.
+The whole run took 28.5 minutes on 8 cores, against 52 minutes for the previous one, which ran the
+sign-off benches three at a time. `.ci/run` now gives signoff every core, so the eighteen
+conversions of the three converter benches ran side by side, each in 1,020 to 1,170 s. One
+conversion of the eighteen (−0.45 FS at ff_hot) stopped twice with 'timestep too small' and finished
+on its third solver setting, so it took 1,660 s in all. The note on solver stops gives the three
+attempts at the cause, which was not found.
+
+signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
+In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
+which runs for 15.7 µs before anything is read. The operating points under the AC runs converged
+by gmin stepping, and the bench stops with no figure unless their output common mode lies within
+5 mV of the settled one and their differential output within 20 mV (1.2 mV and 0.1 nV in that run).
 
 
 ## Long runs
@@ -93,7 +91,7 @@ write their results to `doc/results/` (generated by `benches/record.sh`, failure
 | `make slew` | a ramp of 0.25 V/ms through zero in the middle of integration, two mismatch seeds at ss_cold (`doc/results/slew.md`) | codes 32761 and 32759, coarse 126, peak settled V_o 0.211 and 0.198 V, so the loop stays well inside its range |
 | `make soa` | −0.45 FS at ff_hot from reset through the second conversion, with the kit's SOA warnings on, every MOS terminal pair read at the accepted time points (`doc/results/soa.md`) | two conversions from reset: no accepted point past 1.6 V, worst pair 1.545 V (Vgs of the N-side bit 4 reference NMOS, as the DAC window opens), code 3267, on the third solver setting. A sampling phase now closes the top-plate reset, opens the DAC window and closes the input switches on three taps of the delay line, so the reset no longer snaps TOP while the plates float. Short decks of the core still reach 1.78 V on the N-side bit 7 plate when the SAR register returns to 0x80 from 0x70 to 0x7F, which the zero input at ff_hot passes through, so the row stays in `signoff/pending` |
 
-The kit's own SOA warnings come from every Newton iterate, 609,585 of them in that run, so the
+The kit's own SOA warnings come from every Newton iterate, 1,167,620 of them in that run, so the
 terminal pairs are read from the saved waveforms instead (`benches/terminal_voltages.py`). The first
 run found 1539 points past 1.6 V, worst 1.637 V, on the stack nodes of the drivers' bit gates and on
 N-side array plates that floated at the first input sampling. The bit gates now take MID5 and MID5B on

@@ -37,3 +37,12 @@ carry with three corners.
 Codes of the same conversion move by up to 5 LSB between a trapezoidal and a Gear run (3284 against
 3279 at -0.45 FS, tt). That is the solver's own scatter at reltol 1e-3, well inside the converter
 rows, but it sets a floor of a few LSB on the agreement between any two transistor runs.
+
+## Later runs
+
+In the clean-clone sign-off run after the integrator's wiring was mirrored and the drivers gained
+their late tap, 1 of the 18 conversions stopped: −0.45 FS at ff_hot stopped with Gear at 13 ns
+after 1077 s and with the trapezoidal method at 10 ns after 1168 s, and finished with Gear at 7 ns.
+The SOA run through two conversions at ff_hot stopped the same way twice before Gear at 7 ns ran
+through. The previous sign-off run had 7 of 18 conversions stopped once. The stops stay where they
+were, a few ns after clock edges, and nothing in these changes was aimed at them.
