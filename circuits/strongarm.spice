@@ -43,4 +43,9 @@ XCW2 latn VSS cparasitic c=2f
 XCW3 intp VSS cparasitic c=1f
 XCW4 intn VSS cparasitic c=1f
 
+* Output wiring and the input it drives. Without it the hold latch's nodes have only device
+* capacitance, and at a clock edge the solver could settle them in their other state in one step.
+XCW5 OUTP VSS cparasitic c=2f
+XCW6 OUTN VSS cparasitic c=2f
+
 .ends strongarm

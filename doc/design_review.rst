@@ -4,7 +4,7 @@ Design review of the Pyras plan
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and
 the plan and worked concrete cases through it. A second review of the plan added three cases
 (rows 12 to 14). The first converter on transistors was then reviewed from its waveforms and by
-hand, which gave rows 15 to 21, and the drawn integrator and the SOA run gave rows 22 to 24. Each row gives the failing case as it stood in the plan, the fix taken into the
+hand, which gave rows 15 to 21, the drawn integrator and the SOA run gave rows 22 to 24, and the mismatch run gave row 25. Each row gives the failing case as it stood in the plan, the fix taken into the
 design, and the bench or test that covers it now. Where the part that carries a fix is not built
 yet, the row says so, and the part stands in ``signoff/pending``.
 
@@ -214,3 +214,12 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        The return to 0x80 is not fixed after three attempts.
      - ``make soa``, now through the second conversion (1.545 V worst); the return to 0x80 stands in
        ``signoff/pending``.
+   * - 25
+     - Under mismatch seed 4 at tt the zero input left the coarse SAR as 111 instead of 127 and V_o
+       saturated at 1.17 V. The comparator's output pair had only device capacitance, and at the
+       clock edge on which the sequencer reads it, the solver settled it in its other state in one
+       step while the comparator was in reset.
+     - serious
+     - Each comparator output carries 2 fF for its wire and the input it drives.
+     - ``make mismatch`` (coarse error at most 1 coarse LSB and peak V_o at most 0.226 V on all four
+       seeds, recorded in doc/results).

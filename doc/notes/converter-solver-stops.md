@@ -46,3 +46,17 @@ after 1077 s and with the trapezoidal method at 10 ns after 1168 s, and finished
 The SOA run through two conversions at ff_hot stopped the same way twice before Gear at 7 ns ran
 through. The previous sign-off run had 7 of 18 conversions stopped once. The stops stay where they
 were, a few ns after clock edges, and nothing in these changes was aimed at them.
+
+The seed-4 failure of `make mismatch` (see the note on coarse errors under mismatch) led to one class
+of stops. The SAR comparator's output pair had almost no capacitance, and at reltol 1e-4 that deck
+stopped at the very clock edge where, at 1e-3, the pair had settled in its wrong state. With 2 fF on
+each comparator output, a copy of the ff_hot deck of the sign-off run that had stopped at 43.97 us
+with Gear at 13 ns (25 ns after CLK fell, while the SAR comparator decided) ran through to 44.2 us, and
+so did a copy of the one that had stopped at 6.36 us with the trapezoidal method at 10 ns. An
+unchanged copy of the latter stopped again at 6.36 us.
+
+The stops 7 to 10 ns after a clock edge remain. The `make mismatch` run on the new comparator had 4
+of its 12 conversions stop once or twice (at 9.77, 15.15, 17.10 and 18.56 us, each 7 to 9 ns after an
+edge). In the deck that stopped at 9.77 us, the last accepted points show the delay line's middle tap
+switching at the end of phase 1, with the steps growing to 0.5 ns just before the stop. A copy with
+itl4 = 100 stopped at the same point, so more Newton iterations a step don't help.
