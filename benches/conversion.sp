@@ -8,12 +8,7 @@ Pyras conversion on transistors, with the sequencer in Icarus through d_cosim
 .param common_mode_shift = 0
 .param ripple_vpp = 0
 .param slew = 0
-
-* Solver
-* cshunt puts 1 fF from every node to ground. Each of the kit's resistors carries a thermal node with
-* about 1e-12 S and no capacitance while self-heating is off. Without cshunt, Newton steps 7 to 10 ns
-* after some clock edges went to NaN and the run stopped with 'timestep too small'.
-.option method=gear reltol=1e-3 cshunt=1e-15
+.option method=gear reltol=1e-3
 
 .include header.spice
 .include cells.spice

@@ -55,8 +55,34 @@ with Gear at 13 ns (25 ns after CLK fell, while the SAR comparator decided) ran 
 so did a copy of the one that had stopped at 6.36 us with the trapezoidal method at 10 ns. An
 unchanged copy of the latter stopped again at 6.36 us.
 
-The stops 7 to 10 ns after a clock edge remain. The `make mismatch` run on the new comparator had 4
-of its 12 conversions stop once or twice (at 9.77, 15.15, 17.10 and 18.56 us, each 7 to 9 ns after an
-edge). In the deck that stopped at 9.77 us, the last accepted points show the delay line's middle tap
-switching at the end of phase 1, with the steps growing to 0.5 ns just before the stop. A copy with
-itl4 = 100 stopped at the same point, so more Newton iterations a step don't help.
+The stops 7 to 10 ns after a clock edge came next. The `make mismatch` run on the new comparator had
+4 of its 12 conversions stop once or twice (at 9.77, 15.15, 17.10 and 18.56 us, each 7 to 9 ns after
+an edge). In the deck that stopped at 9.77 us the last accepted points show the delay line's middle
+tap switching at the end of phase 1, with the steps growing to 0.5 ns just before the stop, so the
+failing step failed however small it was cut. A copy with itl4 = 100 stopped at the same point. A copy with
+ngspice's debug output printed 'non-convergence, node vdda is nan' before the stop, so a Newton
+iterate had gone to NaN, which no step size or iteration count mends.
+
+The suspects were nodes with no capacitance. Every one of the kit's resistors (the four rppd of the
+delay line and the eighteen rhigh of the extracted integrator) carries a thermal node, which sat at
+exactly 0 V through the run because self-heating is off, with about 1e-12 S on it and nothing else.
+Copies of the stopped deck with 1 fF on the four thermal nodes of the delay line only, or on the
+eighteen of the integrator only, both ran through. So did copies with `cshunt=1e-15`, 1 fF from every
+node to ground, of three of that run's stopped decks (stops at 9.77, 15.15 and 17.10 us),
+while unchanged copies of the same decks stopped again at the same points. Attempt 1 used a tenth of
+that capacitance and did not cure the stops.
+
+We then ran `make mismatch` with cshunt at 1e-15 in the conversion deck (run of 15:17 UTC). 2 of
+the 12 conversions still stopped, 3 times in all. A copy of one (11.73 us, 14.5 ns after CLK fell,
+as the capacitor node of the delay line switched PH2 on) printed the same NaN, so cshunt does not
+remove every NaN. Worse, the zero error with design weights went from 5 to 13 LSB to 58.5 to 80 LSB
+on the same seeds, and the low end of the LSB nodes moved from 0.042 to 0.061 V. 1 fF on every node
+is not a neutral setting for this converter, so cshunt was taken out again.
+
+What is left to try is capacitance on the thermal nodes alone. They stay at 0 V, so a capacitor
+there changes no electrical figure. The nodes are inside the kit's subcircuits, so a deck can reach
+them only by their flattened names (`xcore.xdrivers.xrearly.dt`), which the copies above did by hand.
+
+The zero error's move under cshunt says something about the design as well. The uncalibrated zero
+error depends on a few femtofarads on the LSB nodes, the bridge and the summing nodes, so the
+calibration must measure those weights on the drawn circuit rather than trust the estimates.
