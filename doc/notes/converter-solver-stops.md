@@ -79,9 +79,11 @@ remove every NaN. Worse, the zero error with design weights went from 5 to 13 LS
 on the same seeds, and the low end of the LSB nodes moved from 0.042 to 0.061 V. 1 fF on every node
 is not a neutral setting for this converter, so cshunt was taken out again.
 
-What is left to try is capacitance on the thermal nodes alone. They stay at 0 V, so a capacitor
-there changes no electrical figure. The nodes are inside the kit's subcircuits, so a deck can reach
-them only by their flattened names (`xcore.xdrivers.xrearly.dt`), which the copies above did by hand.
+The converter benches now put 1 fF on the thermal nodes alone. They stay at 0 V, so a capacitor
+there changes no electrical figure. The nodes are inside the kit's subcircuits, so `pyras_bench.py`
+reads the run's netlists and writes a capacitor for each by its flattened name
+(`xcore.xdrivers.xrearly.dt`), 22 in all, into `thermal.spice` in every run folder. Copies of the three
+decks that had stopped at 9.77, 15.15 and 17.10 us ran through with that file alone.
 
 The zero error's move under cshunt says something about the design as well. The uncalibrated zero
 error depends on a few femtofarads on the LSB nodes, the bridge and the summing nodes, so the
