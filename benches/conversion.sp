@@ -13,7 +13,6 @@ Pyras conversion on transistors, with the sequencer in Icarus through d_cosim
 .include header.spice
 .include cells.spice
 .include adc_core.spice
-.include thermal.spice
 
 * The kit's MOS models warn on every terminal pair past its limit when SWSOA is 1. The parameter
 * must follow the model library to take effect.

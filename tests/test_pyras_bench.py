@@ -257,7 +257,6 @@ def fake_environment(tmp_path, monkeypatch, behaviour):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    (tmp_path / "cells.spice").write_text("* no cells\n")
     return tmp_path / "runs"
 
 
@@ -303,32 +302,3 @@ def test_a_refused_conversion_stops_the_others(tmp_path, monkeypatch):
         bench.run_conversions([fast, slow], folder, 60, refuse)
     assert bench.time.monotonic() - start < 20
     assert slow.values == {}
-
-
-# Thermal nodes
-
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def test_thermal_nodes_follow_the_hierarchy():
-    netlist = (CASES / "thermal_netlist.spice").read_text()
-    assert bench.thermal_nodes([netlist]) == [
-        "xcore.xdrv.xr1.dt", "xcore.xdrv.xr2.dt", "xcore.xdrv.xinner.xr3.dt"]
-
-
-def test_thermal_text_puts_one_capacitor_on_each_node():
-    lines = bench.thermal_text(["xcore.xdrv.xr1.dt", "xcore.xdrv.xr2.dt"]).splitlines()
-    assert lines[-2:] == ["cthermal0 xcore.xdrv.xr1.dt 0 1f", "cthermal1 xcore.xdrv.xr2.dt 0 1f"]
-
-
-def test_thermal_nodes_without_the_core_are_refused():
-    netlist = (CASES / "thermal_netlist.spice").read_text().replace("adc_core", "other_core")
-    with pytest.raises(bench.MeasurementError, match="adc_core"):
-        bench.thermal_nodes([netlist])
-
-
-def test_thermal_nodes_of_a_garbled_netlist_are_refused():
-    with pytest.raises(bench.MeasurementError, match="continuation"):
-        bench.thermal_nodes(["+ B VSS rhigh w=0.5u\n.subckt adc_core A\n.ends\n"])
-    with pytest.raises(bench.MeasurementError, match="no name"):
-        bench.thermal_nodes([".subckt\n.ends\n"])

@@ -79,11 +79,21 @@ remove every NaN. Worse, the zero error with design weights went from 5 to 13 LS
 on the same seeds, and the low end of the LSB nodes moved from 0.042 to 0.061 V. 1 fF on every node
 is not a neutral setting for this converter, so cshunt was taken out again.
 
-The converter benches now put 1 fF on the thermal nodes alone. They stay at 0 V, so a capacitor
-there changes no electrical figure. The nodes are inside the kit's subcircuits, so `pyras_bench.py`
-reads the run's netlists and writes a capacitor for each by its flattened name
-(`xcore.xdrivers.xrearly.dt`), 22 in all, into `thermal.spice` in every run folder. Copies of the three
-decks that had stopped at 9.77, 15.15 and 17.10 us ran through with that file alone.
+We then put 1 fF on the thermal nodes alone. They stay at 0 V, so a capacitor there changes no
+electrical figure. The nodes lie inside the kit's subcircuits, so the bench read the run's netlists
+and wrote a capacitor for each by its flattened name (`xcore.xdrivers.xrearly.dt`, 22 in all) into
+the run folder. Copies of the three decks that had stopped at 9.77, 15.15 and 17.10 us ran through
+with that alone. A `make mismatch` run with it (15:22 UTC, ended by hand once nine conversions had
+landed) gave the same codes as the run without it on all nine, to the LSB, which confirms that the
+capacitors change nothing else. But 3 of its 12 conversions stopped, 7 times in all, among them two
+that had not stopped before. One stop printed 'V(i1,c) voltage is greater than specified by vmax' from an rppd
+of the delay line just before it. vmax is 9.9e9 V by default, so that Newton iterate had run off
+by ten orders of magnitude, and the resistor only reports it. The thermal nodes are not the cause
+either, and the capacitors were taken out again.
+
+We read these runs as attempts 4 and 5. Any change of the matrix moves the stops, and a step that
+goes to NaN somewhere in a Newton run of the whole converter is left as the cause. The fallback
+ladder stays, and the benches count the reruns.
 
 The zero error's move under cshunt says something about the design as well. The uncalibrated zero
 error depends on a few femtofarads on the LSB nodes, the bridge and the summing nodes, so the
