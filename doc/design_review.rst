@@ -149,12 +149,14 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Converter conversions stopped with 'timestep too small' a few ns after a clock edge and ran
        again with another solver setting, which cost up to twice the run time.
      - moderate
-     - Not found after three recorded attempts (cshunt on every node, ideal resistors in the delay
-       line as a diagnosis, reltol 1e-4), each of which moved or removed a stop on one deck but not
-       on all. The benches start with Gear, which stopped less often, keep the fallback ladder, and
-       print the runs that each conversion needed.
+     - Not found after five recorded attempts (cshunt of 0.1 fF and of 1 fF on every node, ideal
+       resistors in the delay line as a diagnosis, reltol 1e-4, 1 fF on the kit resistors' thermal
+       nodes), each of which moved or removed a stop on some decks but not on all. Stops in the SAR
+       comparator's decision window went with its output wiring (row 25). The benches start with
+       Gear, which stopped less often, keep the fallback ladder, and print the runs that each
+       conversion needed.
      - ``convert``, ``supply_ripple`` and ``input_common_mode`` (``runs_NAME``,
-       ``conversions_rerun``); the README gives the count of the sign-off run (7 of 18 needed a
+       ``conversions_rerun``); the README gives the count of the sign-off run (3 of 18 needed a
        second run).
    * - 18
      - A calibrated sum that weighs each loop bit by w_E/2 reads -0.45 FS 3 % off, because C_E is

@@ -26,8 +26,8 @@ The converter rows come from whole conversions on transistors with the sequencer
 integrator is simulated as drawn (Magic extraction, capacitance only); the arrays, bootstraps,
 comparators and drivers are schematics with estimated wire loads.
 
-Source: the run `bash .ci/run` on a clean clone of 2026-12-20 (commit "Drivers: top-plate reset
-closes on the early tap, input switches on a new late tap"), which ran `signoff run` on both
+Source: the run `bash .ci/run` on a clean clone of 2026-12-20 (commit "Converter benches:
+thermal-node capacitors taken out again; they moved the solver stops, not removed them"), which ran `signoff run` on both
 configurations. `signoff/integrator.toml` ended SIGNOFF PASS. `signoff/pyras.toml` ended SIGNOFF
 OPEN: every row with a figure was met, and the rows still open are those on the pending list (the
 model, the sequencer bench with calibration and the flow, which are not built yet).
@@ -39,17 +39,17 @@ model, the sequencer bench with calibration and the flow, which are not built ye
 | Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3269, 32761, 62254 | 3269, 32761, 62260 | 3267, 32761, 62253 |
 | Coarse error against the ideal coarse code (coarse LSB), own row | ≤ 1 | 0 | 0 | 0 |
 | Peak settled V_o, differential (V), own row | ≤ 0.48 | 0.203 | 0.185 | 0.222 |
-| Power, both supplies and the references (µW) | ≤ 80 at tt | 11.6 | | |
+| Power, both supplies and the references (µW) | ≤ 80 at tt | 11.7 | | |
 | Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA (LSB) | ≤ 16 | 0 | 0 | 0 |
-| Supply rejection from the residue (dB), stretch | ≥ 60 | 80.0 | 85.8 | 75.8 |
+| Supply rejection from the residue (dB), stretch | ≥ 60 | 76.5 | 85.8 | 75.8 |
 | OTA DC gain with its load (dB) | ≥ 60 | 75.3 | 77.8 | 71.4 |
 | OTA DC gain at V_o = ±0.24 V a side (dB), own row | ≥ 66 | 72.4 | 74.4 | 67.8 |
 | OTA phase margin (degrees) | ≥ 60 | 76.4 | 84.1 | 76.6 |
 | CMFB loop phase margin (degrees) | ≥ 60 | 92.6 | 93.5 | 92.7 |
 | Bias current, zero-current start and slow ramp over forced start | 0.9 to 1.1 | 1.00, 1.00 | 1.00, 1.00 | 1.00, 1.00 |
 | Comparator noise, an estimate from .noise (µV rms) | ≤ 300 | 150 | 122 | 178 |
-| Comparator decision, 1 mV beyond its offset (ns) | ≤ 20 | 5.3 | 7.5 | 4.6 |
-| Same, 8 mismatch samples (ns, worst) | ≤ 20 | | 7.59 | |
+| Comparator decision, 1 mV beyond its offset (ns) | ≤ 20 | 5.4 | 7.6 | 4.6 |
+| Same, 8 mismatch samples (ns, worst) | ≤ 20 | | 7.68 | |
 | SAR kick on the top-plate difference (mV), own row | ≤ 1 | 0.78 | 0.65 | 0.78 |
 | OTA input-referred offset, 8 mismatch samples (mV, worst), own row | ≤ 4.22 | | 2.22 | |
 | Zero-input code shift, input common mode at VCM ± 0.1 V (LSB), own row | ≤ 16 | | 0 | |
@@ -66,12 +66,14 @@ integrator had turned common mode into a differential charge, because its summin
 wiring was not mirrored, and read 32730 to 32813 over the input common mode at ss_cold. The wiring is
 now drawn as mirror images (`doc/notes/integrator-layout-common-mode.md`).
 
-The whole run took 28.5 minutes on 8 cores, against 52 minutes for the previous one, which ran the
-sign-off benches three at a time. `.ci/run` now gives signoff every core, so the eighteen
-conversions of the three converter benches ran side by side, each in 1,020 to 1,170 s. One
-conversion of the eighteen (−0.45 FS at ff_hot) stopped twice with 'timestep too small' and finished
-on its third solver setting, so it took 1,660 s in all. The note on solver stops gives the three
-attempts at the cause, which was not found.
+The whole run took 32 minutes on 8 cores. `.ci/run` gives signoff every core, so the eighteen
+conversions of the three converter benches ran side by side, each in 1,260 to 1,500 s. Three of the
+eighteen stopped with 'timestep too small' and finished on a later solver setting: −0.45 FS at tt
+(twice, then Gear at 7 ns, 1,876 s in all), zero input at tt and the supply bench's clean run at tt
+(once each). The run before, without the comparator's output wiring, had one, at ff_hot.
+The note on solver stops gives five attempts at the cause. Two of them removed a stop on every deck
+they were tried on and then stopped elsewhere in a whole run, so the cause stays open and the
+benches keep their fallback ladder.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
