@@ -151,7 +151,7 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - moderate
      - Not found after five recorded attempts (cshunt of 0.1 fF and of 1 fF on every node, ideal
        resistors in the delay line as a diagnosis, reltol 1e-4, 1 fF on the kit resistors' thermal
-       nodes), each of which moved or removed a stop on some decks but not on all. Stops in the SAR
+       nodes), each of which moved or removed a stop on some decks but not on all. A stop in the SAR
        comparator's decision window went with its output wiring (row 25). The benches start with
        Gear, which stopped less often, keep the fallback ladder, and print the runs that each
        conversion needed.
