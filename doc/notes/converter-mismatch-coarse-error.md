@@ -28,8 +28,10 @@ mismatch of the minimum devices made easier at this seed.
 ## Fix
 
 Each comparator output now carries 2 fF to VSS (XCW5 and XCW6), the wire to the sequencer's input
-and the input itself, which the schematic had left out. The same deck then decided 0x7F at the end of
-the coarse SAR with no false edge, at reltol 1e-3 and at 1e-4. At its last trial the top-plate
+and the input itself, which the schematic had left out. A copy of the same deck at reltol 1e-4 then ran
+through the coarse SAR with no false edge and decided 0x7F. At reltol 1e-3 a copy run to 5.45 us
+showed no false edge either, and the whole conversion in `make mismatch` below read coarse 127. At
+the last trial of the 1e-4 run the top-plate
 difference is +3.55 mV (+0.45 coarse LSB), and at the 0x80 trial -4.0 mV, so the residue is centred.
 comparator_decide (5.35 ns), comparator_noise (150 uV) and sar_kick (0.778 mV) at tt did not move.
 
