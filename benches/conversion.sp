@@ -56,21 +56,21 @@ vclk clk_source 0 pulse(0 {vdd} {period / 2} 1n 1n {period / 2 - 1n} {period})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {period / 4} 0 {period / 4 + 1n} {vdd})
 rrst rst_source rst_n 50
-vcal cal 0 0
+vcal cal_request 0 0
 
 * Sequencer
-atobits [clk rst_n cal cmpsar cmpdsm] [q_clk q_rst_n q_cal q_cmpsar q_cmpdsm] tobits
+atobits [clk rst_n cal_request cmpsar cmpdsm] [q_clk q_rst_n q_cal_request q_cmpsar q_cmpdsm] tobits
 .model tobits adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
-asequencer [q_clk q_rst_n q_cal q_cmpsar q_cmpdsm]
-+ [q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_e q_sampin q_sampvo q_int q_rst q_ready q_calbusy
+asequencer [q_clk q_rst_n q_cal_request q_cmpsar q_cmpdsm]
++ [q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_t q_e q_sampin q_sampvo q_int q_rst q_cal q_ecal q_ready q_calbusy
 + q_data15 q_data14 q_data13 q_data12 q_data11 q_data10 q_data9 q_data8
 + q_data7 q_data6 q_data5 q_data4 q_data3 q_data2 q_data1 q_data0] null sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 atolevels
-+ [q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_e q_sampin q_sampvo q_int q_rst q_ready q_calbusy
++ [q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_t q_e q_sampin q_sampvo q_int q_rst q_cal q_ecal q_ready q_calbusy
 + q_data15 q_data14 q_data13 q_data12 q_data11 q_data10 q_data9 q_data8
 + q_data7 q_data6 q_data5 q_data4 q_data3 q_data2 q_data1 q_data0]
-+ [d7 d6 d5 d4 d3 d2 d1 d0 e sampin sampvo int rst ready calbusy
++ [d7 d6 d5 d4 d3 d2 d1 d0 t e sampin sampvo int rst cal ecal ready calbusy
 + data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0]
 + tolevels
 .model tolevels dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

@@ -27,9 +27,12 @@ INTEGRATION_CYCLES = range(10, 42)
 # Time for all runs of one bench, reruns included
 BUDGET_S = 60 * 60
 
-# Integration methods and step limits, tried in turn when ngspice stops with 'Timestep too small'
-# Gear first: it stopped on 1 of 6 conversions where the trapezoidal method stopped on 13 of 24.
-SOLVERS = (("gear", 13e-9), ("trap", 10e-9), ("gear", 7e-9), ("trap", 13e-9), ("trap", 7e-9))
+# Integration methods, step limits and relative tolerances, tried in turn when ngspice stops with
+# 'Timestep too small'. Gear first: it stopped on 1 of 6 conversions where the trapezoidal method
+# stopped on 13 of 24. The last setting ran through a deck that stopped on every other one, at 1.7
+# times the run time.
+SOLVERS = (("gear", 13e-9, 1e-3), ("trap", 10e-9, 1e-3), ("gear", 7e-9, 1e-3), ("trap", 13e-9, 1e-3),
+           ("trap", 7e-9, 1e-3), ("gear", 13e-9, 1e-4))
 
 
 class MeasurementError(Exception):
@@ -49,6 +52,7 @@ class Conversion:
     seconds: float = 0.0
     method: str = SOLVERS[0][0]
     step_limit: float = SOLVERS[0][1]
+    reltol: float = SOLVERS[0][2]
     attempts: int = 0
 
 
@@ -61,7 +65,7 @@ DECK_SETTINGS = {
     "slew": r"^\.param slew = .*$",
     "swsoa": r"^\.param SWSOA = \d$",
     "soa_record": r"^set soa_record = \d$",
-    "method": r"^\.option method=\w+ ",
+    "method": r"^\.option method=\w+ reltol=\S+$",
     "step_limit": r"^tran 1n (\S+) 0 \S+ uic$",
 }
 
@@ -76,7 +80,7 @@ def deck_text(conversion, template=None):
         "slew": f".param slew = {conversion.slew!r}",
         "swsoa": f".param SWSOA = {int(conversion.soa)}",
         "soa_record": f"set soa_record = {int(conversion.soa)}",
-        "method": f".option method={conversion.method} ",
+        "method": f".option method={conversion.method} reltol={conversion.reltol:g}",
         "step_limit": None,
     }
     for key, pattern in DECK_SETTINGS.items():
@@ -172,7 +176,7 @@ def _watch(running, folder, deadline, on_finish):
                 if conversion.attempts == len(SOLVERS):
                     failures.append(f"{conversion.name}: timestep too small with every solver setting")
                 else:
-                    conversion.method, conversion.step_limit = SOLVERS[conversion.attempts]
+                    conversion.method, conversion.step_limit, conversion.reltol = SOLVERS[conversion.attempts]
                     running.append(_start(conversion, folder))
             else:
                 failures.append(f"{conversion.name}: ngspice ended with {status}")
@@ -279,8 +283,9 @@ def convert(conversions, corner, folder, budget_s=BUDGET_S):
         results[conversion.name] = result
         reruns = f", after {conversion.attempts - 1} stopped run(s)" if conversion.attempts > 1 else ""
         print(f"{conversion.name}: code {result['code']} (coarse {result['coarse']}, loop {result['loop_sum']:+d}, "
-              f"fine {result['fine']}), peak V_o {result['vo_peak_v']:.3f} V, {conversion.seconds:.0f} s "
-              f"with {conversion.method} at {conversion.step_limit * 1e9:.0f} ns{reruns}", flush=True)
+              f"fine {result['fine']}), unquantized {result['unquantized']:.2f}, peak V_o {result['vo_peak_v']:.3f} V, "
+              f"{conversion.seconds:.0f} s with {conversion.method} at {conversion.step_limit * 1e9:.0f} ns and reltol "
+              f"{conversion.reltol:g}{reruns}", flush=True)
 
     run_conversions(conversions, folder, budget_s, landed)
     for conversion in conversions:
@@ -295,6 +300,15 @@ def report_runs(conversions, results):
         report(f"runs_{conversion.name}", conversion.attempts)
     report("conversions_rerun", sum(1 for conversion in conversions if conversion.attempts > 1))
     report("vo_peak_v", max(result["vo_peak_v"] for result in results.values()))
+    report("fine_transfer_error_lsb", fine_transfer_error_lsb(results))
+
+
+def fine_transfer_error_lsb(results):
+    """Largest distance between a code and its unquantized residue, which the V_o transfer and the fine
+    step's quantization and rounding make."""
+    if not results:
+        raise MeasurementError("no conversion to read the fine transfer from")
+    return max(abs(required(result, "code") - required(result, "unquantized")) for result in results.values())
 
 
 def ideal_code(fraction):

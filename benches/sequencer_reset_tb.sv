@@ -11,23 +11,24 @@ module sequencer_reset_tb;
     logic cmp_sar = 1'b0;
     logic cmp_dsm = 1'b1;
     logic [7:0] dac_code;
-    logic loop_bit, sample_in, sample_vo, integrate, integrator_reset, ready, cal_busy;
+    logic termination, loop_bit, sample_in, sample_vo, integrate, integrator_reset, cal_mode, loop_dac_fixed;
+    logic ready, cal_busy;
     logic [15:0] data;
 
     pyras_sequencer dut (
-        .clk, .rst_n, .cal(1'b0), .cmp_sar, .cmp_dsm, .dac_code, .loop_bit, .sample_in, .sample_vo,
-        .integrate, .integrator_reset, .data, .ready, .cal_busy
+        .clk, .rst_n, .cal(1'b0), .cmp_sar, .cmp_dsm, .dac_code, .termination, .loop_bit, .sample_in,
+        .sample_vo, .integrate, .integrator_reset, .cal_mode, .loop_dac_fixed, .data, .ready, .cal_busy
     );
 
-    wire [30:0] outputs = {dac_code, loop_bit, sample_in, sample_vo, integrate, integrator_reset, ready,
-                           cal_busy, data};
+    wire [33:0] outputs = {dac_code, termination, loop_bit, sample_in, sample_vo, integrate, integrator_reset,
+                           cal_mode, loop_dac_fixed, ready, cal_busy, data};
 
     int unknown_outputs = 0;
     int checks = 0;
 
     task automatic check(input string when);
         checks++;
-        for (int bit_index = 0; bit_index < 31; bit_index++)
+        for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if ($isunknown(outputs[bit_index])) begin
                 unknown_outputs++;
                 $display("unknown output bit %0d %s", bit_index, when);

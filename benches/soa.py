@@ -1,4 +1,5 @@
-"""Converts -0.45 FS with the kit's SOA warnings on and reads every MOS terminal pair."""
+"""Converts -0.45 FS and zero input side by side with the kit's SOA warnings on and reads every MOS
+terminal pair."""
 
 from pathlib import Path
 
@@ -7,33 +8,42 @@ import terminal_voltages
 
 WORST_SHOWN = 10
 
-# The run goes on to the second conversion's fine code, because only from then on is the input
-# sampled onto plates that hold the previous fine code
+# The runs go on to the second conversion's fine code, because only from then on is the input
+# sampled onto plates that hold the previous fine code. Zero input passes the register's return
+# from coarse codes 0x70 to 0x7F to 0x80, which -0.45 FS (coarse code 12) never does.
 PERIOD_S = 976.5625e-9
 STOP_S = (64 + 52.4) * PERIOD_S
+INPUTS = {"minus": -0.45, "zero": 0.0}
 
 
 def main():
     try:
         corner, folder = bench.corner_from_environment()
-        conversion = bench.Conversion("minus", -0.45, soa=True, stop_s=STOP_S)
-        results = bench.convert([conversion], corner, folder)
-        run_folder = Path(folder) / conversion.name
-        log = (run_folder / f"ngspice.{conversion.attempts}.log").read_text(errors="replace")
-        devices = terminal_voltages.mos_devices((run_folder / "expanded.txt").read_text(errors="replace"))
-        pairs = terminal_voltages.terminal_pairs(devices, terminal_voltages.read_raw(run_folder / "conversion.raw"))
+        conversions = [bench.Conversion(name, fraction, soa=True, stop_s=STOP_S) for name, fraction in INPUTS.items()]
+        results = bench.convert(conversions, corner, folder)
+        pairs = []
+        warnings = 0
+        for conversion in conversions:
+            run_folder = Path(folder) / conversion.name
+            log = (run_folder / f"ngspice.{conversion.attempts}.log").read_text(errors="replace")
+            warnings += log.count("has exceeded")
+            devices = terminal_voltages.mos_devices((run_folder / "expanded.txt").read_text(errors="replace"))
+            raw = terminal_voltages.read_raw(run_folder / "conversion.raw")
+            found = terminal_voltages.terminal_pairs(devices, raw)
+            print(f"{conversion.name}: {len(devices)} MOS devices read over the accepted time points; worst pairs:")
+            for name, worst, pair, over in found[:WORST_SHOWN]:
+                print(f"  {name}: {pair} = {worst:.3f} V, {over} accepted points past {terminal_voltages.SOA_LIMIT_V} V")
+            pairs += [(conversion.name,) + result for result in found]
     except (bench.MeasurementError, terminal_voltages.RawError, OSError) as error:
         bench.fail(str(error))
 
-    print(f"{len(devices)} MOS devices read over the accepted time points; worst terminal pairs:")
-    for name, worst, pair, over in pairs[:WORST_SHOWN]:
-        print(f"  {name}: {pair} = {worst:.3f} V, {over} accepted points past {terminal_voltages.SOA_LIMIT_V} V")
-    bench.report("code_minus", results["minus"]["code"])
-    bench.report("soa_worst_pair_v", pairs[0][1])
-    bench.report("soa_devices_over", sum(1 for result in pairs if result[3]))
-    bench.report("soa_points_over", sum(result[3] for result in pairs))
-    bench.report("swsoa_warnings_on_iterates", log.count("has exceeded"))
-    bench.report_runs([conversion], results)
+    for name in INPUTS:
+        bench.report(f"code_{name}", results[name]["code"])
+    bench.report("soa_worst_pair_v", max(result[2] for result in pairs))
+    bench.report("soa_devices_over", sum(1 for result in pairs if result[4]))
+    bench.report("soa_points_over", sum(result[4] for result in pairs))
+    bench.report("swsoa_warnings_on_iterates", warnings)
+    bench.report_runs(conversions, results)
     bench.finish()
 
 

@@ -17,18 +17,21 @@ module pyras_sequencer (
     input  logic        cmp_sar,
     input  logic        cmp_dsm,
     output logic [7:0]  dac_code,
+    output logic        termination,
     output logic        loop_bit,
     output logic        sample_in,
     output logic        sample_vo,
     output logic        integrate,
     output logic        integrator_reset,
+    output logic        cal_mode,
+    output logic        loop_dac_fixed,
     output logic [15:0] data,
     output logic        ready,
     output logic        cal_busy
 );
 
     // Cycle plan
-    localparam int unsigned SampleEnd = 1;
+    localparam int unsigned SampleFirst = 0;
     localparam int unsigned CoarseFirst = 2;
     localparam int unsigned IntegrateFirst = 10;
     localparam int unsigned IntegrateLast = 41;
@@ -53,6 +56,11 @@ module pyras_sequencer (
     logic signed [6:0] loop_sum;
     logic loop_first;
 
+    // The code returns to 0x80 on the falling edge of the first cycle of each sampling step. The
+    // top plates are then held at VCM and the DAC is off, so no bottom plate moves while the top
+    // plates float, and the V_o transfer starts from a near-balanced array.
+    logic centre_hold;
+
     wire in_coarse = cycle >= CoarseFirst && cycle < IntegrateFirst;
     wire in_integration = cycle >= IntegrateFirst && cycle <= IntegrateLast;
     wire in_vo_sample = cycle == VoSampleFirst || cycle == VoSampleFirst + 1;
@@ -71,7 +79,7 @@ module pyras_sequencer (
             sar_code <= 8'h80;
             trial_bit <= 8'h80;
             coarse_code <= 8'h80;
-        end else if (cycle == SampleEnd || cycle == VoSampleFirst) begin
+        end else if (cycle == SampleFirst || cycle == VoSampleFirst) begin
             sar_code <= 8'h80;
             trial_bit <= 8'h80;
         end else if (in_coarse || in_fine) begin
@@ -79,6 +87,10 @@ module pyras_sequencer (
             trial_bit <= trial_bit >> 1;
             if (cycle == IntegrateFirst - 1) coarse_code <= decided_code;
         end
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) centre_hold <= 1'b0;
+        else centre_hold <= cycle == SampleFirst || cycle == VoSampleFirst;
 
     // Loop bits, E_1 forced to +1
     always_ff @(negedge clk or negedge rst_n)
@@ -119,14 +131,17 @@ module pyras_sequencer (
 
     // Switch controls
     always_comb begin
-        dac_code = in_integration ? coarse_code : sar_code;
-        sample_in = cycle <= SampleEnd || in_integration;
+        dac_code = centre_hold ? 8'h80 : (in_integration ? coarse_code : sar_code);
+        termination = 1'b1;
+        sample_in = cycle < CoarseFirst || in_integration;
         sample_vo = in_vo_sample;
         integrate = in_integration;
         integrator_reset = cycle < IntegrateFirst || cycle >= OutputCycle;
     end
 
     // Calibration is not built yet
+    assign cal_mode = 1'b0;
+    assign loop_dac_fixed = 1'b0;
     assign cal_busy = 1'b0;
 
 endmodule

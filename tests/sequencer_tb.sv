@@ -15,12 +15,13 @@ module sequencer_tb;
     logic cmp_sar = 1'b0;
     logic cmp_dsm = 1'b0;
     logic [7:0] dac_code;
-    logic loop_bit, sample_in, sample_vo, integrate, integrator_reset, ready, cal_busy;
+    logic termination, loop_bit, sample_in, sample_vo, integrate, integrator_reset, cal_mode, loop_dac_fixed;
+    logic ready, cal_busy;
     logic [15:0] data;
 
     pyras_sequencer dut (
-        .clk, .rst_n, .cal(1'b0), .cmp_sar, .cmp_dsm, .dac_code, .loop_bit, .sample_in, .sample_vo,
-        .integrate, .integrator_reset, .data, .ready, .cal_busy
+        .clk, .rst_n, .cal(1'b0), .cmp_sar, .cmp_dsm, .dac_code, .termination, .loop_bit, .sample_in,
+        .sample_vo, .integrate, .integrator_reset, .cal_mode, .loop_dac_fixed, .data, .ready, .cal_busy
     );
 
     always #(Period / 2.0) clk = ~clk;
@@ -76,8 +77,9 @@ module sequencer_tb;
         rst_n = 1'b1;
         @(posedge clk);
         #1;
-        if ($isunknown({dac_code, loop_bit, sample_in, sample_vo, integrate, integrator_reset, data,
-                        ready, cal_busy})) unknowns++;
+        // Icarus 13's $isunknown misreads some concatenations, so the reduction XOR is used
+        if ((^{dac_code, termination, loop_bit, sample_in, sample_vo, integrate, integrator_reset, cal_mode,
+               loop_dac_fixed, data, ready, cal_busy}) === 1'bx) unknowns++;
 
         convert(0.0);
         convert(0.45 * 2.0 * Vref);

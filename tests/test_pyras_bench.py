@@ -229,6 +229,28 @@ def test_psrr_falls_6_db_for_twice_the_shift():
     assert bench.psrr_db(0.030, 1.0, 1.2) - bench.psrr_db(0.030, 2.0, 1.2) == pytest.approx(6.02, abs=0.01)
 
 
+# Fine transfer
+
+@pytest.mark.parametrize("first, second", [(0.4, -1.75), (-1.75, 0.4)])
+def test_fine_transfer_error_is_the_largest_distance_in_either_order(first, second):
+    results = {"minus": {"code": 3269, "unquantized": 3269 - first},
+               "plus": {"code": 62254, "unquantized": 62254 - second}}
+    assert bench.fine_transfer_error_lsb(results) == pytest.approx(1.75)
+
+
+def test_fine_transfer_error_of_a_code_read_high():
+    # +0.45 FS at ss_cold before the transfer was mended: 62260 against 62254.2
+    results = {"plus": {"code": 62260, "unquantized": 62254.2}}
+    assert bench.fine_transfer_error_lsb(results) == pytest.approx(5.8)
+
+
+def test_fine_transfer_error_without_a_residue_is_refused():
+    with pytest.raises(bench.MeasurementError, match="unquantized"):
+        bench.fine_transfer_error_lsb({"zero": {"code": 32761}})
+    with pytest.raises(bench.MeasurementError):
+        bench.fine_transfer_error_lsb({})
+
+
 # Runs, with a stand-in for ngspice
 
 FAKE_NGSPICE = """#!/bin/sh
@@ -266,12 +288,19 @@ def test_stalled_run_is_repeated_with_the_next_solver_setting(tmp_path, monkeypa
     landed = []
     bench.run_conversions([conversion], folder, 60, landed.append)
     assert conversion.attempts == 2
-    assert (conversion.method, conversion.step_limit) == bench.SOLVERS[1]
+    assert (conversion.method, conversion.step_limit, conversion.reltol) == bench.SOLVERS[1]
     assert conversion.values == {"ready_now": 1.2}
     assert landed == [conversion]
     deck = (folder / "zero" / "conversion.sp").read_text()
     assert f"method={bench.SOLVERS[1][0]} " in deck
     assert f" 0 {bench.SOLVERS[1][1]:.3g} uic" in deck
+
+
+def test_last_solver_setting_tightens_the_tolerance():
+    conversion = bench.Conversion("zero", 0.0)
+    conversion.method, conversion.step_limit, conversion.reltol = bench.SOLVERS[-1]
+    assert conversion.reltol == 1e-4
+    assert ".option method=gear reltol=0.0001\n" in bench.deck_text(conversion)
 
 
 def test_run_that_always_stalls_is_refused(tmp_path, monkeypatch):

@@ -202,11 +202,54 @@ clamped to 0..65535, where D_c and D_f are the coarse and fine codes and E_1 is 
 | VREFP, VREFN, VCM | analog in | references: VREF, 0 V and VREF/2 |
 | VDDA, VDDD, VSS | supply | analog and driver supplies, 1.08 to 1.32 V |
 | CLK | in | 1.024 MHz conversion clock, high is phase 1 |
-| RST_N | in | asynchronous reset of the sequencer, active low |
-| CAL | in | reserved for calibration, not used yet |
+| RST_N | in | asynchronous reset of the sequencer, active low; the design weights stand after it |
+| CAL | in | a rising edge starts a foreground calibration at the next conversion boundary |
 | DATA[15:0] | out | conversion result, valid while READY is high |
-| READY | out | high for one cycle when DATA changes |
-| CAL_BUSY | out | low; calibration is not built yet |
+| READY | out | high for one cycle when DATA changes; low during a calibration |
+| CAL_BUSY | out | high from the first calibration conversion to the end of the last one |
+
+### Control bus between the sequencer and `adc_core`
+
+The sequencer drives the core through this bus, and the real-number model decodes it the same way.
+A bit level that is high puts the P-side bottom plate on VREFP and the N-side one on VREFN; low does
+the opposite. Every signal changes on a clock edge and settles within 3 ns of it.
+
+| Signal | Conversion (CAL low) | Calibration (CAL high) |
+|---|---|---|
+| D7..D0 | SAR trial or coarse code, changed on rising edges; back to 0x80 on the falling edge of cycles 0 and 42, while the top plates are held and the DAC is off | in integration cycles the φ1 set on each rising edge and the φ2 set on each falling edge; otherwise as in conversion |
+| T | ignored; the termination unit sits at VCM and moves to the high level in φ2 of integration | termination level, in both phases of integration cycles; VCM outside them |
+| E | loop bit, changed on falling edges: C_E at its level in φ2 of integration, at VCM otherwise | as in conversion; with ECAL high, C_E's level in both phases, changed on both edges |
+| SAMPIN | input sampling, cycles 0 and 1 | low |
+| SAMPVO | V_o sampling, cycles 42 and 43 | also cycles 0 and 1 with RST high: the top plates and the LSB node reset, every LSB-side plate on VCM, the MSB-side plates on the integrator's reset output |
+| INT | integration, cycles 10 to 41 | integration cycles, 10 to 41 (34 to 41 for C_E) |
+| RST | integrator reset, cycles 0 to 9 and 52 to 63 | also every cycle before integration |
+| CAL | low | high through every calibration conversion. With INT high the top plates are reset in φ1 and the termination unit follows T in both phases. Every bit, the termination unit and (with ECAL) C_E are off from each clock edge until the middle tap of the delay line, so a level applied on either edge reaches its plate only while the top plates are held or on the summing nodes |
+| ECAL | low | high during the integration of the C_E measurement: C_E follows E in both phases, and the loop comparator is ignored |
+| CMP_SAR | from the core: high keeps the trial bit, read on rising edges | as in conversion (fine step) |
+| CMP_DSM | from the core: loop comparator, read on falling edges | as in conversion |
+
+The LSB node is reset only with SAMPIN or SAMPVO, so in a calibration conversion it is reset in
+cycles 0 and 1 and then floats. A calibration conversion has no input sampling and no coarse step.
+
+| Cycles | Calibration conversion |
+|---|---|
+| 0–1 | reset through SAMPVO and RST; D and T at the φ1 set |
+| 2–9 | integrator held in reset; D and T at the φ1 set |
+| 10–41 | integration of the φ1 set against the φ2 set, loop closed (C_E: held in reset to cycle 33, then 8 cycles with the loop open) |
+| 42–43 | V_o sampled back onto the MSB sides; the code returns to 0x80 on the falling edge of cycle 42 |
+| 44–51 | fine SAR |
+| 52 | the sequencer takes the reading; READY stays low |
+
+The sets of each weight, as bus levels, follow. Bits above the one measured hold the centre code's
+levels (D7 high, the others low) in both phases, and in the C_E measurement so does every bit but
+D3, with T low. Conversions 1 and 3 of a weight apply (φ1, φ2) = (A, B), conversions 2 and 4 apply
+(B, A).
+
+| Weight | Set A | Set B | Reading m, in LSB |
+|---|---|---|---|
+| bit 0 | D0 high, T low | D0 low, T high | 32·ΣE + 1.5·(D_f − 127) |
+| bit k, 1 to 7 | Dk high, D(k−1)..D0 low, T low | Dk low, D(k−1)..D0 high, T high | 32·ΣE + 1.5·(D_f − 127) |
+| C_E | E high, D3 low | E low, D3 high | 6·(D_f − 127) |
 
 ## Operating limits
 
