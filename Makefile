@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/sequencer.sv
 PYTHON ?= python3
 
-.PHONY: all rtl test test-rtl test-python convert supply-ripple mismatch slew soa signoff clean
+.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa signoff clean
 
 all: rtl layout
 
@@ -20,11 +20,14 @@ $(BUILD)/rtl/sequencer.json: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang $(RTL); synth -top pyras_sequencer; check -assert; write_json $@"
 
-$(BUILD)/rtl/sequencer_tb.vvp: $(RTL) tests/sequencer_tb.sv
+$(BUILD)/rtl/sequencer_tb.vvp: $(RTL) benches/calibration_bound.sv tests/sequencer_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-test: test-rtl test-python
+test: lint test-rtl test-python
+
+lint:
+	verilator --lint-only -Wall $(RTL)
 
 test-rtl: $(BUILD)/rtl/sequencer_tb.vvp
 	vvp -n $< | tee $(BUILD)/rtl/sequencer_tb.log
