@@ -28,6 +28,7 @@ test: lint test-rtl test-python
 
 lint:
 	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall model/pyras_core_model.sv
 
 test-rtl: $(BUILD)/rtl/sequencer_tb.vvp
 	vvp -n $< | tee $(BUILD)/rtl/sequencer_tb.log
