@@ -148,6 +148,11 @@ module logic_tb;
         cal = 1'b0;
         @(negedge cal_busy);
         report_weights();
+        $display("calibration: LSB node from %.3f to %.3f V, peak V_o %.3f V differential",
+                 core.lsb_min_v, core.lsb_max_v, core.vo_peak_v);
+        core.lsb_min_v = 1.0e9;
+        core.lsb_max_v = -1.0e9;
+        core.vo_peak_v = 0.0;
 
         bit_resolution = 0.75 + fine_threshold_error() + 0.125;
         loop_dac_resolution = 3.0 + 4.0 * fine_threshold_error() + 0.125;
@@ -165,6 +170,8 @@ module logic_tb;
         convert(0.45 * 2.0 * Vdd);
         convert(-0.45 * 2.0 * Vdd);
 
+        $display("conversions: LSB node from %.3f to %.3f V, peak V_o %.3f V differential",
+                 core.lsb_min_v, core.lsb_max_v, core.vo_peak_v);
         $display("conversions = %0d", conversions);
         $display("worst code error = %.2f LSB, least margin %.2f LSB", worst_error, worst_margin);
         $display("worst code error with design weights = %.2f LSB", worst_design_error);
