@@ -418,32 +418,37 @@ module pyras_core_model (
                    top_n, lsb_n);
     endtask
 
+    // OTA gain against the output swing a side: ota_gain at zero, ota_gain_swing at ota_swing_v
+    real gain_curve;
+
     function automatic real gain_at(input real swing);
-        real curve;
-        curve = (ota_gain / ota_gain_swing - 1.0) / (ota_swing_v * ota_swing_v);
-        if (curve < 0.0) curve = 0.0;
-        gain_at = ota_gain / (1.0 + curve * swing * swing);
+        gain_at = ota_gain / (1.0 + gain_curve * swing * swing);
     endfunction
 
     // Phase 2 of integration. With the LSB node eliminated, each summing node obeys
     // C_joined·V = K + C_F·V_out, and the OTA sets V_out,p − V_out,n = −A·(V_p − V_n − V_os) with the
     // output common mode at VCM.
-    task automatic solve_integrator();
-        real joined_p, joined_n, known_p, known_n, centred, slope, difference, input_offset, gain;
+    real joined_p, joined_n, slope;
+
+    task automatic integrator_constants();
+        gain_curve = (ota_gain / ota_gain_swing - 1.0) / (ota_swing_v * ota_swing_v);
+        if (gain_curve < 0.0) gain_curve = 0.0;
         joined_p = top_cap_p + feedback_p + sum_parasitic - bridge_p * bridge_p / lsb_cap_p;
         joined_n = top_cap_n + feedback_n + sum_parasitic - bridge_n * bridge_n / lsb_cap_n;
+        slope = feedback_p / (2.0 * joined_p) + feedback_n / (2.0 * joined_n);
+    endtask
+
+    task automatic solve_integrator();
+        real known_p, known_n, error, difference, gain;
         known_p = top_charge_p + sum_charge_p + top_bottoms_p + bridge_p * (lsb_charge_p + lsb_bottoms_p) / lsb_cap_p;
         known_n = top_charge_n + sum_charge_n + top_bottoms_n + bridge_n * (lsb_charge_n + lsb_bottoms_n) / lsb_cap_n;
-        centred = (known_p + feedback_p * VCM) / joined_p - (known_n + feedback_n * VCM) / joined_n;
-        slope = feedback_p / (2.0 * joined_p) + feedback_n / (2.0 * joined_n);
-        input_offset = ota_offset_v + noise_draw(ota_noise_v);
+        error = (known_p + feedback_p * VCM) / joined_p - (known_n + feedback_n * VCM) / joined_n
+            - ota_offset_v - noise_draw(ota_noise_v);
 
-        // The gain falls with the swing, so the solution is refined twice
-        difference = 0.0;
-        for (int pass = 0; pass < 3; pass++) begin
-            gain = gain_at(difference / 2.0);
-            difference = -gain * (centred - input_offset) / (1.0 + gain * slope);
-        end
+        // The gain falls with the swing, so the solution at full gain is refined once
+        difference = -ota_gain * error / (1.0 + ota_gain * slope);
+        gain = gain_at(difference / 2.0);
+        difference = -gain * error / (1.0 + gain * slope);
         if (difference > 2.0 * vo_limit_v) difference = 2.0 * vo_limit_v;
         if (difference < -2.0 * vo_limit_v) difference = -2.0 * vo_limit_v;
 
@@ -536,6 +541,7 @@ module pyras_core_model (
         if (mismatch == 0) mismatch_seed = 1;
         noise_seed = 7919 * mismatch_seed + 17;
         draw_capacitors();
+        integrator_constants();
         table_vrefp = 0.0;
         table_vrefn = 0.0;
         top_held = 1'b0;
