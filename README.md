@@ -143,6 +143,7 @@ the integrator with its layout, so every bench simulates the extracted integrato
 | ota_offset | integrator in phase 2 in a unity DC loop, mismatch samples | offset_mv |
 | startup | start from the zero-current state and a slow supply ramp, each against a forced start | ibias_ratio (twice) |
 | logic | sequencer reset test in Icarus | unknown_outputs |
+| model | block runs, then a calibration and a 4096-point sine on the real-number model in Icarus (see Model) | sndr_db, sfdr_db, sndr_design_db, sfdr_design_db |
 
 The three converter benches fill in one plain deck, `benches/conversion.sp` (input, common mode,
 ripple, slew), and share one helper that runs, reads and refuses. They print no figure when READY is
@@ -160,6 +161,7 @@ Rows of the project's own:
 | sar_kick | largest move of the top-plate difference while the SAR comparator integrates | ≤ 1 mV | every corner |
 | ota_offset | OTA input-referred offset, each of 8 mismatch samples | ≤ 4.22 mV | ss_cold |
 | input_common_mode | zero-input code shift at VCM ± 0.1 V of input common mode | ≤ 16 LSB | ss_cold |
+| model_sndr_typical | model SNDR after calibration, nominal capacitors | ≥ 78 dB | tt |
 
 The swing limit of 0.48 V differential is the ±0.24 V a side over which `ota_ac` gives at least
 66 dB of DC gain at every corner, which the row ota_swing_gain holds. The offset limit is the loop
@@ -250,6 +252,44 @@ D3, with T low. Conversions 1 and 3 of a weight apply (φ1, φ2) = (A, B), conve
 | bit 0 | D0 high, T low | D0 low, T high | 32·ΣE + 1.5·(D_f − 127) |
 | bit k, 1 to 7 | Dk high, D(k−1)..D0 low, T low | Dk low, D(k−1)..D0 high, T high | 32·ΣE + 1.5·(D_f − 127) |
 | C_E | E high, D3 low | E low, D3 high | 6·(D_f − 127) |
+
+## Model
+
+`model/pyras_core_model.sv` is a real-number model of `adc_core` with the same ports, the analog
+pins as `real`. Each side is solved by charge conservation at every clock edge: every unit capacitor
+has its own value, the top plate and the LSB node float behind the bridge with their own parasitics,
+and in phase 2 of integration the top plate joins the summing node, where the OTA's finite gain
+leaks V_o by about 1/(β·A) a cycle. It also carries the OTA's offset, noise and output limit, kT/C
+at every reset that opens, and the comparators' offset and noise. It reads the bus 5 ns after each
+clock edge and decodes it as the drivers do, calibration conversions included. After its mismatch
+draw it exposes `true_weight_lsb[0:9]`, the full-swing weights of bits 0 to 7, the termination unit
+(exactly 256) and C_E, for testbenches.
+
+The parameters come from a file named by `+pyras_model=FILE` (`name = value`, `#` starts a comment),
+the mismatch seed from `+pyras_seed=N`. A missing file, an unread line or a missing key ends the run.
+
+| Key | Meaning | Source |
+|---|---|---|
+| unit_cap_f, bridge_cap_f | C_u and the bridge, fF | cdac block run: charges into a held top plate for one MSB and one LSB unit, and the LSB node's step |
+| lsb_parasitic_f, top_parasitic_f | the rest of the LSB node and of the top plate, fF | same run, LSB node step and a 50 mV step of the top plate |
+| feedback_cap_f, sum_parasitic_f | C_F a side and the rest of the joined summing node, fF | integrator block run, admittances at 10 Hz |
+| ota_gain, ota_gain_swing, ota_swing_v | DC gain at V_o = 0 and at ota_swing_v a side (0.24 V), fitted as A/(1 + k·v²) | integrator block run |
+| vo_limit_v | output limit a side, V | integrator block run asked for 0.6 V a side |
+| ota_offset_v | input-referred OTA offset, V | integrator block run, unity DC loop |
+| ota_noise_v | input-referred OTA noise of one transfer, V rms | `.noise` of phase 2 from 1 kHz to 1 GHz, times β (an estimate) |
+| sar_offset_v, loop_offset_v | comparator offsets, V | bisection on both comparators |
+| sar_noise_v, loop_noise_v | comparator noise, V rms | `comparator_noise` deck (an estimate from `.noise`) |
+| matching_pct_um, unit_area_um2, bridge_area_um2 | cap_cmim matching, 1 %·µm/√(W·L), and the drawn areas | kit |
+| temperature_c, mismatch, noise | kT/C temperature, unit-by-unit mismatch draw and noise on (1) or off (0) | bench |
+
+The block runs use the run's corner, seed and extracted integrator, but the capacitor library
+without mismatch, because the model draws every unit itself. The `model` bench then runs the
+sequencer and the model in Icarus: two conversions whose codes must equal the design sum read from
+the bus, a full calibration, and 4096 conversions of a coherent −1 dBFS sine in bin 7 (27.3 Hz). It
+prints `sndr_db` and `sfdr_db` after calibration, and `sndr_design_db` and `sfdr_design_db` with the
+design weights of the same conversions, summed from the coarse code, loop bits and fine code on the
+bus. `convert` runs the same block runs at its corner and the model noiseless on nominal capacitors
+with design weights, and prints the model's codes, `model_zero_error_lsb` and `agreement_lsb`.
 
 ## Operating limits
 
