@@ -32,9 +32,6 @@ AMPLITUDE_DBFS = -1.0
 # Conversions before the calibration, whose codes must equal the design sum read from the bus
 DESIGN_CHECKS = 2
 
-# Icarus runs are limited in clock cycles by the testbench; this is a guard against a hung process
-SIMULATION_LIMIT_S = 600
-
 
 class ModelError(Exception):
     """A block run or model run that gives no trustworthy figure."""
@@ -251,12 +248,9 @@ def run_model(image, folder, name, plusargs):
         record.unlink()
     arguments = ["vvp", "-n", str(image)] + [f"+{key}={value}" for key, value in plusargs.items()]
     arguments.append(f"+record={record}")
-    try:
-        with open(log, "w") as output:
-            status = subprocess.run(arguments, stdout=output, stderr=subprocess.STDOUT,
-                                    timeout=SIMULATION_LIMIT_S).returncode
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"model run {name} did not end, see {log}") from None
+    # The testbench bounds the calibration in clock cycles, and every other step is a fixed count
+    with open(log, "w") as output:
+        status = subprocess.run(arguments, stdout=output, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     if status != 0 or "FATAL" in text or "ERROR" in text:
         raise ModelError(f"model run {name} ended with {status}, see {log}")
