@@ -65,8 +65,12 @@ module model_tb;
 
     task automatic record_conversions(input int count);
         recorded = 0;
+        cycles = 0;
         while (recorded < count) begin
             @(posedge clk);
+            cycles++;
+            if (cycles > (count + 2) * CyclesPerConversion)
+                $fatal(1, "model_tb: %0d of %0d conversions in %0d cycles", recorded, count, cycles);
             if (ready) begin
                 $fdisplay(record, "code %0d coarse %0d loop %0d fine %0d", data, coarse_code, loop_sum, fine_code);
                 recorded++;
