@@ -40,8 +40,8 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-xcore vinp vinn vrefp vrefn vcm clk d7 d6 d5 d4 d3 d2 d1 d0 e sampin sampvo int rst cmpsar cmpdsm
-+ vdda vddd 0 adc_core
+xcore vinp vinn vrefp vrefn vcm clk d7 d6 d5 d4 d3 d2 d1 d0 vddd e sampin sampvo int rst 0 0
++ cmpsar cmpdsm vdda vddd 0 adc_core
 
 * floating plates tied loosely to VCM for the operating point
 rtp xcore.topp vcm 1meg

@@ -37,11 +37,11 @@ vrpbe rpbe 0 pwl(0 {vdd} 1402n {vdd} 1403n 0)
 vrnt rnt 0 pwl(0 {vdd} 1700n {vdd} 1701n 0)
 vrpbt rpbt 0 pwl(0 {vdd} 1702n {vdd} 1703n 0)
 
-xdac top lsb vin 0 vcm refp refn vcm toprst toprstb 0 vdd
+xdac top lsb vin 0 vcm refp refn vcm toprst toprstb toprst toprstb 0 vdd
 + rpb7 vdd vdd rpb4 rpb3 vdd vdd rpb0
 + rn7 vdd vdd rn4 rn3 vdd vdd rn0
 + rpbt rnt rpbe rne
-+ 0 vdd 0 vdd 0 vdd vdd 0 cdac
++ 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 cdac
 
 .control
 tran 0.1n 2000n 0 0.05n

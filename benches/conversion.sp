@@ -75,8 +75,8 @@ atolevels
 + tolevels
 .model tolevels dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
-xcore vinp vinn vrefp vrefn vcm clk d7 d6 d5 d4 d3 d2 d1 d0 e sampin sampvo int rst cmpsar cmpdsm
-+ vdda vddd 0 adc_core
+xcore vinp vinn vrefp vrefn vcm clk d7 d6 d5 d4 d3 d2 d1 d0 t e sampin sampvo int rst cal ecal
++ cmpsar cmpdsm vdda vddd 0 adc_core
 
 .control
 set noaskquit

@@ -39,12 +39,12 @@ Vlow low 0 0
 Vhigh high 0 {vdd}
 * The loads have their own supply, so the supply current below is the integrator's alone
 Vdd_load vdd_load 0 {vdd}
-xcdacp topp lsbp vcm low outp vrefp vrefn vcm low high low high
+xcdacp topp lsbp vcm low outp vrefp vrefn vcm low high low high low high
 + high low low low low low low low high low low low low low low low
-+ low low low low low high low high high low vdd_load 0 cdac
-xcdacn topn lsbn vcm low outn vrefp vrefn vcm low high low high
++ low low low low low high low high low high high low vdd_load 0 cdac
+xcdacn topn lsbn vcm low outn vrefp vrefn vcm low high low high low high
 + low high high high high high high high low high high high high high high high
-+ high high high high low high low high high low vdd_load 0 cdac
++ high high high high low high low high low high high low vdd_load 0 cdac
 * The LSB nodes float in this phase. 1 Gohm gives them a DC level, and with 1 Tohm the operating
 * point diverged at tt and ff_hot.
 Rlsbp lsbp vcm 1G

@@ -26,12 +26,12 @@ xdut topp topn outp outn vcm ph1 ph1b ph2 ph2b sum sumb rst rstb vdd 0 integrato
 Vrefp vrefp 0 {vdd}
 Vrefn vrefn 0 0
 Vdd_load vdd_load 0 {vdd}
-xcdacp topp lsbp vcm low outp vrefp vrefn vcm low high low high
+xcdacp topp lsbp vcm low outp vrefp vrefn vcm low high low high low high
 + high low low low low low low low high low low low low low low low
-+ high high low low low high low high high low vdd_load 0 cdac
-xcdacn topn lsbn vcm low outn vrefp vrefn vcm low high low high
++ high high low low low high low high low high high low vdd_load 0 cdac
+xcdacn topn lsbn vcm low outn vrefp vrefn vcm low high low high low high
 + low high high high high high high high low high high high high high high high
-+ low low high high low high low high high low vdd_load 0 cdac
++ low low high high low high low high low high high low vdd_load 0 cdac
 * The LSB nodes float in this phase, and 1 Gohm gives them a DC level
 Rlsbp lsbp vcm 1G
 Rlsbn lsbn vcm 1G

@@ -49,12 +49,12 @@ vtr toprst 0 pwl(0 {vdd} 5n {vdd} 6n 0)
 vtrb toprstb 0 pwl(0 0 5n 0 6n {vdd})
 
 * Arrays, pins as in the analog core
-xcdacp topp lsbp vinp 0 vcm_out_p refp refn cmp toprst toprstb 0 vdd
+xcdacp topp lsbp vinp 0 vcm_out_p refp refn cmp toprst toprstb toprst toprstb 0 vdd
 + n7 n6 n5 n4 n3 n2 n1 n0 n7 n6 n5 n4 n3 n2 n1 n0
-+ vdd 0 vdd 0 0 vdd vdd 0 vdd 0 vdd 0 cdac
-xcdacn topn lsbn vinn 0 vcm_out_n refp refn cmn toprst toprstb 0 vdd
++ vdd 0 vdd 0 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 cdac
+xcdacn topn lsbn vinn 0 vcm_out_n refp refn cmn toprst toprstb toprst toprstb 0 vdd
 + d7 d6 d5 d4 d3 d2 d1 d0 d7 d6 d5 d4 d3 d2 d1 d0
-+ vdd 0 vdd 0 0 vdd vdd 0 vdd 0 vdd 0 cdac
++ vdd 0 vdd 0 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 cdac
 vvop vcm_out_p 0 {vcmv}
 vvon vcm_out_n 0 {vcmv}
 

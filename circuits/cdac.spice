@@ -1,7 +1,8 @@
 * cdac: one side of the split capacitor DAC
 
-.subckt cdac TOP LSB VIN VG VO VREFP VREFN VCM TOPRST TOPRSTB VOS VOSB RPB7 RPB6 RPB5 RPB4 RPB3 RPB2 RPB1
-+ RPB0 RN7 RN6 RN5 RN4 RN3 RN2 RN1 RN0 RPBT RNT RPBE RNE MIDL MIDLB MIDX MIDXB MID5 MID5B VDD VSS
+.subckt cdac TOP LSB VIN VG VO VREFP VREFN VCM TOPRST TOPRSTB LSBRST LSBRSTB VOS VOSB
++ RPB7 RPB6 RPB5 RPB4 RPB3 RPB2 RPB1 RPB0 RN7 RN6 RN5 RN4 RN3 RN2 RN1 RN0 RPBT RNT RPBE RNE
++ MIDL MIDLB MIDT MIDTB MIDE MIDEB MID5 MID5B VDD VSS
 
 * MSB side, bit 7 (8 C_u)
 XC7A TOP bottom7 cap_cmim w=4.5u l=4.5u
@@ -91,8 +92,10 @@ XPW well VSS cparasitic c=2f $ isolated p-well of the input switches
 * VDD at ff_hot. When the reset opens, both top plates step down by about 5 mV, in common mode.
 XMTN TOP TOPRST VCM VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds TOP as sampling starts
 XMTP TOP TOPRSTB VCM VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the NMOS
-XMLN LSB TOPRST VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLP LSB TOPRSTB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The LSB node has a reset of its own, closed only in sampling phases, because in calibration it
+* must float through integration while the top plates are reset in every phase 1.
+XMLN LSB LSBRST VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLP LSB LSBRSTB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Input switches
 * The gate swings to VIN + VDD, so the five switches and their well switch sit in an isolated p-well
@@ -158,10 +161,10 @@ XMM1N VCM MIDL bottom1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 XMM1P VCM MIDLB bottom1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMM0N VCM MIDL bottom0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMM0P VCM MIDLB bottom0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMMTN VCM MIDX bottom_term VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMMTP VCM MIDXB bottom_term VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMMEN VCM MIDX bottom_e VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMMEP VCM MIDXB bottom_e VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMTN VCM MIDT bottom_term VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMMTP VCM MIDTB bottom_term VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMMEN VCM MIDE bottom_e VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMMEP VCM MIDEB bottom_e VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMMFN VCM MID5 bottom_fifth VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMMFP VCM MID5B bottom_fifth VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -1,9 +1,10 @@
 * drivers: non-overlapping phases and switch gate drive, kit standard cells
 
-.subckt drivers CLK D7 D6 D5 D4 D3 D2 D1 D0 E SAMPIN SAMPVO INT RST
+.subckt drivers CLK D7 D6 D5 D4 D3 D2 D1 D0 T E SAMPIN SAMPVO INT RST CAL ECAL
 + HI7 HI6 HI5 HI4 HI3 HI2 HI1 HI0 HIB7 HIB6 HIB5 HIB4 HIB3 HIB2 HIB1 HIB0
 + LO7 LO6 LO5 LO4 LO3 LO2 LO1 LO0 LOB7 LOB6 LOB5 LOB4 LOB3 LOB2 LOB1 LOB0
-+ TLO TLOB EHI EHIB ELO ELOB MIDL MIDLB MIDX MIDXB MID5 MID5B TOPRST TOPRSTB VOS VOSB SAMPLE SAMPLEB
++ THI THIB TLO TLOB EHI EHIB ELO ELOB MIDL MIDLB MIDT MIDTB MIDE MIDEB MID5 MID5B
++ TOPRST TOPRSTB LSBRST LSBRSTB VOS VOSB SAMPLE SAMPLEB
 + PH1 PH1B PH2 PH2B SUM SUMB IRST IRSTB CKSAR CKDSM VDDD VSS
 
 * Delay line
@@ -40,8 +41,16 @@ XPH2 PH2 PH2B VDDD VSS sg13g2_inv_2
 * tap, so it never overlaps PH2, when the top plates sit on the summing nodes or the SAR comparator.
 XMIDLB MIDLB SAMPIN SAMPVO phase1_late VDDD VSS sg13g2_o21ai_1
 XMIDL MIDL MIDLB VDDD VSS sg13g2_inv_1
-XTOPRSTB TOPRSTB SAMPIN SAMPVO early_bar VDDD VSS sg13g2_o21ai_1
+* In a calibration conversion the top plates are also reset in every phase 1 of integration, without
+* the input switches. The LSB node keeps the reset of a sampling phase alone: it then floats through
+* integration, so set A in phase 1 and set B in phase 2 stay within VCM +- 0.56 V on it. Its reset
+* follows TOPRST one gate later instead of reading the early tap again, because a second load on
+* early_bar, which follows the slow RC tap, delayed TOPRST by 150 ps.
+XTOPREQ top_reset_request CAL INT SAMPVO VDDD VSS sg13g2_a21o_1
+XTOPRSTB TOPRSTB SAMPIN top_reset_request early_bar VDDD VSS sg13g2_o21ai_1
 XTOPRST TOPRST TOPRSTB VDDD VSS sg13g2_inv_1
+XLSBRSTB LSBRSTB TOPRST calibration_integrate_bar VDDD VSS sg13g2_nand2_1 $ INT and SAMPVO never overlap
+XLSBRST LSBRST LSBRSTB VDDD VSS sg13g2_inv_1
 XVOSB VOSB SAMPVO phase1_late VDDD VSS sg13g2_nand2_1
 XVOS VOS VOSB VDDD VSS sg13g2_inv_1
 XSAMPLEB SAMPLEB SAMPIN phase1_late VDDD VSS sg13g2_nand2_1
@@ -55,24 +64,60 @@ XSAMPLE SAMPLE SAMPLEB VDDD VSS sg13g2_inv_1
 * made the converter transient stop with 'timestep too small'.
 XPH1W phase1_wide phase1_late PH1 VDDD VSS sg13g2_or2_1
 XSAMP sampling SAMPIN SAMPVO VDDD VSS sg13g2_or2_1
-XMID5 MID5 sampling phase1_wide VDDD VSS sg13g2_nand2_1
+
+* Calibration window
+* In calibration the sequencer moves D7..D0, T and E on both clock edges. The array then also leaves
+* its levels from each edge until PH1 has followed it, so a new level reaches its plate only once the
+* top-plate reset has closed (rising edge) or opened (falling edge), never while it moves. The bus
+* may move 1.5 ns after the edge, so CLK reaches the last switch through five gates at most. With an
+* AND gate more the margin was gone at ss_cold.
+XPH1C phase1_copy_bar PH1 VDDD VSS sg13g2_inv_1 $ smallest load on PH1
+XEDGE edge CLK phase1_copy_bar VDDD VSS sg13g2_xnor2_1
+XEDGEB edge_bar CLK phase1_copy_bar VDDD VSS sg13g2_xor2_1
+XMID5 MID5 sampling phase1_wide CAL edge VDDD VSS sg13g2_a22oi_1 $ phase1_wide and CAL on the NMOS at VSS
 XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
 
-* Loop DAC, termination and summing node
+* Summing node
 XSUMB SUMB INT PH2 VDDD VSS sg13g2_nand2_1
 XSUM SUM SUMB VDDD VSS sg13g2_inv_1
-XTLOB TLOB INT PH2 VDDD VSS sg13g2_nand2_1
-XTLO TLO TLOB VDDD VSS sg13g2_inv_1
-* Both E gates put INT on the NMOS at the output and PH2 on the one at VSS. At the end of integration
-* PH2 and then INT fall while E holds the stack open. In the kit's NAND3B, whose inverted input drives
-* the output NMOS, the two edges added up and took its stack nodes 0.27 V below VSS under a high ELOB.
-XEHIB EHIB INT E PH2 VDDD VSS sg13g2_nand3_1
+
+* Termination unit
+* Driven like a bit. In conversion it moves to the high level in phase 2 of integration. In
+* calibration it follows T through both phases of integration, off around each clock edge.
+XCONVINT conversion_integrate CAL INT VDDD VSS sg13g2_nor2b_1 $ INT and not CAL
+XCALINTP calibration_integrate calibration_integrate_bar VDDD VSS sg13g2_inv_1
+XTDRB term_drive_bar conversion_integrate PH2 calibration_integrate edge_bar VDDD VSS sg13g2_a22oi_1
+XTDR term_drive term_drive_bar VDDD VSS sg13g2_inv_1
+XTLVL term_level T CAL VDDD VSS sg13g2_nand2b_1 $ T or not CAL
+XTHIB THIB TLOB term_level term_drive VDDD VSS sg13g2_nand3_1 $ drive at VSS
+XTHI THI THIB VDDD VSS sg13g2_inv_1
+XTLO TLO term_drive_bar term_level THI VDDD VSS sg13g2_nor3_1 $ drive at VDDD
+XTLOB TLOB TLO VDDD VSS sg13g2_inv_1
+
+* Loop DAC
+* Both E gates put INT on the NMOS at the output and the phase select on the one at VSS. At the end of
+* integration PH2 and then INT fall while E holds the stack open. In the kit's NAND3B, whose inverted
+* input drives the output NMOS, the two edges added up and took its stack nodes 0.27 V below VSS under
+* a high ELOB. With ECAL, C_E follows E in both phases like the termination unit.
+XECALB ecal_bar ECAL VDDD VSS sg13g2_inv_1
+XESELB e_select_bar ecal_bar PH2 ECAL edge_bar VDDD VSS sg13g2_a22oi_1
+XESEL e_select e_select_bar VDDD VSS sg13g2_inv_1
+XEHIB EHIB INT E e_select VDDD VSS sg13g2_nand3_1
 XEHI EHI EHIB VDDD VSS sg13g2_inv_1
 XEB e_bar E VDDD VSS sg13g2_inv_1 $ in place of the NAND3B's own inverter
-XELOB ELOB INT e_bar PH2 VDDD VSS sg13g2_nand3_1 $ INT at the output, PH2 at VSS
+XELOB ELOB INT e_bar e_select VDDD VSS sg13g2_nand3_1 $ INT at the output, select at VSS
 XELO ELO ELOB VDDD VSS sg13g2_inv_1
-XMIDX MIDX phase1_late INT VDDD VSS sg13g2_nand2b_1 $ C_E and termination reach VCM with the LSB bits
-XMIDXB MIDXB MIDX VDDD VSS sg13g2_inv_1
+
+* VCM switches of C_E and the termination unit
+* Outside integration both sit on VCM. In integration they reach VCM with the LSB bits in phase 1,
+* except in calibration (the termination unit) or with ECAL (C_E), where they stay on the references.
+XVCMPH phase1_vcm phase1_late INT VDDD VSS sg13g2_nand2b_1 $ the late phase or not INT
+XCALINT calibration_integrate_bar CAL INT VDDD VSS sg13g2_nand2_1
+XMIDTB MIDTB phase1_vcm calibration_integrate_bar VDDD VSS sg13g2_nand2_1
+XMIDT MIDT MIDTB VDDD VSS sg13g2_inv_1
+XECALINT ecal_integrate_bar ECAL INT VDDD VSS sg13g2_nand2_1
+XMIDEB MIDEB phase1_vcm ecal_integrate_bar VDDD VSS sg13g2_nand2_1
+XMIDE MIDE MIDEB VDDD VSS sg13g2_inv_1
 
 * Integrator reset
 XIRSTB IRSTB RST VDDD VSS sg13g2_inv_1
