@@ -191,23 +191,24 @@ echo "tlo_conversion_max_v = $&tlo_conversion_max"
 
 * Calibration: each switch pair around the edges where its level moves
 * A group lists the NMOS gate and the PMOS gate of the side that turns off, the PMOS gate and the
-* NMOS gate of the side that turns on, and the bus signal. At every edge the old side must be off
+* NMOS gate of the side that turns on, and the bus signal. In bit 7 cycles C_E moves between VCM and
+* E (low), against the move of D7. At every edge the old side must be off
 * before the bus moves, and the new side may start to turn on only after the top-plate reset has
 * closed (rising edge, 90 %) or opened (falling edge, 10 %). A failed measure leaves its sentinel,
 * which fails the margins below.
-set edges = ( 6357.9n 6357.9n 6357.9n 6846.2n 6846.2n 6846.2n 7334.5n 8311.1n 8311.1n 8799.4n 8799.4n 9287.7n )
-set rising = ( 0 0 0 1 1 1 0 0 0 1 1 0 )
-set nold = ( hi7 lo6 tlo lo7 hi6 thi lo0 ehi lo3 elo hi3 ehi )
-set pold = ( hib7 lob6 tlob lob7 hib6 thib lob0 ehib lob3 elob hib3 ehib )
-set pnew = ( lob7 hib6 thib hib7 lob6 tlob hib0 elob hib3 ehib lob3 elob )
-set nnew = ( lo7 hi6 thi hi7 lo6 tlo hi0 elo hi3 ehi lo3 elo )
-set bus = ( d7 d6 t d7 d6 t d0 e d3 e d3 e )
+set edges = ( 6357.9n 6357.9n 6357.9n 6357.9n 6846.2n 6846.2n 6846.2n 6846.2n 7334.5n 8311.1n 8311.1n 8799.4n 8799.4n 9287.7n )
+set rising = ( 0 0 0 0 1 1 1 1 0 0 0 1 1 0 )
+set nold = ( hi7 lo6 tlo mide lo7 hi6 thi elo lo0 ehi lo3 elo hi3 ehi )
+set pold = ( hib7 lob6 tlob mideb lob7 hib6 thib elob lob0 ehib lob3 elob hib3 ehib )
+set pnew = ( lob7 hib6 thib elob hib7 lob6 tlob mideb hib0 elob hib3 ehib lob3 elob )
+set nnew = ( lo7 hi6 thi elo hi7 lo6 tlo mide hi0 elo hi3 ehi lo3 elo )
+set bus = ( d7 d6 t d7 d7 d6 t d7 d0 e d3 e d3 e )
 let bus_margin = 1
 let reset_rise_margin = 1
 let reset_fall_margin = 1
 let flip_gap = 1
 let group = 1
-while group le 12
+while group le 14
   set td = $edges[$&group]
   set nd_nold = $nold[$&group]
   set nd_pold = $pold[$&group]

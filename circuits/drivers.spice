@@ -99,8 +99,16 @@ XTLOB TLOB TLO VDDD VSS sg13g2_inv_1
 * integration PH2 and then INT fall while E holds the stack open. In the kit's NAND3B, whose inverted
 * input drives the output NMOS, the two edges added up and took its stack nodes 0.27 V below VSS under
 * a high ELOB. With ECAL, C_E follows E in both phases like the termination unit.
-XECALB ecal_bar ECAL VDDD VSS sg13g2_inv_1
-XESELB e_select_bar ecal_bar PH2 ECAL edge_bar VDDD VSS sg13g2_a22oi_1
+* In the other calibration conversions C_E moves between VCM and E outside the calibration window, as
+* the bits do. With the phases of a conversion it floated from the late phase to PH2 while the LSB-side
+* bits moved, which took the LSB node 0.68 V from VCM at tt (to 1.28 V) in the bit 7 exchange.
+XCALB calibration_bar CAL VDDD VSS sg13g2_inv_1
+XBITCAL bit_calibration ECAL CAL VDDD VSS sg13g2_nor2b_1 $ CAL and not ECAL
+XBITCALB bit_calibration_bar bit_calibration VDDD VSS sg13g2_inv_1
+XPH1CP phase1_copy phase1_copy_bar VDDD VSS sg13g2_inv_1
+XCALPH2 calibration_phase2 CLK phase1_copy bit_calibration_bar VDDD VSS sg13g2_nor3_1 $ CLK at VDDD
+XCALPH1 calibration_phase1 CLK phase1_copy bit_calibration VDDD VSS sg13g2_and3_1
+XESELB e_select_bar calibration_bar PH2 ECAL edge_bar calibration_phase2 VDDD VSS sg13g2_a221oi_1
 XESEL e_select e_select_bar VDDD VSS sg13g2_inv_1
 XEHIB EHIB INT E e_select VDDD VSS sg13g2_nand3_1
 XEHI EHI EHIB VDDD VSS sg13g2_inv_1
@@ -109,14 +117,14 @@ XELOB ELOB INT e_bar e_select VDDD VSS sg13g2_nand3_1 $ INT at the output, selec
 XELO ELO ELOB VDDD VSS sg13g2_inv_1
 
 * VCM switches of C_E and the termination unit
-* Outside integration both sit on VCM. In integration they reach VCM with the LSB bits in phase 1,
-* except in calibration (the termination unit) or with ECAL (C_E), where they stay on the references.
+* Outside integration both sit on VCM. In integration they reach VCM with the LSB bits in phase 1 of a
+* conversion. In calibration the termination unit never does, and C_E does only outside the window of
+* phase 1, and never with ECAL.
 XVCMPH phase1_vcm phase1_late INT VDDD VSS sg13g2_nand2b_1 $ the late phase or not INT
 XCALINT calibration_integrate_bar CAL INT VDDD VSS sg13g2_nand2_1
 XMIDTB MIDTB phase1_vcm calibration_integrate_bar VDDD VSS sg13g2_nand2_1
 XMIDT MIDT MIDTB VDDD VSS sg13g2_inv_1
-XECALINT ecal_integrate_bar ECAL INT VDDD VSS sg13g2_nand2_1
-XMIDEB MIDEB phase1_vcm ecal_integrate_bar VDDD VSS sg13g2_nand2_1
+XMIDEB MIDEB MIDT calibration_phase1 VDDD VSS sg13g2_nor2_1
 XMIDE MIDE MIDEB VDDD VSS sg13g2_inv_1
 
 * Integrator reset
