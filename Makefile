@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/sequencer.sv
 PYTHON ?= python3
 
-.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa signoff clean
+.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa calibration-steps signoff clean
 
 all: rtl layout
 
@@ -58,6 +58,11 @@ slew: rtl layout
 soa: rtl layout
 	bash benches/run_bench.sh benches/long_runs.toml soa ff_hot
 	bash benches/record.sh soa ff_hot
+
+# The bench compiles its own sequencer images, one a calibration step
+calibration-steps: layout
+	bash benches/run_bench.sh benches/long_runs.toml calibration_steps tt; \
+	status=$$?; bash benches/record_calibration_steps.sh; exit $$status
 
 signoff: rtl layout
 	signoff run signoff/pyras.toml

@@ -54,6 +54,10 @@ class Conversion:
     step_limit: float = SOLVERS[0][1]
     reltol: float = SOLVERS[0][2]
     attempts: int = 0
+    cal: bool = False
+    sequencer: Path = SEQUENCER_VVP
+    saves: tuple = ()
+    control: str = ""
 
 
 # Deck
@@ -65,6 +69,7 @@ DECK_SETTINGS = {
     "slew": r"^\.param slew = .*$",
     "swsoa": r"^\.param SWSOA = \d$",
     "soa_record": r"^set soa_record = \d$",
+    "cal": r"^vcal cal_request 0 .*$",
     "method": r"^\.option method=\w+ reltol=\S+$",
     "step_limit": r"^tran 1n (\S+) 0 \S+ uic$",
 }
@@ -80,6 +85,7 @@ def deck_text(conversion, template=None):
         "slew": f".param slew = {conversion.slew!r}",
         "swsoa": f".param SWSOA = {int(conversion.soa)}",
         "soa_record": f"set soa_record = {int(conversion.soa)}",
+        "cal": "vcal cal_request 0 {vdd}" if conversion.cal else "vcal cal_request 0 0",
         "method": f".option method={conversion.method} reltol={conversion.reltol:g}",
         "step_limit": None,
     }
@@ -93,7 +99,21 @@ def deck_text(conversion, template=None):
             text = expression.sub(f"tran 1n {stop} 0 {conversion.step_limit:.3g} uic", text)
         else:
             text = expression.sub(replacements[key], text)
+    if conversion.saves:
+        text = _insert_before(text, r"^tran 1n ", "save " + " ".join(conversion.saves) + "\n")
+    if conversion.control:
+        text = _insert_before(text, r"^\.endc$", conversion.control.rstrip("\n") + "\n")
     return text
+
+
+def _insert_before(text, pattern, lines):
+    """Lines added to the deck ahead of the one line that matches pattern."""
+    expression = re.compile(pattern, re.MULTILINE)
+    matches = list(expression.finditer(text))
+    if len(matches) != 1:
+        raise MeasurementError(f"the conversion deck has {len(matches)} lines matching {pattern}, not one")
+    at = matches[0].start()
+    return text[:at] + lines + text[at:]
 
 
 SPICEINIT = """set num_threads=1
@@ -114,7 +134,8 @@ def prepare_folder(conversion, folder):
     run_folder.mkdir(parents=True, exist_ok=True)
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (run_folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
-    links = {"sequencer.vvp": SEQUENCER_VVP, "header.spice": Path(os.environ["SIGNOFF_HEADER"]),
+    # ngspice folds the deck to lower case, so the image keeps a lower-case name whatever its own
+    links = {"sequencer.vvp": conversion.sequencer, "header.spice": Path(os.environ["SIGNOFF_HEADER"]),
              "cells.spice": Path(os.environ["SIGNOFF_NETLIST"]), "adc_core.spice": CORE}
     for name, target in links.items():
         link = run_folder / name
@@ -133,8 +154,9 @@ def run_conversions(conversions, folder, budget_s, on_finish=None):
     setting and a run still going when the budget is spent end the bench. on_finish(conversion) is
     called as each conversion lands.
     """
-    if not SEQUENCER_VVP.exists():
-        raise MeasurementError(f"{SEQUENCER_VVP} is missing: run make first")
+    for image in {Path(conversion.sequencer) for conversion in conversions}:
+        if not image.exists():
+            raise MeasurementError(f"{image} is missing: run make first")
     deadline = time.monotonic() + budget_s
     running = []
     try:
@@ -269,6 +291,108 @@ def conversion_result(values, vdd, vref):
     return {"code": code, "coarse": coarse, "fine": fine, "loop_sum": loop_sum,
             "coarse_error_lsb": coarse - ideal_coarse, "vo_peak_v": max(abs(vo) for vo in settled),
             "unquantized": unquantized}
+
+
+# Calibration conversions
+
+LOOP_DAC_WEIGHT = 8
+CENTRE_CODE = 0x80
+CALIBRATION_CYCLES = range(1, 53)
+BUS_LEVELS = ("cal", "sampin", "sampvo", "int", "rst", "ecal", "t", "e") + tuple(f"d{bit}" for bit in range(7, -1, -1))
+
+# Every bus level in the middle of both phases of cycles 1 to 52 (cycle 0 is cut short by the reset)
+CALIBRATION_CONTROL = """* Calibration bus in the middle of each phase
+let cycle = 1
+while cycle < 53
+  let t_phase1 = (cycle - 0.25) * 976.5625e-9
+  let t_phase2 = (cycle + 0.25) * 976.5625e-9
+  foreach level {levels}
+    meas tran bus_level find v($level) at=$&t_phase1
+    echo "{{$level}}_phase1_cycle_$&cycle = $&bus_level"
+    meas tran bus_level find v($level) at=$&t_phase2
+    echo "{{$level}}_phase2_cycle_$&cycle = $&bus_level"
+  end
+  let cycle = cycle + 1
+end
+""".format(levels=" ".join(BUS_LEVELS))
+CALIBRATION_SAVES = ("v(cal)", "v(sampin)", "v(sampvo)", "v(int)", "v(rst)", "v(ecal)", "v(t)")
+
+
+def integration_cycles(weight):
+    return range(34 if weight == LOOP_DAC_WEIGHT else 10, 42)
+
+
+def calibration_set(weight, set_b):
+    """Bus levels (code, T, E) of set A or B of a weight; E is None where the loop drives it."""
+    if weight == LOOP_DAC_WEIGHT:
+        return (CENTRE_CODE | 0x08, 0, 0) if set_b else (CENTRE_CODE, 0, 1)
+    measured = 1 << weight
+    above = CENTRE_CODE & ~(2 * measured - 1)
+    return (above | (measured - 1), 1, None) if set_b else (above | measured, 0, None)
+
+
+def calibration_controls(weight, cycle):
+    """SAMPIN, SAMPVO, INT, RST, CAL and ECAL of a calibration conversion in one cycle."""
+    integration = cycle in integration_cycles(weight)
+    return {"cal": 1, "sampin": 0, "sampvo": int(cycle in (1, 42, 43)), "int": int(integration),
+            "rst": int(not integration and (cycle < 42 or cycle >= 52)),
+            "ecal": int(integration and weight == LOOP_DAC_WEIGHT)}
+
+
+def check_calibration_bus(values, vdd, weight, pass_index):
+    """Refuses a run whose bus is not that of the calibration step (weight, pass_index)."""
+    def level(name, phase, cycle):
+        key = f"{name}_phase{phase}_cycle_{cycle}"
+        return logic_bit(required(values, key), vdd, key)
+
+    for cycle in CALIBRATION_CYCLES:
+        for name, expected in calibration_controls(weight, cycle).items():
+            for phase in (1, 2):
+                if level(name, phase, cycle) != expected:
+                    raise MeasurementError(f"{name.upper()} is {1 - expected} in phase {phase} of cycle {cycle}")
+    for cycle in integration_cycles(weight):
+        for phase in (1, 2):
+            exchanged = (phase == 2) != (pass_index % 2 == 1)
+            code, termination, loop_dac = calibration_set(weight, exchanged)
+            seen = sum(level(f"d{bit}", phase, cycle) << bit for bit in range(8))
+            if seen != code or level("t", phase, cycle) != termination:
+                raise MeasurementError(f"D = 0x{seen:02x}, T = {level('t', phase, cycle)} in phase {phase} of cycle "
+                                       f"{cycle}, not set {'B' if exchanged else 'A'} (0x{code:02x}, T = {termination})")
+            if loop_dac is not None and level("e", phase, cycle) != loop_dac:
+                raise MeasurementError(f"E is {1 - loop_dac} in phase {phase} of cycle {cycle}, not set "
+                                       f"{'B' if exchanged else 'A'}")
+
+
+def calibration_result(values, vdd, weight, pass_index):
+    """Reading of one calibration conversion from its bus, in LSB, checked against the sequencer's own.
+
+    A bit weight reads m = 32·ΣE + 1.5·(D_f − 127) over 32 cycles with the loop closed, C_E reads
+    m = 6·(D_f − 127) over 8 cycles with the loop open. DATA carries the sequencer's reading in
+    quarter LSB, which must agree exactly.
+    """
+    for name in ("ready_now", "ready_before"):
+        if logic_bit(required(values, name), vdd, "READY") != 0:
+            raise MeasurementError("READY is high in a calibration conversion")
+    check_calibration_bus(values, vdd, weight, pass_index)
+    fine = read_word(values, "fine", 8, vdd)
+    cycles = integration_cycles(weight)
+    if weight == LOOP_DAC_WEIGHT:
+        loop_sum = 0
+        reading = 6 * (fine - CODE_CENTRE)
+    else:
+        loop_bits = [logic_bit(required(values, f"e_cycle_{cycle}"), vdd, f"E in cycle {cycle}") for cycle in cycles]
+        if loop_bits[0] != 1:
+            raise MeasurementError("the first loop bit is not forced to +1")
+        loop_sum = sum(2 * bit - 1 for bit in loop_bits)
+        reading = 32 * loop_sum + 1.5 * (fine - CODE_CENTRE)
+    own = read_word(values, "data", 16, vdd)
+    own = (own - CODES if own >= CODES // 2 else own) / 4
+    if own != reading:
+        raise MeasurementError(f"the sequencer read {own:g} LSB where the bus gives {reading:g} "
+                               f"(loop {loop_sum:+d}, fine {fine})")
+    settled = [required(values, f"vo_cycle_{cycle}") for cycle in cycles]
+    return {"reading_lsb": reading, "loop_sum": loop_sum, "fine": fine,
+            "vo_peak_v": max(abs(vo) for vo in settled)}
 
 
 def convert(conversions, corner, folder, budget_s=BUDGET_S):
