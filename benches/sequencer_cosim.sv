@@ -1,16 +1,18 @@
-// Vector ports for ngspice's d_cosim, which takes one input and one output vector
+// Vector ports for ngspice's d_cosim
 
 `timescale 1ns / 1ps
 
+// The outputs take two ports, because d_cosim's Icarus shim hangs on a port wider than 32 bits. The
+// deck's node list runs across both, most significant bit first.
 module sequencer_cosim (
     input  logic [4:0]  in,
-    output logic [33:0] out
+    output logic [17:0] out,
+    output logic [15:0] data
 );
 
     logic [7:0] dac_code;
     logic termination, loop_bit, sample_in, sample_vo, integrate, integrator_reset, cal_mode, loop_dac_fixed;
     logic ready, cal_busy;
-    logic [15:0] data;
 
     pyras_sequencer sequencer (
         .clk(in[4]), .rst_n(in[3]), .cal(in[2]), .cmp_sar(in[1]), .cmp_dsm(in[0]),
@@ -19,6 +21,6 @@ module sequencer_cosim (
     );
 
     assign out = {dac_code, termination, loop_bit, sample_in, sample_vo, integrate, integrator_reset, cal_mode,
-                  loop_dac_fixed, ready, cal_busy, data};
+                  loop_dac_fixed, ready, cal_busy};
 
 endmodule
