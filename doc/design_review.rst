@@ -4,7 +4,10 @@ Design review of the Pyras plan
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and
 the plan and worked concrete cases through it. A second review of the plan added three cases
 (rows 12 to 14). The first converter on transistors was then reviewed from its waveforms and by
-hand, which gave rows 15 to 21, the drawn integrator and the SOA run gave rows 22 to 24, and the mismatch run gave row 25. Each row gives the failing case as it stood in the plan, the fix taken into the
+hand, which gave rows 15 to 21, the drawn integrator and the SOA run gave rows 22 to 24, and the
+mismatch run gave row 25. The drawn converter was then converted at inputs that no bench uses and
+its waveforms read, and the plan's calibration and model sections were worked through by hand,
+which gave rows 26 to 32. Each row gives the failing case as it stood in the plan, the fix taken into the
 design, and the bench or test that covers it now. Where the part that carries a fix is not built
 yet, the row says so, and the part stands in ``signoff/pending``.
 
@@ -40,14 +43,17 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - moderate
      - The OTA is designed for 70 dB over its whole output swing at ss_cold. The model will carry the
        leak with the gain from the block runs.
-     - ``ota_ac`` (``dc_gain_db``). The model's SNDR rows are pending until the model is built.
+     - ``ota_ac`` (``dc_gain_db``) and the ``model`` bench, whose SNDR carries the leak with the
+       gain of its block run.
    * - 4
      - Capacitor mismatch alone gives 12 to 18 LSB rms of zero-input error with design weights, so a
        third of mismatch samples would miss row 1.
      - serious
      - Row 1 is held on nominal capacitors at every corner. Mismatch is the calibration's job and is
        judged in the model over mismatch samples.
-     - ``convert`` on nominal capacitors. The model rows and the mismatch conversions are pending.
+     - ``convert`` on nominal capacitors, and the ``model`` rows over 8 mismatch samples at each
+       corner. Transistor conversions under mismatch with calibrated weights (``make calibrate``) are
+       not built yet.
    * - 5
      - The plan never checked DRC, LVS or the extracted netlist of the drawn integrator.
      - serious
@@ -67,8 +73,8 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - serious
      - One tolerance budget inside ±4 coarse LSB, comparator input devices of at least 4 µm², and a
        slew limit of 0.35 V/ms in the datasheet.
-     - ``comparator_decide`` over 8 mismatch samples at ss_cold. A maximum-slew conversion on a
-       mismatch seed is not built yet.
+     - ``comparator_decide`` over 8 mismatch samples at ss_cold, and ``make slew`` (a ramp at the
+       slew limit of 0.25 V/ms on two mismatch seeds, recorded in doc/results).
    * - 8
      - A stuck converter reads 65535 three times, so zero error, agreement and code shift all read 0.
      - serious
@@ -81,9 +87,8 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - moderate
      - Cascoded discharge path. Oxide stays at VDD under inversion and no terminal pair exceeds
        1.6 V.
-     - No committed bench yet. A private deck read the terminal pairs of the bootstrap and the input
-       switches from accepted points at three corners (1.49 V worst, ff_hot). The ff_hot conversion
-       with SWSOA = 1 is not built yet.
+     - ``make soa`` (every MOS terminal pair of two ff_hot conversions with SWSOA = 1, read at the
+       accepted time points, recorded in doc/results).
    * - 10
      - When the LSB side sampled the input, its floating node followed the bottom plates to
        -0.35 V and the reset switch dumped charge into one cycle.
@@ -103,13 +108,16 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - serious
      - The calibration must exchange the φ1 and φ2 code sets in two of its four conversions and
        store half the difference, and the model must carry the OTA offset.
-     - Not built yet (calibration and model).
+     - The sequencer's calibration, its testbench (an uneven ideal core with a 4.22 mV OTA offset),
+       the logic bench on the model with mismatch and a 3σ OTA offset, and ``make calibration-steps``
+       (the offset that the exchanged pairs show).
    * - 13
      - Measuring C_E with the loop open for 32 cycles also integrates the OTA offset, which at 3σ
        drives V_o past its swing.
      - moderate
      - The C_E measurement must integrate for 8 cycles, scale the result, and exchange the sets.
-     - Not built yet (calibration).
+     - The sequencer (C_E integrated over cycles 34 to 41, sets exchanged) and ``make
+       calibration-steps`` on transistors.
    * - 14
      - The summing nodes settle near VCM minus the input common-mode error, so a sensor common
        mode of 0.64 V at ss_cold starves the OTA's tail.
@@ -163,22 +171,22 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        measured against bit 3 and w_E is about 2048 LSB.
      - serious
      - Each loop bit must weigh w_E/64, with the sum in quarter LSB and rounded once.
-     - Not built yet (calibration). The design sum is already kept in quarter LSB and checked
-       against hand-worked vectors in the unit tests of the measurement code.
+     - The sequencer testbench's hand-worked calibrated sums and the logic bench. The design sum is
+       also checked against hand-worked vectors in the unit tests of the measurement code.
    * - 19
      - A model without the bridge error cannot agree with the transistors within 8 LSB, because the
        bridge is the main part of the zero error on nominal capacitors.
      - serious
      - The model must take the LSB-side unit weight, C_E and G from a block run at its corner and
        run noiseless for the agreement.
-     - Not built yet (model).
+     - ``convert`` (``agreement_lsb`` at every corner) on the ``model`` bench's block runs.
    * - 20
      - With the residue centred, zero input lands on a loop tie, and the leak makes the two outcomes
        differ by about 3 LSB at 70 dB of OTA gain.
      - moderate
      - The accuracy budget carries 3 LSB for the tie. The model must carry the leak with the gain of
        the block run.
-     - ``convert`` (``zero_error_lsb``); the model rows are not built yet.
+     - ``convert`` (``zero_error_lsb`` and ``agreement_lsb``); the model carries the leak.
    * - 21
      - The start-up bench ramped the supply slowly, which starts the bias by itself, so a dead
        start-up circuit still read 1.00 at every corner.
@@ -225,3 +233,64 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Each comparator output carries 2 fF for its wire and the input it drives.
      - ``make mismatch`` (coarse error at most 1 coarse LSB and peak V_o at most 0.226 V on all four
        seeds, recorded in doc/results).
+   * - 26
+     - A calibration conversion could not run on the converter. With SAMPIN low the top-plate reset
+       stayed open in φ1, so nothing was integrated; C_E and the termination unit went back to VCM
+       in every φ1; the termination unit reached VREFP only on the P side and VREFN only on the N
+       side.
+     - serious
+     - A calibration control bus (CAL, T, ECAL) in the sequencer, ``adc_core``, the drivers and the
+       model. With CAL and INT high the top plates are reset in φ1, every bit, the termination unit
+       and (with ECAL) C_E are off from each clock edge to the middle tap, so a level set on either
+       edge reaches its plate only while the top plates are held or on the summing nodes, and the
+       termination unit reaches both references on both sides.
+     - ``drivers_check`` (calibration margins around both edges), ``make calibration-steps``
+       (six calibration conversions on transistors, recorded in doc/results), the logic bench.
+   * - 27
+     - Reset in every φ1 like a conversion, the LSB node of a bit-7 calibration rises to 1.54 V in
+       φ2 at tt (1.69 V at ff_hot), and the forward-biased reset junction leaks a charge that the
+       exchanged sets do not cancel.
+     - serious
+     - The LSB node has its own reset, on SAMPIN or SAMPVO only. A calibration conversion resets it
+       once, in cycles 0 and 1 through SAMPVO with every LSB-side plate on VCM, and it floats
+       afterwards.
+     - ``make calibration-steps`` and the logic bench print the LSB node's extremes. The bit-7
+       calibration conversion in the ff_hot terminal-pair run is not built yet.
+   * - 28
+     - Weights of a calibration on transistors compared with the kit's area change of the planted
+       units alone would miss a bridge error of 0.1 % by 4 to 33 LSB.
+     - moderate
+     - The expected weights come from a cdac block run of the same netlist.
+     - ``make calibration-steps`` (δ against ``benches/cdac_weights.sp``). ``make calibrate`` with
+       planted unit errors is not built yet.
+   * - 29
+     - Scaling the open-loop C_E reading by 4 and then using w_E = w_3 + 4·δ_E gives each loop bit
+       0.23 LSB too much for a 2σ C_E error, a sawtooth of 1.9 LSB at every coarse code.
+     - moderate
+     - The C_E reading is 4·1.5·(D_f − 127) with ΣE unused, and w_E = w_3 + δ_E.
+     - The sequencer testbench (a hand-worked sum with a known C_E error, and a calibration of an
+       uneven ideal core).
+   * - 30
+     - The 18 transistor conversions of CI take about 30 minutes on 8 cores by themselves, the whole
+       of the specification's 30-minute aim, before the model's 24 samples.
+     - moderate
+     - The aim is recorded as missed. CI is held under 45 minutes and a model run, block runs
+       included, under 2 minutes.
+     - The CI log; the README gives each bench's wall time.
+   * - 31
+     - At +1/512 FS, tt, the register returned to 0x80 2.4 ns after CLK rose at the start of cycle
+       43, while the top-plate reset closed only 4 ns after it. TOPN jumped to 1.19 V and the N-side
+       bit-7 bottom plate to 1.66 V. Every coarse code from 0x70 to 0x7F does this, which is where
+       a bridge or thermocouple sits, and ``make soa`` converted only −0.45 FS.
+     - serious
+     - The code returns to 0x80 on the falling edge of cycles 0 and 42, while the top plates are
+       held and the DAC is off, so no bottom plate moves while the top plates float.
+     - ``make soa`` now converts zero input as well as −0.45 FS at ff_hot.
+   * - 32
+     - At +0.45 FS, ss_cold, the VO switches joined the MSB-side bottom plates, still on the coarse
+       levels (15 units net), to the integrator output. V_o jumped to +0.65 V and had not settled
+       when the switches opened, so the code read 6 LSB above its unquantized residue.
+     - moderate
+     - The same change as row 31: the plates sit on 0x80 (one unit net) when the VO switches close.
+     - ``convert``, ``supply_ripple`` and ``input_common_mode`` print ``fine_transfer_error_lsb``,
+       held at 1.5 LSB or less at every corner (row ``fine_transfer`` of the project's own).
