@@ -16,14 +16,15 @@ vvo vo 0 {vcmv}
 * Edges of 1 ns, 1.5 ns after a CLK edge. Cycles start at 10 ns + k * period. Conversion: 0 sampling,
 * 1 and 2 SAR (bit 6 rises and bit 5 falls at the start of 2), 3 and 4 integration (E high from the
 * fall of 3 to the fall of 4), 5 V_o sampling. Calibration integration: 6 and 7 bit 7 (set A in
-* phase 1, set B in phase 2), 8 and 9 C_E with ECAL (E and D3 exchanged on every edge).
+* phase 1, set B in phase 2), 8 and 9 C_E with ECAL (E and D3 exchanged on every edge), 10 V_o
+* sampling with CAL still high.
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n 487.3n {period})
 vsampin sampin 0 pwl(0 {vdd} 988.1n {vdd} 989.1n 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0)
-vsampvo sampvo 0 pwl(0 0 4894.5n 0 4895.5n {vdd} 5871.1n {vdd} 5872.1n 0)
+vsampvo sampvo 0 pwl(0 0 4894.5n 0 4895.5n {vdd} 5871.1n {vdd} 5872.1n 0 9777.5n 0 9778.5n {vdd})
 vint int 0 pwl(0 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0 5871.1n 0 5872.1n {vdd}
 + 9777.5n {vdd} 9778.5n 0)
 vrst rst 0 pwl(0 {vdd} 988.1n {vdd} 989.1n 0)
-vcal cal 0 pwl(0 0 5871.1n 0 5872.1n {vdd} 9777.5n {vdd} 9778.5n 0)
+vcal cal 0 pwl(0 0 5871.1n 0 5872.1n {vdd})
 vecal ecal 0 pwl(0 0 7824.3n 0 7825.3n {vdd} 9777.5n {vdd} 9778.5n 0)
 ve e 0 pwl(0 0 3429.6n 0 3430.6n {vdd} 4406.2n {vdd} 4407.2n 0
 + 7824.3n 0 7825.3n {vdd} 8312.6n {vdd} 8313.6n 0 8800.9n 0 8801.9n {vdd} 9289.2n {vdd} 9290.2n 0)
@@ -192,23 +193,24 @@ echo "tlo_conversion_max_v = $&tlo_conversion_max"
 * Calibration: each switch pair around the edges where its level moves
 * A group lists the NMOS gate and the PMOS gate of the side that turns off, the PMOS gate and the
 * NMOS gate of the side that turns on, and the bus signal. In bit 7 cycles C_E moves between VCM and
-* E (low), against the move of D7. At every edge the old side must be off
+* E (low), against the move of D7. When INT falls (cycle 10, V_o sampling) the termination unit and
+* C_E go back to VCM. At every edge the old side must be off
 * before the bus moves, and the new side may start to turn on only after the top-plate reset has
 * closed (rising edge, 90 %) or opened (falling edge, 10 %). A failed measure leaves its sentinel,
 * which fails the margins below.
-set edges = ( 6357.9n 6357.9n 6357.9n 6357.9n 6846.2n 6846.2n 6846.2n 6846.2n 7334.5n 8311.1n 8311.1n 8799.4n 8799.4n 9287.7n )
-set rising = ( 0 0 0 0 1 1 1 1 0 0 0 1 1 0 )
-set nold = ( hi7 lo6 tlo mide lo7 hi6 thi elo lo0 ehi lo3 elo hi3 ehi )
-set pold = ( hib7 lob6 tlob mideb lob7 hib6 thib elob lob0 ehib lob3 elob hib3 ehib )
-set pnew = ( lob7 hib6 thib elob hib7 lob6 tlob mideb hib0 elob hib3 ehib lob3 elob )
-set nnew = ( lo7 hi6 thi elo hi7 lo6 tlo mide hi0 elo hi3 ehi lo3 elo )
-set bus = ( d7 d6 t d7 d7 d6 t d7 d0 e d3 e d3 e )
+set edges = ( 6357.9n 6357.9n 6357.9n 6357.9n 6846.2n 6846.2n 6846.2n 6846.2n 7334.5n 8311.1n 8311.1n 8799.4n 8799.4n 9287.7n 9776.0n 9776.0n )
+set rising = ( 0 0 0 0 1 1 1 1 0 0 0 1 1 0 1 1 )
+set nold = ( hi7 lo6 tlo mide lo7 hi6 thi elo lo0 ehi lo3 elo hi3 ehi tlo elo )
+set pold = ( hib7 lob6 tlob mideb lob7 hib6 thib elob lob0 ehib lob3 elob hib3 ehib tlob elob )
+set pnew = ( lob7 hib6 thib elob hib7 lob6 tlob mideb hib0 elob hib3 ehib lob3 elob midtb mideb )
+set nnew = ( lo7 hi6 thi elo hi7 lo6 tlo mide hi0 elo hi3 ehi lo3 elo midt mide )
+set bus = ( d7 d6 t d7 d7 d6 t d7 d0 e d3 e d3 e int int )
 let bus_margin = 1
 let reset_rise_margin = 1
 let reset_fall_margin = 1
 let flip_gap = 1
 let group = 1
-while group le 14
+while group le 16
   set td = $edges[$&group]
   set nd_nold = $nold[$&group]
   set nd_pold = $pold[$&group]

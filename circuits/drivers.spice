@@ -119,10 +119,12 @@ XELO ELO ELOB VDDD VSS sg13g2_inv_1
 * VCM switches of C_E and the termination unit
 * Outside integration both sit on VCM. In integration they reach VCM with the LSB bits in phase 1 of a
 * conversion. In calibration the termination unit never does, and C_E does only outside the window of
-* phase 1, and never with ECAL.
+* phase 1, and never with ECAL. When INT falls in calibration they wait for the end of the window,
+* because a move to VCM while the LSB-side bits float took those plates to 1.64 V at tt.
 XVCMPH phase1_vcm phase1_late INT VDDD VSS sg13g2_nand2b_1 $ the late phase or not INT
 XCALINT calibration_integrate_bar CAL INT VDDD VSS sg13g2_nand2_1
-XMIDTB MIDTB phase1_vcm calibration_integrate_bar VDDD VSS sg13g2_nand2_1
+XCALEDGEB calibration_edge_bar CAL edge VDDD VSS sg13g2_nand2_1
+XMIDTB MIDTB phase1_vcm calibration_integrate_bar calibration_edge_bar VDDD VSS sg13g2_nand3_1
 XMIDT MIDT MIDTB VDDD VSS sg13g2_inv_1
 XMIDEB MIDEB MIDT calibration_phase1 VDDD VSS sg13g2_nor2_1
 XMIDE MIDE MIDEB VDDD VSS sg13g2_inv_1
