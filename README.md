@@ -174,10 +174,10 @@ one coarse LSB is FS/256 (9.4 mV). VREF tracks the supply.
 
 | Cycles | Step |
 |---|---|
-| 0–1 | input sampled on the MSB side of each array (16 C_u), top plates at VCM, integrator in reset |
+| 0–1 | input sampled on the MSB side of each array (16 C_u), top plates at VCM, integrator in reset; the code returns to 0x80 on the falling edge of cycle 0 |
 | 2–9 | coarse SAR, bits 7..0, SAR comparator clocked for the first 25 to 30 ns of phase 2 |
 | 10–41 | residue integration: phase 1 samples the input, phase 2 subtracts the coarse level and E_j·V_E |
-| 42–43 | integrator output sampled back onto the MSB sides |
+| 42–43 | integrator output sampled back onto the MSB sides; the code returns to 0x80 on the falling edge of cycle 42 |
 | 44–51 | fine SAR |
 | 52 | output sum, READY high for one cycle |
 | 53–63 | idle |
@@ -195,6 +195,14 @@ the loop's limit (|r| = 4). The fine SAR converts V_o on the same array, and one
     DATA = round(32768 + 256·(D_c − 127) + 32·ΣE_j + 1.5·(D_f − 127))
 
 clamped to 0..65535, where D_c and D_f are the coarse and fine codes and E_1 is forced to +1.
+After a calibration the stored weights take the place of the design weights (see Calibration).
+
+The code returns to 0x80 only on the falling edge of the first cycle of a sampling step. The top
+plates are then held at VCM and the DAC is off, so no bottom plate moves while the top plates float,
+and the VO switches close on a near-balanced array (one unit net). The first drawn converter
+returned the code on the rising edge of cycle 43, 2.4 ns after CLK and before the top-plate reset
+closed, which took the N-side bit-7 plate to 1.66 V at tt, and its VO switches joined plates still
+on the coarse levels to the integrator, which read +0.45 FS 6 LSB high at ss_cold.
 
 ## Interface
 
@@ -304,8 +312,8 @@ The loop tracks residues up to 4 coarse LSB (8.44 mV each at 1.08 V). Its tolera
 centred residue span (0.5), the array's uncalibrated MSB transition at 3σ (0.41), the SAR
 comparator's offset at 3σ (0.76), the loop comparator's offset over G (0.12), the OTA offset at 3σ
 (0.5, 4.22 mV), DAC settling and kickback (0.5) and input movement (1.2). The OTA offset that
-`ota_offset` measured over 8 mismatch samples at ss_cold on the extracted integrator is 1.43 mV at
-worst, a third of its share. The input must therefore move less than
+`ota_offset` measured over 8 mismatch samples at ss_cold on the extracted integrator is 2.22 mV at
+worst, about half of its share. The input must therefore move less than
 10 mV over a conversion's 40 µs of coarse step and integration, 0.25 V/ms, which is a full-scale sine
 up to about 35 Hz.
 
