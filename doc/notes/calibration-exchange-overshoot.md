@@ -1,0 +1,24 @@
+# Bit-7 plates past 1.6 V during the calibration exchange
+
+In the bit-7 calibration conversion at tt (`make calibration-steps`) the N-side bit 7 plate reached
+1.66 V and the P-side one −0.22 V for about a nanosecond at each exchange of the sets. The LSB-side
+plates reached −0.34 V and 1.56 V. At 1.66 V the plate is past the 1.6 V terminal-pair limit against
+the gate of its NMOS switch, which is held at 0 V, and at ff_hot the supply adds 0.12 V more.
+
+## Cause
+
+In the bit-7 exchange bit 7 moves one way and bits 6 to 0 and the termination unit the other way,
+with the same total capacitance, so the top plates should stay still. The plates do not move
+together, though. Bits 7 to 4 have reference switches of one size (PMOS 1.4/0.3 µm, NMOS
+0.15/0.13 µm), so bit 7, with eight units on one switch, settles in about 4 ns, while the LSB-side
+plates settle within 1 ns. Until bit 7 catches up, the top plates carry the whole step of the other
+group (0.15 and 1.22 V, 1.1 V apart), and the bit 7 plate, whose switch has only just turned on,
+follows its top plate past the rail.
+
+## Fix
+
+The groups of an exchange must settle at the same rate, for example with bit 7's, bit 6's and
+bit 5's reference switches scaled to their plates (8, 4 and 2 times bit 4's), or the fast group must
+wait until the slow one is on. Either is a change to the arrays or the drivers and was not made
+here. Its effect on the terminal pairs should be read in the ff_hot terminal-pair run with one bit-7
+calibration conversion, which the plan asks for.
