@@ -87,6 +87,12 @@ The tt column is the final circuit. The ss_cold column lacks the last change (th
 waiting for the window when INT falls), and ff_hot also the one before it (C_E with the window in bit
 calibration). Neither touches a conversion path but the VCM switches of C_E and the termination unit.
 
+Conversion on the final circuit, `make convert CORNER=tt` (extracted integrator): codes 3270, 32761
+and 62254 (3269, 32761 and 62254 before), unquantized 3269.81, 32760.94 and 62254.37, coarse error 0,
+zero error 1 LSB, peak settled V_o 0.203 V, power 11.86 uW (11.7 before). The -0.45 FS and zero
+conversions each stopped once with 'timestep too small' and finished on the next solver setting.
+`sar_kick` at tt reads 0.778 mV, as before.
+
 Calibration figures (P side for the plate levels, set A late in phase 1 and set B late in phase 2):
 
 | Figure | tt | ss_cold | ff_hot |
