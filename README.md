@@ -204,6 +204,31 @@ returned the code on the rising edge of cycle 43, 2.4 ns after CLK and before th
 closed, which took the N-side bit-7 plate to 1.66 V at tt, and its VO switches joined plates still
 on the coarse levels to the integrator, which read +0.45 FS 6 LSB high at ss_cold.
 
+## Calibration
+
+A rising edge of CAL runs a foreground calibration of 36 conversions (2.3 ms) with no input. Each of
+bits 0 to 7 and C_E is measured against units of the same nominal value (the sets in the Interface
+section): bit 0 against the termination unit, bit k against every unit below it and the termination
+unit, C_E against bit 3 with the loop open. Each weight takes four conversions with the sets
+exchanged in the second and fourth, so an offset of the OTA or of the switches cancels in
+
+    δ = (m1 − m2 + m3 − m4) / 4
+
+The termination unit is the reference, w_T = 256 LSB, and the weights follow from the LSB up:
+w_0 = w_T + δ_0, w_k = w_T + Σ_{j<k} w_j + δ_k and w_E = w_3 + δ_E. The output then becomes
+
+    DATA = round(32768 + Σ_k w_k·(d_k − c_k) + (w_E/64)·ΣE_j + 1.5·(D_f − 127))
+
+where c_k are the bits of 127. The sequencer keeps it in 1/256 LSB and rounds once, and with the
+design weights (w_k = 256·2^k, w_E = 2048) it is the design sum above. The fine weight stays at its
+design value, because the fine step carries at most about 36 LSB of a code.
+
+A reading is known to the fine step's 0.75 LSB, and each weight is built on those below it, so an
+error in δ_0 reaches w_7 64 times. Most of that is a common gain error of the coarse weights against
+the loop and fine parts, and the step at each coarse transition carries only its own reading's
+error (`doc/notes/calibration-resolution.md`). The logic bench holds every calibrated code to a
+bound worked from this resolution.
+
 ## Interface
 
 | Port | Direction | Description |
