@@ -1,9 +1,11 @@
 # Bit-7 plates past 1.6 V during the calibration exchange
 
-In the bit-7 calibration conversion at tt (`make calibration-steps`) the N-side bit 7 plate reached
-1.66 V and the P-side one −0.22 V for about a nanosecond at each exchange of the sets. The LSB-side
-plates reached −0.34 V and 1.56 V. At 1.66 V the plate is past the 1.6 V terminal-pair limit against
-the gate of its NMOS switch, which is held at 0 V, and at ff_hot the supply adds 0.12 V more.
+In the bit-7 calibration conversions at tt (`make calibration-steps`) the bit 7 plates left the
+rails for about a nanosecond at each exchange of the sets: to 1.82 V and −0.58 V with φ1 = A and
+to 1.66 V and −0.22 V with the sets exchanged. The LSB-side plates reached −0.34 V and 1.56 V. A
+plate at 1.82 V is past the 1.6 V terminal-pair limit against the gate of its NMOS switch, which is
+held at 0 V, and a plate at −0.58 V forward-biases the drain junction of that switch. At ff_hot the
+supply adds 0.12 V more.
 
 ## Cause
 
@@ -12,8 +14,8 @@ with the same total capacitance, so the top plates should stay still. The plates
 together, though. Bits 7 to 4 have reference switches of one size (PMOS 1.4/0.3 µm, NMOS
 0.15/0.13 µm), so bit 7, with eight units on one switch, settles in about 4 ns, while the LSB-side
 plates settle within 1 ns. Until bit 7 catches up, the top plates carry the whole step of the other
-group (0.15 and 1.22 V, 1.1 V apart), and the bit 7 plate, whose switch has only just turned on,
-follows its top plate past the rail.
+group (up to 1.3 V apart), and the bit 7 plate, whose switch has only just turned on, follows its
+top plate past the rail.
 
 ## Fix
 

@@ -5,11 +5,17 @@ where the exchanged sets of bit 0 and C_E have nearly equal value, in both order
 
 | Conversion | Reading (LSB) | Charge error from the kick (LSB a cycle) |
 |---|---|---|
-| bit 0, (A, B) | see the run record | |
+| bit 0, (A, B) | −290.5 | −289.2 |
 | bit 0, (B, A) | −293.5 | −292.2 |
 | C_E, (A, B) | −282.0 | −293.7 |
 | C_E, (B, A) | −276.0 | −286.1 |
+| bit 7, (A, B) | −299.0 | −295.4 |
 | bit 7, (B, A) | +126.5 | +133.7 |
+
+The bench's own run of bit 7 with (A, B) stopped with 'timestep too small' three times (at 48.9 to
+49.8 µs, in the fine step) and ran out of the bench's time budget on the fourth setting, so the run
+refused its figures. Its reading above comes from the same deck, netlists and sequencer image rerun
+on its own with the trapezoidal method at a 13 ns step limit, which ran through in 15 minutes.
 
 The reading is what one integration cycle integrates on average, so each cycle of these runs
 integrated the charge of −280 LSB of input (5 fC across the two sides) on top of the exchange. With
@@ -29,10 +35,12 @@ common −15 mV.
 The error therefore follows the φ1 set. Bits above the one measured hold the centre code, so the P
 side has one MSB PMOS on VREFP (bit 7) and the N side three (bits 6 to 4). The charge that the plates
 push into the held top plates between the edge and the opening of the reset, read from the saved
-waveforms (`Σ C_k·ΔV_k + C_b·ΔV_LSB` per side), accounts for every reading above within 12 LSB
-(third column). For bit 0 and C_E both sets have that same pattern, so the error is nearly the same
-in both orders and cancels in δ. For bit 7 the two sets have opposite patterns, about −290 and
-+134 LSB, so about −210 LSB of it lands in δ_7, and bits 4 to 6 are affected in the same way.
+waveforms (`Σ C_k·ΔV_k + C_b·ΔV_LSB` per side), accounts for every reading that we
+checked within 12 LSB (third column). For bit 0 and C_E both sets have that same pattern, so the error is nearly the same
+in both orders and cancels in δ. For bit 7 the two sets have opposite patterns, −295 and
++134 LSB, so −215 LSB of it lands in δ_7: the pair read δ_7 = −212.8 LSB, where the cdac block run
+gives −0.09 LSB, and without the kick it would read +1.8 LSB. Bits 4 to 6 are affected in the same
+way.
 
 The OTA is not the cause: `ota_offset` at tt without mismatch gives 0.09 µV.
 
