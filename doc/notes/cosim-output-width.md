@@ -13,5 +13,5 @@ stays as it is.
 
 Fix: the calibration wrapper (`benches/calibration_cosim.sv`) puts the controls on an 18-bit port
 and DATA on a 16-bit one. A 4 µs calibration conversion then ran in 87 s and showed the expected bus
-in cycles 1 to 3. The plain wrapper, `benches/sequencer_cosim.sv`, still has the 34-bit port, so
-every converter bench hangs until it is split the same way.
+in cycles 1 to 3. The plain wrapper, `benches/sequencer_cosim.sv`, is split the same way (bus on 18
+bits, DATA on 16).
