@@ -11,7 +11,8 @@ and the same module with 33 bits hangs. A module with two output ports of 18 and
 d_cosim fills them in declaration order, each most significant bit first, so the deck's node list
 stays as it is.
 
-Fix: the calibration wrapper (`benches/calibration_cosim.sv`) puts the controls on an 18-bit port
-and DATA on a 16-bit one. A 4 µs calibration conversion then ran in 87 s and showed the expected bus
-in cycles 1 to 3. The plain wrapper, `benches/sequencer_cosim.sv`, is split the same way (bus on 18
-bits, DATA on 16).
+Fix: both wrappers put the controls with READY and CAL_BUSY on an 18-bit port and DATA on a 16-bit
+one (`benches/sequencer_cosim.sv`, and `benches/calibration_cosim.sv`, where the second port carries
+the sequencer's reading). A 4 µs calibration conversion then ran in 87 s and showed the expected bus
+in cycles 1 to 3, and a deck with only the sequencer and its bridges read every bus signal at its
+expected level.
