@@ -62,7 +62,7 @@ soa: rtl layout
 # The bench compiles its own sequencer images, one a calibration step
 calibration-steps: layout
 	bash benches/run_bench.sh benches/long_runs.toml calibration_steps tt; \
-	status=$$?; bash benches/record_calibration_steps.sh; exit $$status
+	status=$$?; bash benches/record.sh calibration_steps tt calibration-steps; exit $$status
 
 signoff: rtl layout
 	signoff run signoff/pyras.toml
