@@ -194,10 +194,11 @@ echo "tlo_conversion_max_v = $&tlo_conversion_max"
 * A group lists the NMOS gate and the PMOS gate of the side that turns off, the PMOS gate and the
 * NMOS gate of the side that turns on, and the bus signal. In bit 7 cycles C_E moves between VCM and
 * E (low), against the move of D7. When INT falls (cycle 10, V_o sampling) the termination unit and
-* C_E go back to VCM. At every edge the old side must be off
-* before the bus moves, and the new side may start to turn on only after the top-plate reset has
-* closed (rising edge, 90 %) or opened (falling edge, 10 %). A failed measure leaves its sentinel,
-* which fails the margins below.
+* C_E go back to VCM. Both sets of bus latches must be closed (gate at 10 %) before the bus moves,
+* and the old side may start to leave its level (gate past 10 % of its swing) only after the
+* top-plate reset has closed (rising edge, 90 %) or opened (falling edge, 10 %), and at a rising edge
+* after the summing switches have opened. A failed measure leaves its sentinel, which fails the
+* margins below.
 set edges = ( 6357.9n 6357.9n 6357.9n 6357.9n 6846.2n 6846.2n 6846.2n 6846.2n 7334.5n 8311.1n 8311.1n 8799.4n 8799.4n 9287.7n 9776.0n 9776.0n )
 set rising = ( 0 0 0 0 1 1 1 1 0 0 0 1 1 0 1 1 )
 set nold = ( hi7 lo6 tlo mide lo7 hi6 thi elo lo0 ehi lo3 elo hi3 ehi tlo elo )
@@ -205,10 +206,12 @@ set pold = ( hib7 lob6 tlob mideb lob7 hib6 thib elob lob0 ehib lob3 elob hib3 e
 set pnew = ( lob7 hib6 thib elob hib7 lob6 tlob mideb hib0 elob hib3 ehib lob3 elob midtb mideb )
 set nnew = ( lo7 hi6 thi elo hi7 lo6 tlo mide hi0 elo hi3 ehi lo3 elo midt mide )
 set bus = ( d7 d6 t d7 d7 d6 t d7 d0 e d3 e d3 e int int )
-let bus_margin = 1
+let hold_margin = 1
 let reset_rise_margin = 1
 let reset_fall_margin = 1
+let sum_margin = 1
 let flip_gap = 1
+let flip_gap_max = 0
 let group = 1
 while group le 16
   set td = $edges[$&group]
@@ -219,54 +222,93 @@ while group le 16
   set nd_bus = $bus[$&group]
   let off_n = 1
   let off_p = 1
+  let leave_n = 0
+  let leave_p = 0
   let on_p = 0
   let on_n = 0
   let bus_low = 0
   let bus_high = 0
+  let closed = 1
+  let closed_late = 1
   let reset_edge = 1
   meas tran off_n when v($nd_nold)=$&low fall=1 td=$td
   meas tran off_p when v($nd_pold)=$&high rise=1 td=$td
+  meas tran leave_n when v($nd_nold)=$&high fall=1 td=$td
+  meas tran leave_p when v($nd_pold)=$&low rise=1 td=$td
   meas tran on_p when v($nd_pnew)=$&high fall=1 td=$td
   meas tran on_n when v($nd_nnew)=$&low rise=1 td=$td
   meas tran bus_low when v($nd_bus)=$&low cross=1 td=$td
   meas tran bus_high when v($nd_bus)=$&high cross=1 td=$td
+  meas tran closed when v(xdrv.bus_open)=$&low fall=1 td=$td
+  meas tran closed_late when v(xdrv.bus_open_late)=$&low fall=1 td=$td
+  let closed = max(closed, closed_late)
   let switch_off = max(off_n, off_p)
+  let switch_leave = min(leave_n, leave_p)
   let switch_on = min(on_p, on_n)
   let bus_move = min(bus_low, bus_high)
-  let bus_margin = min(bus_margin, bus_move-switch_off)
+  let hold_margin = min(hold_margin, bus_move-closed)
   let flip_gap = min(flip_gap, switch_on-switch_off)
+  let flip_gap_max = max(flip_gap_max, switch_on-switch_off)
   if $rising[$&group] eq 1
+    let sum_open = 1
+    let latch_open = 0
+    let latch_open_late = 0
     meas tran reset_edge when v(toprst)=$&high rise=1 td=$td
-    let reset_rise_margin = min(reset_rise_margin, switch_on-reset_edge)
+    meas tran sum_open when v(sum)=$&low fall=1 td=$td
+    meas tran latch_open when v(xdrv.bus_open)=$&low rise=1 td=$td
+    meas tran latch_open_late when v(xdrv.bus_open_late)=$&low rise=1 td=$td
+    let late_delay_ns = (latch_open_late-latch_open)*1e9
+    echo "late latches open $&late_delay_ns ns after the others"
+    let reset_rise_margin = min(reset_rise_margin, switch_leave-reset_edge)
+    let sum_margin = min(sum_margin, latch_open-sum_open)
   else
     meas tran reset_edge when v(toprst)=$&low fall=1 td=$td
-    let reset_fall_margin = min(reset_fall_margin, switch_on-reset_edge)
+    let reset_fall_margin = min(reset_fall_margin, switch_leave-reset_edge)
   end
   let edge_time = $td
-  let off_ns = (switch_off-edge_time)*1e9
-  let on_ns = (switch_on-edge_time)*1e9
+  let closed_ns = (closed-edge_time)*1e9
   let bus_ns = (bus_move-edge_time)*1e9
   let reset_ns = (reset_edge-edge_time)*1e9
-  echo "calibration edge at $td, $nd_nold to $nd_nnew: off $&off_ns, bus $&bus_ns, reset $&reset_ns, on $&on_ns ns"
+  let leave_ns = (switch_leave-edge_time)*1e9
+  let off_ns = (switch_off-edge_time)*1e9
+  let on_ns = (switch_on-edge_time)*1e9
+  echo "calibration edge at $td, $nd_nold to $nd_nnew: closed $&closed_ns, bus $&bus_ns, reset $&reset_ns, leave $&leave_ns, off $&off_ns, on $&on_ns ns"
   let group = group + 1
 end
-let cal_bus_margin_ns = bus_margin*1e9
+let cal_hold_margin_ns = hold_margin*1e9
 let cal_reset_rise_ns = reset_rise_margin*1e9
 let cal_reset_fall_ns = reset_fall_margin*1e9
+let cal_sum_open_ns = sum_margin*1e9
 let cal_flip_gap_ns = flip_gap*1e9
-echo "cal_bus_margin_ns = $&cal_bus_margin_ns"
+let cal_flip_gap_max_ns = flip_gap_max*1e9
+echo "cal_hold_margin_ns = $&cal_hold_margin_ns"
 echo "cal_reset_rise_ns = $&cal_reset_rise_ns"
 echo "cal_reset_fall_ns = $&cal_reset_fall_ns"
+echo "cal_sum_open_ns = $&cal_sum_open_ns"
 echo "cal_flip_gap_ns = $&cal_flip_gap_ns"
+echo "cal_flip_gap_max_ns = $&cal_flip_gap_max_ns"
+
+* Calibration, INT falls at V_o sampling (cycle 10): the termination unit and C_E leave their
+* references with the bits (MID5) and reach VCM with the LSB-side bits (MIDL)
+meas tran int_mid5_off when v(mid5)=$&low fall=1 td=9776n
+meas tran int_midl_on when v(midl)=$&low rise=1 td=9776n
+meas tran int_tlo_off when v(tlo)=$&low fall=1 td=9776n
+meas tran int_elo_off when v(elo)=$&low fall=1 td=9776n
+meas tran int_midt_on when v(midt)=$&low rise=1 td=9776n
+meas tran int_mide_on when v(mide)=$&low rise=1 td=9776n
+let int_drive_skew_ns = max(abs(int_tlo_off-int_mid5_off), abs(int_elo_off-int_mid5_off))*1e9
+let int_vcm_skew_ns = max(abs(int_midt_on-int_midl_on), abs(int_mide_on-int_midl_on))*1e9
+echo "int_drive_skew_ns = $&int_drive_skew_ns"
+echo "int_vcm_skew_ns = $&int_vcm_skew_ns"
 
 * Calibration: no sampling switch and no LSB-node reset from the first integration cycle on, and the
-* VCM switches of the termination unit (and with ECAL, of C_E) open once INT is up
+* VCM switches of the termination unit (and with ECAL, of C_E, after the middle tap) open once INT is up
 meas tran lsbrst_cal max v(lsbrst) from=5870n to=9776n
 meas tran sample_cal max v(sample) from=5870n to=9776n
 meas tran midl_cal max v(midl) from=5870n to=9776n
 meas tran vos_cal max v(vos) from=5876n to=9776n
 meas tran midt_cal max v(midt) from=5876n to=9776n
-meas tran mide_ecal max v(mide) from=7829n to=9776n
+meas tran mide_ecal max v(mide) from=7835n to=9776n
 echo "lsbrst_cal_max_v = $&lsbrst_cal"
 echo "sample_cal_max_v = $&sample_cal"
 echo "midl_cal_max_v = $&midl_cal"

@@ -65,17 +65,40 @@ XSAMPLE SAMPLE SAMPLEB VDDD VSS sg13g2_inv_1
 XPH1W phase1_wide phase1_late PH1 VDDD VSS sg13g2_or2_1
 XSAMP sampling SAMPIN SAMPVO VDDD VSS sg13g2_or2_1
 
-* Calibration window
-* In calibration the sequencer moves D7..D0, T and E on both clock edges. The array then also leaves
-* its levels from each edge until PH1 has followed it, so a new level reaches its plate only once the
-* top-plate reset has closed (rising edge) or opened (falling edge), never while it moves. The bus
-* may move 1.5 ns after the edge, so CLK reaches the last switch through five gates at most. With an
-* AND gate more the margin was gone at ss_cold.
+XMID5 MID5 sampling phase1_wide VDDD VSS sg13g2_nand2_1
+XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
+
+* Bus latches
+* In calibration the sequencer moves D7..D0, T, E, INT and ECAL on both clock edges. The latches
+* close at each edge and open again when PH1 has followed it, at the middle tap, so every plate keeps
+* its old level through the edge and moves straight to the new one once the top-plate reset has
+* closed (rising edge) or opened (falling edge). With CAL low they stay open. The bus may move 1.5 ns
+* after the edge, so CLK reaches the latch gates through two gates only.
 XPH1C phase1_copy_bar PH1 VDDD VSS sg13g2_inv_1 $ smallest load on PH1
 XEDGE edge CLK phase1_copy_bar VDDD VSS sg13g2_xnor2_1
-XEDGEB edge_bar CLK phase1_copy_bar VDDD VSS sg13g2_xor2_1
-XMID5 MID5 sampling phase1_wide CAL edge VDDD VSS sg13g2_a22oi_1 $ phase1_wide and CAL on the NMOS at VSS
-XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
+XOPEN bus_open CAL edge VDDD VSS sg13g2_nand2_2
+* Bits 6 to 4 open about 0.8 ns later (tt). They sit on switches of bit 7's size with a half to an
+* eighth of its load, so in the bit 7 exchange they settled long before bit 7, and the top plates
+* carried their whole step while bit 7 followed. Its plate went to 1.77 V at tt.
+XEDGED1 edge_delayed1 edge VDDD VSS sg13g2_dlygate4sd3_1
+XEDGED2 edge_delayed edge_delayed1 VDDD VSS sg13g2_dlygate4sd3_1
+XOPENL bus_open_late edge edge_delayed CAL VDDD VSS sg13g2_o21ai_1 $ closes with bus_open
+XLD7 held_d7 D7 bus_open VDDD VSS sg13g2_dlhq_1
+XLD6 held_d6 D6 bus_open_late VDDD VSS sg13g2_dlhq_1
+XLD5 held_d5 D5 bus_open_late VDDD VSS sg13g2_dlhq_1
+XLD4 held_d4 D4 bus_open_late VDDD VSS sg13g2_dlhq_1
+XLD3 held_d3 D3 bus_open VDDD VSS sg13g2_dlhq_1
+XLD2 held_d2 D2 bus_open VDDD VSS sg13g2_dlhq_1
+XLD1 held_d1 D1 bus_open VDDD VSS sg13g2_dlhq_1
+XLD0 held_d0 D0 bus_open VDDD VSS sg13g2_dlhq_1
+XLT held_t T bus_open VDDD VSS sg13g2_dlhq_1
+XLE held_e E bus_open VDDD VSS sg13g2_dlhq_1
+XLINT held_int INT bus_open VDDD VSS sg13g2_dlhq_1
+XLECAL held_ecal ECAL bus_open VDDD VSS sg13g2_dlhq_1
+* A second copy of INT opens only at the late tap, when the LSB-side VCM switches close, so the VCM
+* switches of the termination unit and C_E join them when INT falls in calibration. Held low with
+* CAL low.
+XLLATE int_late int_late_bar INT late_bar CAL VDDD VSS sg13g2_dlhr_1
 
 * Summing node
 XSUMB SUMB INT PH2 VDDD VSS sg13g2_nand2_1
@@ -83,48 +106,46 @@ XSUM SUM SUMB VDDD VSS sg13g2_inv_1
 
 * Termination unit
 * Driven like a bit. In conversion it moves to the high level in phase 2 of integration. In
-* calibration it follows T through both phases of integration, off around each clock edge.
+* calibration it follows the held T through both phases of integration.
 XCONVINT conversion_integrate CAL INT VDDD VSS sg13g2_nor2b_1 $ INT and not CAL
-XCALINTP calibration_integrate calibration_integrate_bar VDDD VSS sg13g2_inv_1
-XTDRB term_drive_bar conversion_integrate PH2 calibration_integrate edge_bar VDDD VSS sg13g2_a22oi_1
+XTDRB term_drive_bar conversion_integrate PH2 CAL held_int VDDD VSS sg13g2_a22oi_1
 XTDR term_drive term_drive_bar VDDD VSS sg13g2_inv_1
-XTLVL term_level T CAL VDDD VSS sg13g2_nand2b_1 $ T or not CAL
+XTLVL term_level held_t CAL VDDD VSS sg13g2_nand2b_1 $ T or not CAL
 XTHIB THIB TLOB term_level term_drive VDDD VSS sg13g2_nand3_1 $ drive at VSS
 XTHI THI THIB VDDD VSS sg13g2_inv_1
 XTLO TLO term_drive_bar term_level THI VDDD VSS sg13g2_nor3_1 $ drive at VDDD
 XTLOB TLOB TLO VDDD VSS sg13g2_inv_1
 
 * Loop DAC
-* Both E gates put INT on the NMOS at the output and the phase select on the one at VSS. At the end of
-* integration PH2 and then INT fall while E holds the stack open. In the kit's NAND3B, whose inverted
-* input drives the output NMOS, the two edges added up and took its stack nodes 0.27 V below VSS under
-* a high ELOB. With ECAL, C_E follows E in both phases like the termination unit.
-* In the other calibration conversions C_E moves between VCM and E outside the calibration window, as
-* the bits do. With the phases of a conversion it floated from the late phase to PH2 while the LSB-side
-* bits moved, which took the LSB node 0.68 V from VCM at tt (to 1.28 V) in the bit 7 exchange.
+* C_E is driven like a bit, each side waiting for the other, because with ECAL it flips between the
+* two references on every clock edge. With ECAL it follows the held E in both phases like the
+* termination unit. In the other calibration conversions it sits on VCM in phase 1 and on E in phase
+* 2 of integration, and moves at the middle tap with the bits. Its VCM switch and its reference
+* switches wait for each other, also when ECAL moves.
 XCALB calibration_bar CAL VDDD VSS sg13g2_inv_1
-XBITCAL bit_calibration ECAL CAL VDDD VSS sg13g2_nor2b_1 $ CAL and not ECAL
-XBITCALB bit_calibration_bar bit_calibration VDDD VSS sg13g2_inv_1
+XBITCALB bit_calibration_bar held_ecal CAL held_int VDDD VSS sg13g2_nand3b_1 $ CAL, INT and not ECAL
+XBITCAL bit_calibration bit_calibration_bar VDDD VSS sg13g2_inv_1
 XPH1CP phase1_copy phase1_copy_bar VDDD VSS sg13g2_inv_1
-XCALPH2 calibration_phase2 CLK phase1_copy bit_calibration_bar VDDD VSS sg13g2_nor3_1 $ CLK at VDDD
-XCALPH1 calibration_phase1 CLK phase1_copy bit_calibration VDDD VSS sg13g2_and3_1
-XESELB e_select_bar calibration_bar PH2 ECAL edge_bar calibration_phase2 VDDD VSS sg13g2_a221oi_1
-XESEL e_select e_select_bar VDDD VSS sg13g2_inv_1
-XEHIB EHIB INT E e_select VDDD VSS sg13g2_nand3_1
+XCALPH2 calibration_phase2 phase1_copy bit_calibration_bar VDDD VSS sg13g2_nor2_1
+XCALPH1 calibration_phase1 phase1_copy EHIB ELOB bit_calibration VDDD VSS sg13g2_and4_1
+XESELB e_select_bar calibration_bar PH2 CAL held_ecal calibration_phase2 VDDD VSS sg13g2_a221oi_1
+XINTB held_int_bar held_int VDDD VSS sg13g2_inv_1
+XEDR e_drive held_int_bar MIDE e_select_bar VDDD VSS sg13g2_nor3_1 $ held INT, the select and not MIDE
+XEDRB e_drive_bar e_drive VDDD VSS sg13g2_inv_1
+XEHIB EHIB ELOB held_e e_drive VDDD VSS sg13g2_nand3_1 $ drive at VSS
 XEHI EHI EHIB VDDD VSS sg13g2_inv_1
-XEB e_bar E VDDD VSS sg13g2_inv_1 $ in place of the NAND3B's own inverter
-XELOB ELOB INT e_bar e_select VDDD VSS sg13g2_nand3_1 $ INT at the output, select at VSS
-XELO ELO ELOB VDDD VSS sg13g2_inv_1
+XELO ELO e_drive_bar held_e EHI VDDD VSS sg13g2_nor3_1 $ drive at VDDD
+XELOB ELOB ELO VDDD VSS sg13g2_inv_1
 
 * VCM switches of C_E and the termination unit
 * Outside integration both sit on VCM. In integration they reach VCM with the LSB bits in phase 1 of a
-* conversion. In calibration the termination unit never does, and C_E does only outside the window of
-* phase 1, and never with ECAL. When INT falls in calibration they wait for the end of the window,
-* because a move to VCM while the LSB-side bits float took those plates to 1.64 V at tt.
+* conversion. In calibration the termination unit never does, and C_E does only in phase 1 of bit
+* calibration. When INT falls in calibration they leave their references at the middle tap, with the
+* bits, and reach VCM at the late tap, with the LSB-side bits. A move to VCM while the LSB-side bits
+* floated took those plates to 1.64 V at tt.
 XVCMPH phase1_vcm phase1_late INT VDDD VSS sg13g2_nand2b_1 $ the late phase or not INT
 XCALINT calibration_integrate_bar CAL INT VDDD VSS sg13g2_nand2_1
-XCALEDGEB calibration_edge_bar CAL edge VDDD VSS sg13g2_nand2_1
-XMIDTB MIDTB phase1_vcm calibration_integrate_bar calibration_edge_bar VDDD VSS sg13g2_nand3_1
+XMIDTB MIDTB phase1_vcm calibration_integrate_bar int_late_bar VDDD VSS sg13g2_nand3_1
 XMIDT MIDT MIDTB VDDD VSS sg13g2_inv_1
 XMIDEB MIDEB MIDT calibration_phase1 VDDD VSS sg13g2_nor2_1
 XMIDE MIDE MIDEB VDDD VSS sg13g2_inv_1
@@ -139,37 +160,37 @@ XIRST IRST IRSTB VDDD VSS sg13g2_inv_1
 * The kit's NAND3 stacks its NMOS from input A at the output to C at VSS, and its NOR3 stacks the
 * PMOS from A at VDDD to C at the output. MID5 and MID5B go on the device at the rail. On the middle
 * NMOS, MID5 falling with Dk low pushed the cut-off stack node 0.32 V below VSS under a high HIBk.
-XHIB7 HIB7 LOB7 D7 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
+XHIB7 HIB7 LOB7 held_d7 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI7 HI7 HIB7 VDDD VSS sg13g2_inv_1
-XLO7 LO7 MID5B D7 HI7 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
+XLO7 LO7 MID5B held_d7 HI7 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB7 LOB7 LO7 VDDD VSS sg13g2_inv_1
-XHIB6 HIB6 LOB6 D6 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
+XHIB6 HIB6 LOB6 held_d6 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI6 HI6 HIB6 VDDD VSS sg13g2_inv_1
-XLO6 LO6 MID5B D6 HI6 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
+XLO6 LO6 MID5B held_d6 HI6 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB6 LOB6 LO6 VDDD VSS sg13g2_inv_1
-XHIB5 HIB5 LOB5 D5 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
+XHIB5 HIB5 LOB5 held_d5 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI5 HI5 HIB5 VDDD VSS sg13g2_inv_1
-XLO5 LO5 MID5B D5 HI5 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
+XLO5 LO5 MID5B held_d5 HI5 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB5 LOB5 LO5 VDDD VSS sg13g2_inv_1
-XHIB4 HIB4 LOB4 D4 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
+XHIB4 HIB4 LOB4 held_d4 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI4 HI4 HIB4 VDDD VSS sg13g2_inv_1
-XLO4 LO4 MID5B D4 HI4 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
+XLO4 LO4 MID5B held_d4 HI4 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB4 LOB4 LO4 VDDD VSS sg13g2_inv_1
-XHIB3 HIB3 LOB3 D3 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
+XHIB3 HIB3 LOB3 held_d3 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI3 HI3 HIB3 VDDD VSS sg13g2_inv_1
-XLO3 LO3 MID5B D3 HI3 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
+XLO3 LO3 MID5B held_d3 HI3 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB3 LOB3 LO3 VDDD VSS sg13g2_inv_1
-XHIB2 HIB2 LOB2 D2 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
+XHIB2 HIB2 LOB2 held_d2 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI2 HI2 HIB2 VDDD VSS sg13g2_inv_1
-XLO2 LO2 MID5B D2 HI2 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
+XLO2 LO2 MID5B held_d2 HI2 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB2 LOB2 LO2 VDDD VSS sg13g2_inv_1
-XHIB1 HIB1 LOB1 D1 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
+XHIB1 HIB1 LOB1 held_d1 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI1 HI1 HIB1 VDDD VSS sg13g2_inv_1
-XLO1 LO1 MID5B D1 HI1 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
+XLO1 LO1 MID5B held_d1 HI1 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB1 LOB1 LO1 VDDD VSS sg13g2_inv_1
-XHIB0 HIB0 LOB0 D0 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
+XHIB0 HIB0 LOB0 held_d0 MID5 VDDD VSS sg13g2_nand3_1 $ MID5 at VSS
 XHI0 HI0 HIB0 VDDD VSS sg13g2_inv_1
-XLO0 LO0 MID5B D0 HI0 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
+XLO0 LO0 MID5B held_d0 HI0 VDDD VSS sg13g2_nor3_1 $ MID5B at VDDD
 XLOB0 LOB0 LO0 VDDD VSS sg13g2_inv_1
 
 * Comparator clocks
