@@ -227,6 +227,7 @@ foreach side xcdacp xcdacn
     meas tran lowest min v(xcore.$side[0].$plate) from=2940n to=28351n
     let plate_high = max(plate_high, highest)
     let plate_low = min(plate_low, lowest)
+    echo "extremes $side $plate: $&lowest to $&highest V"
   end
 end
 let plate_above_supply = plate_high-supply

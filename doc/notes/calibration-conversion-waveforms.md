@@ -44,6 +44,10 @@ gate at tt, and the junctions of the switches at −0.34 V are near forward bias
 inside the rails (0.009 V and 1.198 V at their extremes) but move up to 0.59 V from VCM for a few
 nanoseconds, beyond the settled 0.56 V.
 
+The drivers have since replaced the window by latches that hold the bus levels until the middle
+tap, so the plates no longer float at the edges. The note on the calibration control gives the
+waveforms of the core after that change.
+
 ## Comparators
 
 The loop comparator is clocked 7.6 ns after the rising edge, when V_o still carries the edge's

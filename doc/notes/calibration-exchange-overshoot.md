@@ -21,6 +21,9 @@ top plate past the rail.
 
 The groups of an exchange must settle at the same rate, for example with bit 7's, bit 6's and
 bit 5's reference switches scaled to their plates (8, 4 and 2 times bit 4's), or the fast group must
-wait until the slow one is on. Either is a change to the arrays or the drivers and was not made
-here. Its effect on the terminal pairs should be read in the ff_hot terminal-pair run with one bit-7
-calibration conversion, which the plan asks for.
+wait until the slow one is on. Scaled switches raise the SAR kick, so the drivers now do the second.
+In calibration the bus latches of bits 6 to 4 open about 0.8 ns after those of bit 7 (tt). With
+every plate driven through the exchange (the latches hold the old levels through the clock edge),
+one bit 7 conversion of the core deck at tt reached 1.77 V and -0.40 V on the bit 7 plates with one
+latch gate for all bits, and -0.23 V to 1.48 V over every plate with the later gate for bits 6 to 4.
+The ff_hot terminal-pair run with one bit-7 calibration conversion was not made.

@@ -47,9 +47,9 @@ The OTA is not the cause: `ota_offset` at tt without mismatch gives 0.09 µV.
 ## Fix
 
 The charge does not matter if every plate still holds its φ1 level when the top plates start to
-float, because the top plates' own charge then settles the integrated value. In calibration the
-top-plate reset must therefore open before the DAC window starts at the falling edge, within about
-1 ns of it, since the sequencer moves the bus 1.5 ns after the edge. Holding the bus levels in the
-drivers until the reset is open would do the same. Both are changes to the drivers and were not made
-here. At the rising edge the summing switch opens 0.15 ns before the window starts, which is a race
-that must become a margin as well.
+float, because the top plates' own charge then settles the integrated value. The drivers now hold
+the bus levels in latches that close at each clock edge and open at the middle tap, so no plate is
+turned off at the edge. At the falling edge the plates leave their φ1 levels 2.9 ns after the reset
+has opened (tt), and at the rising edge 2.9 ns after it has closed and 7 ns after the summing
+switches have opened. The note on the calibration control gives the design and the readings of the
+core after the change.
