@@ -8,7 +8,8 @@ import pytest
 CIRCUITS = sorted((Path(__file__).resolve().parent.parent / "circuits").glob("*.spice"))
 
 # Nets brought out for probing or left open on purpose
-OPEN_NETS = {"adc_core": {"LSBP", "LSBN", "CMP_SARB", "CMP_DSMB"}}
+OPEN_NETS = {"adc_core": {"LSBP", "LSBN", "CMP_SARB", "CMP_DSMB"},
+             "drivers": {"INT_LATE"}}  # the late INT latch is read from its inverted output only
 
 
 def subcircuits(text):
