@@ -108,7 +108,8 @@ foreach side xcdacp xcdacn
     save v(xcore.$side[0].$plate)
   end
 end
-tran 1n 28351n 0 13n uic
+* A 13 ns step limit stopped with 'timestep too small' at 12.2 us (vrefp), where 7 ns runs through
+tran 1n 28351n 0 7n uic
 write calibration_core.raw
 
 let vcm_level = v(vcm)[length(v(vcm))-1]

@@ -3,34 +3,60 @@
 A calibration conversion integrates one set of bottom-plate levels against another of equal value, so
 the drivers must do three things that a conversion never needs. The top plates are reset in every
 phase 1 of integration without the input switches, the LSB node is left floating through
-integration, and every level that the sequencer moves on a clock edge reaches its plate only while
-the top plates are held or on the summing nodes. The sequencer drives CAL, ECAL and T for this, as
-the control bus table of the README defines them.
+integration, and every level that the sequencer moves on a clock edge reaches its plate only after
+the top plates have been switched for the new phase: held by the reset after a rising edge, floating
+after a falling edge. The sequencer drives CAL, ECAL and T for this, as the control bus table of the
+README defines them.
 
 ## Gates
 
 | Output | Conversion (CAL low) | Calibration (CAL high) |
 |---|---|---|
+| bus latches (D7..D0, T, E, INT, ECAL) | transparent | closed from each CLK edge until PH1 has followed it (bits 6 to 4 about 0.8 ns longer) |
 | TOPRST | (SAMPIN or SAMPVO) and the early tap, as before | also INT and the early tap |
 | LSBRST | equal to TOPRST, one NAND and one inverter later | TOPRST without INT, so only with SAMPVO |
-| MID5, the DAC enable | off while sampling, from the middle tap after CLK rises until PH1 and the late phase have fallen | also off from each CLK edge until PH1 has followed it |
-| termination unit | drive INT and PH2, level high | drive INT and the DAC window, level T |
-| MIDT, its VCM switch | not INT, or the late phase | not INT, outside the window |
-| C_E | drive INT and PH2, level E | drive INT and phase 2 outside the window; with ECAL, INT and the window |
-| MIDE, its VCM switch | not INT, or the late phase | MIDT, or phase 1 outside the window; with ECAL, MIDT |
+| MID5, the DAC enable | off while sampling, from the middle tap after CLK rises until PH1 and the late phase have fallen | as in conversion |
+| termination unit | drive INT and PH2, level high | drive with the held INT, level the held T |
+| MIDT, its VCM switch | not INT, or the late phase | not INT, and INT low at the last late tap |
+| C_E | drive INT and PH2, level E | with the held INT in phase 2 after the middle tap, level the held E; with ECAL, in both phases |
+| MIDE, its VCM switch | not INT, or the late phase | MIDT, or phase 1 after the middle tap once C_E is off; with ECAL, MIDT |
 
-The termination unit is now driven like a bit, with a gate to VREFP and one to VREFN on each side,
-each waiting for the other to be off. Before, one of its switches was tied off on each side, so it
-could only reach VREFP on the P side and VREFN on the N side. With CAL low its level is held high, so
-a conversion sees the same unit as before.
+The termination unit and C_E are driven like a bit, with a gate to VREFP and one to VREFN on each
+side, each waiting for the other to be off. With CAL low the termination level is held high, so a
+conversion sees the same unit as before. C_E's reference switches also wait for its VCM switch to be
+off, and the VCM switch waits for them.
 
-The calibration window is CLK against a copy of PH1 (an XNOR for MID5, an XOR for the termination
-unit and C_E), so it is high from each edge until PH1 has followed it, about 6.5 ns at tt. The top-plate
-reset closes (rising edge) or opens (falling edge) on the early tap about 2.4 ns before that. A set
-that the sequencer applies on the falling edge therefore reaches the bottom plates while the top
-plates float, and the summing switches close with PH2 8 ns later. The two sets are of equal value,
-so the top plates should move only by their small difference. The runs on the core below show that
-they move much more while the switches settle.
+## Bus latches
+
+In calibration the sequencer moves D7..D0, T and E on both clock edges, and the levels must reach
+the plates only while the top plates are held (rising edge) or float after the reset has opened
+(falling edge). Every bus signal that the arrays see therefore passes through a kit D-latch
+(sg13g2_dlhq_1). The latch gate is CAL and an XNOR of CLK with a copy of PH1, so in calibration the
+latches close at each clock edge and open again when PH1 has followed it, about 8.4 ns after the
+edge at tt. With CAL low they are always open, and a conversion only sees the latch's delay.
+
+Every plate thus keeps its old level through the edge and moves straight to the new one. At a
+falling edge the top-plate reset has opened 3 ns before (tt), at a rising edge the summing switches
+have opened 7 ns before and the reset has closed 3 ns before. A plate floats only for the
+break-before-make gap of its own switches, a few picoseconds. INT and ECAL are held the same
+way, so the termination unit and C_E change their drive at the same moment as the bits.
+
+Bits 6 to 4 have a second latch gate that opens about 0.8 ns later at tt (two delay cells on the
+XNOR, joined in an OAI21 that closes with the first gate). Their switches are of bit 7's size, so in
+the bit 7 exchange they settled long before bit 7, and the top plates carried the whole step of the
+other group while bit 7 followed. Bit 7 now leaves first, and the two groups arrive at about the
+same time. C_E and D3 stay on the first gate, because they exchange against each other with ECAL
+and the LSB node floats.
+
+The latches must be closed before the bus moves. The sequencer moves the bus 1.5 to 2.5 ns after
+the clock edge, and CLK reaches the latch gates through an XNOR and one more gate, so they are
+closed 0.87 (ff_hot) to 1.26 ns (ss_cold) after the CLK ramp starts.
+
+When INT falls at the start of V_o sampling, the termination unit and C_E leave their levels with
+the held INT, together with the bits (MID5 on the middle tap). Their VCM switches close with the
+LSB-side ones (MIDL on the late tap), through a second copy of INT in a latch (sg13g2_dlhr_1) that
+is open only in the late part of phase 1 and held in reset with CAL low. Before, they reached VCM
+while the LSB-side bits floated and pulled bits 3 to 0 to 1.59 V.
 
 ## Failures met on the way
 
@@ -41,76 +67,76 @@ reset now follows TOPRST through a NAND with not (CAL and INT), which leaves the
 one load and lags TOPRST by 0.11 ns at tt (0.18 ns at ss_cold). It still opens 2.3 ns ahead of the
 LSB-side VCM switches.
 
-The first calibration window read PH1 directly with an XOR, and its input load moved the PH1 edges by
-28 to 38 ps in conversion. An inverter of the smallest size now reads PH1 for it.
+An XOR that read PH1 directly moved the PH1 edges by 28 to 38 ps in conversion. An inverter of the
+smallest size now reads PH1 for the latch gates and the C_E phases.
 
 In the first calibration runs of the core, C_E kept the phases of a conversion: it left VCM at the
 late phase and reached E at PH2, 8 ns after the bits had moved to set B. While it floated, the LSB
 node saw 18 units in place of 26, and the bit 7 exchange took it from 0.23 V to 1.28 V at tt. C_E now
-moves between VCM and E at the ends of the window, together with the bits.
+moves between VCM and E at the middle tap, together with the bits.
 
-When INT fell at the start of V_o sampling, the termination unit and C_E went to VCM 2 ns after the
-edge, while the LSB-side bits floated in the window, and took those plates to 1.64 V. Their VCM
-switches now also wait for the end of the window, which left 1.59 V (see below).
+The first design turned every bit, the termination unit and C_E off from each clock edge to the
+middle tap (a calibration window in the DAC enable) instead of holding the bus. This failed in two
+ways. At the falling edge the plates turned off 1 ns after the edge while the top-plate reset stayed
+closed to 5.8 ns, so the turn-off charge of the reference switches went into the reset and was
+missing from the integrated charge (about -280 LSB a cycle, -210 LSB of it in the bit 7 reading).
+And the floating plates followed the top plates in the exchange to 1.84 V and -0.60 V. The note on
+the reference switches' charge from the falling edge has the analysis. The bus latches replaced the
+window, and the DAC enable has its conversion logic again.
 
-The DAC enable first took the window through an AND gate into an AOI21. At ss_cold the last bit
-switch was then off 1.59 ns after the CLK ramp started, at the moment the drivers check moves the
-bus. The window now enters the DAC enable through one AOI22, and the termination unit and C_E take
-it through an AOI22 and an AOI221 instead of a multiplexer and a NAND. A MID5B inverter of double size gained
-60 ps at tt, but the drivers check at ss_cold then stopped with 'timestep too small' on the early
-tap, so it was left at the smallest size.
+With every plate driven, the bit 7 exchange still took the P-side bit 7 plate to 1.77 V and the
+N-side one to -0.40 V at tt (one bit 7 conversion of the core deck). Bits 6 to 4 settled within a
+few hundred picoseconds and bit 7 with about 1.5 ns, so the top plates carried the step of the fast
+group until bit 7 caught up. Opening the latches of bits 6 to 4 0.8 ns later brought every plate
+within -0.23 V and 1.48 V.
 
 ## Results
 
-`benches/drivers_check.sp` now runs ten cycles: the six conversion cycles as before, then two
-calibration integration cycles of bit 7 and two of C_E with ECAL. Conversion figures before and after
-the change:
+`benches/drivers_check.sp` runs ten cycles: the six conversion cycles, then two calibration
+integration cycles of bit 7 and two of C_E with ECAL, and the start of V_o sampling. Conversion
+figures before and after the bus latches (the design with the calibration window, then the final
+circuit):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PH2 falls to PH1 rises (ns) | 6.794, 6.803 | 9.443, 9.456 | 5.571, 5.578 |
-| PH1 falls to PH2 rises (ns) | 7.341, 7.328 | 8.333, 8.311 | 6.199, 6.187 |
-| CLK falls to PH2 rises (ns) | 15.416, 15.414 | 19.435, 19.430 | 12.513, 12.511 |
-| PH1E lead (ns) | 2.303, 2.346 | 3.059, 3.139 | 1.859, 1.891 |
-| reset lead (ns) | 2.952, 3.015 | 4.025, 4.119 | 2.299, 2.346 |
-| TOPRST at the end of sampling (mV) | 0.73, 0.65 | 0.94, 0.79 | 0.80, 0.70 |
-| smallest break-before-make margin (ns) | 0.460, 0.519 | 0.778, 0.867 | 0.293, 0.334 |
-| SAR flip margin (ns) | 0.071, 0.071 | 0.124, 0.125 | 0.038, 0.038 |
+| PH2 falls to PH1 rises (ns) | 6.803, 6.803 | 9.455, 9.454 | 5.579, 5.579 |
+| PH1 falls to PH2 rises (ns) | 7.328, 7.330 | 8.314, 8.316 | 6.186, 6.187 |
+| CLK falls to PH2 rises (ns) | 15.414, 15.416 | 19.434, 19.434 | 12.511, 12.511 |
+| PH1E lead (ns) | 2.346, 2.351 | 3.125, 3.131 | 1.890, 1.891 |
+| LSB reset lag behind TOPRST (ns) | 0.107, 0.108 | 0.180, 0.179 | 0.073, 0.074 |
+| reset lead (ns) | 3.015, 3.004 | 4.125, 4.100 | 2.346, 2.339 |
+| TOPRST at the end of sampling (mV) | 0.65, 0.96 | 0.80, 0.73 | 0.71, 1.34 |
+| smallest break-before-make margin (ns) | 0.519, 0.469 | 0.869, 0.785 | 0.336, 0.300 |
+| SAR flip margin (ns) | 0.071, 0.066 | 0.124, 0.114 | 0.038, 0.042 |
 
-The phase gaps moved by 17 ps at most. TOPRST now drives only the top-plate switches, so it moves
-about 45 ps earlier at both edges, which lengthens the PH1E lead and the reset lead. The DAC enable
-comes from an AOI22 in place of a NAND2, and its series PMOS return the DAC about 50 ps later at the
-end of sampling, which widens the smallest break-before-make margin (MID5 against VOS). No margin
-shrank by more than the 17 ps of the gap.
+The phase gaps moved by 2 ps at most and the reset lead by 25 ps. The DAC enable is a NAND2 again, which returns the DAC about
+50 ps (tt) to 84 ps (ss_cold) earlier at the end of sampling and takes the smallest
+break-before-make margin (MID5 against VOS) back to what it was before calibration was added. The
+SAR flip margin changed by 10 ps at most, now that the bits come from a latch output.
 
-The tt column is the final circuit. The ss_cold column lacks the last change (the VCM switches
-waiting for the window when INT falls), and ff_hot also the one before it (C_E with the window in bit
-calibration). Neither touches a conversion path but the VCM switches of C_E and the termination unit.
-
-Conversion on the final circuit, `make convert CORNER=tt` (extracted integrator): codes 3270, 32761
-and 62254 (3269, 32761 and 62254 before), unquantized 3269.81, 32760.94 and 62254.37, coarse error 0,
-zero error 1 LSB, peak settled V_o 0.203 V, power 11.86 uW (11.7 before). The -0.45 FS and zero
-conversions each stopped once with 'timestep too small' and finished on the next solver setting.
-`sar_kick` at tt reads 0.778 mV, as before.
-
-Calibration figures (P side for the plate levels, set A late in phase 1 and set B late in phase 2):
+Calibration figures. Times are from the start of the CLK ramp, the bus moves 1.5 ns after it, a
+switch counts as off with its gate within 10 % of the rail and as leaving or turning on once its
+gate is 10 % into its swing:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| old side off to bus move, smallest (ns) | 0.357 | -0.015 | 0.606 |
-| reset closed to new side on, rising edges (ns) | 2.854 | 3.891 | 2.245 |
-| reset open to new side on, falling edges (ns) | 3.029 | 4.262 | 2.321 |
-| old side off to new side on, smallest (ns) | 7.16 | 10.05 | 5.83 |
-| LSBRST, SAMPLE, MIDL, VOS in integration, highest (mV) | 3.3, 0.2, 4.8, 2.3 | 2.4, 0.1, 3.7, 2.1 | 6.5, 0.2, 10.0, 3.3 |
+| latches closed to bus move, smallest (ns) | 0.598 | 0.342 | 0.729 |
+| reset open to first plate move, falling edges (ns) | 2.869 | 3.999 | 2.220 |
+| reset closed to first plate move, rising edges (ns) | 2.933 | 4.000 | 2.269 |
+| summing switches open to latches open, rising edges (ns) | 6.979 | 9.695 | 5.721 |
+| later latches (bits 6 to 4) open after the others (ns) | 0.764 | 1.024 | 0.648 |
+| old side off to new side on, smallest (ns) | 0.001 | 0.014 | -0.002 |
+| INT falls: drive off against MID5, VCM on against MIDL (ns) | 0.258, 0.081 | 0.451, 0.241 | 0.151, 0.092 |
+| LSBRST, SAMPLE, MIDL, VOS in integration, highest (mV) | 3.8, 0.2, 6.3, 1.7 | 2.5, 0.1, 4.2, 1.9 | 4.8, 0.2, 7.5, 2.2 |
 | termination unit, set A and B, P side (V) | 0.00, 1.20 | 0.00, 1.08 | 0.00, 1.32 |
-| termination unit, set A and B, N side (V) | 1.20, 0.00 | 1.08, 0.00 | 1.32, 0.00 |
 | C_E with ECAL, set A and B, P side (V) | 1.20, 0.00 | 1.08, 0.00 | 1.32, 0.00 |
 
-The bus in the drivers check moves 1.5 ns after the CLK ramp starts, 1.0 ns after its midpoint, and
-a switch counts as off only when its gate is within 10 % of the rail. At ss_cold the N-side PMOS
-gate of a bit turning off (LOB) reaches 90 % 12 ps after the bus starts to move. The converter's
-bridges move the bus 1.5 to 2.5 ns after the clock edge, so the real margin at ss_cold is about
-0.4 ns, but the check's own timing has none left there.
+A bit that changes in calibration now flips exactly as in a SAR step, so its gap between the old
+and the new side is the interlock's own. By these strict points it is a few picoseconds either way
+(-2 ps at ff_hot), and by the points of the SAR flip margin above it is 42 ps at ff_hot. The
+longest gap, 1.4 ns, is the termination unit and C_E waiting for MIDL when INT falls, as the
+LSB-side bits do. The hold margin of the latches is smallest at ss_cold, 0.34 ns against a bus that
+moves 1.5 ns after the edge.
 
 ## Calibration on the core
 
@@ -123,43 +149,46 @@ sign. `benches/calibration_sets.sp` measures the charge of the same exchanges on
 its top plate held at VCM, nominal and with the same capacitor, so the expected step comes from the
 same netlist.
 
-| Reading (tt) | Value |
-|---|---|
-| bit 7 exchange, set deck, P side with the capacitor, nominal (LSB) | 309.7, -0.09 |
-| C_E exchange, set deck (LSB) | 0.00 |
-| C_E half step, set deck (LSB) | 1024.0 |
-| V_o per cycle from a loop bit, core (mV) | -199.8 |
-| bit 7 exchange per cycle, expected from the set deck (mV) | +30.2 |
-| bit 7 exchange per cycle, core (mV) | -11.0 |
-| offset per cycle, bit 7 cycles and C_E cycles (mV) | -15.6, -56.0 |
-| C_E exchange per cycle, core (mV) | -0.79 |
-| top plates late in phase 1, late in phase 2 (V) | 0.600, 0.586 |
-| LSB nodes, P side and N side, lowest and highest (V) | 0.009 to 1.184, 0.004 to 1.200 |
-| top plates floating at a rising edge, at a falling edge, peak to peak (mV) | 69, 805 |
-| bottom plates, highest and lowest from the first hold cycle on (V) | 1.837, -0.597 |
+| Reading (tt) | Window design | Bus latches |
+|---|---|---|
+| bit 7 exchange, set deck, P side with the capacitor, nominal (LSB) | 309.7, -0.09 | same |
+| C_E exchange, set deck (LSB) | 0.00 | same |
+| C_E half step, set deck (LSB) | 1024.0 | same |
+| V_o per cycle from a loop bit, core (mV) | -199.8 | -199.7 |
+| bit 7 exchange per cycle, expected from the set deck (mV) | +30.2 | +30.2 |
+| bit 7 exchange per cycle, core (mV) | -11.0 | +30.0 |
+| offset per cycle, bit 7 cycles and C_E cycles (mV) | -15.6, -56.0 | +0.05, -0.11 |
+| C_E exchange per cycle, core (mV) | -0.79 | 0.00 |
+| top plates late in phase 1, late in phase 2 (V) | 0.600, 0.586 | 0.600, 0.592 |
+| LSB nodes, P side and N side, lowest and highest (V) | 0.009 to 1.184, 0.004 to 1.200 | 0.025 to 1.242, 0.025 to 1.245 |
+| top plates at a rising edge, at a falling edge, peak to peak (mV) | 69, 805 | 4, 638 |
+| bottom plates, highest and lowest from the first hold cycle on (V) | 1.837, -0.597 | 1.482, -0.229 |
 
-The equal-value sets do not keep the top plates still. At the end of the window after a falling
-edge the small bits reach their new levels within a few hundred ps, while bit 7, eight units behind
-the same minimum switches as bit 4 and turned on 0.18 ns later through the LO path, follows with a
-time constant of about 1.5 ns. The P-side top plate jumps to 1.31 V and takes the floating P-side bit
-7 plate to 1.84 V (the N side to -0.60 V) before its switch closes. The junctions of those plates
-then conduct, which is the likeliest reason that the bit 7 reading has the wrong sign. The
-steady LSB node in phase 2 is 1.150 V, VCM + 0.55 V as planned, and it reaches 1.184 V when the top
-plates are reset while every LSB-side plate floats in the window. When INT falls at V_o sampling,
-the termination unit and C_E still reach VCM 0.2 ns before MIDL and pull the floating bits 3 to 0 to
-1.59 V.
+The expected exchange is the set deck's ratio to the C_E half step (-0.3025) halved, because the
+capacitor sits on one side while a loop bit acts on both, times the loop bit's V_o. The core now
+reads +30.0 mV against +30.2 mV expected (0.6 % low), with the right sign, and the two orders agree
+to 0.05 mV. The ECAL offset fell from -56 mV to -0.11 mV a cycle, so eight cycles of the C_E
+measurement now move V_o by about 1 mV. Every second bit 7 cycle adds the same to within 0.4 mV
+and every C_E cycle to within 0.3 mV.
 
-The ECAL offset of -56 mV a cycle is the same in both orders, so it cancels in the reading, but eight
-cycles of it take V_o to 0.45 V, close to the 0.48 V swing. Before the summing switches close, the
-floating top plates differ by 8.8 mV after the exchange (P 0.5945 V, N 0.5857 V), which accounts for
-it. Its cause was not found.
+The rising edge is now quiet: the top plates move by 4 mV between the summing switches opening and
+the reset closing, and the plates by 17 mV. At the falling edge the top plates still swing by up to
+0.64 V while the groups of the exchange settle, but every plate is driven, so the swing only reaches
+the plates through their switches. The extremes are -0.23 V on the P-side C_E plate and 1.48 V on
+the N-side bit 6 plate, inside the -0.3 V and 1.6 V the terminal pairs allow at tt. The LSB nodes
+float through integration and now reach 1.245 V, 45 mV above the supply, when the LSB-side plates
+move with bit 7 ahead of bits 6 to 4 and the top plates have not yet followed. That is far from
+forward-biasing the reset switch's junctions, but it is new.
+
+The run used a 7 ns step limit. With 13 ns the transient stopped with 'timestep too small' on the
+reference node 7.9 ns after the falling edge of cycle 12, where the latches open, and two other
+solver settings (gear with reltol 1e-3, trap with 10 ns) stopped earlier.
 
 ## Open
 
-The exchange at the falling edge needs plates that are never left floating next to a top plate
-that jumps. Two routes were not tried: hold the old levels through the window (a latch on each bus
-bit, so a plate floats only for the break-before-make gap of a SAR flip), or give the MSB bits
-switches in proportion to their capacitors, which the SOA work found to raise the SAR kick past its
-limit. The VCM switches of the termination unit and C_E should follow MIDL when INT falls in
-calibration. The drivers check has no margin left at ss_cold between the last switch turning off
-and its own bus timing.
+The drivers check and the core deck were not run at ss_cold and ff_hot with the core, and the ff_hot
+terminal-pair run with one bit-7 calibration conversion was not made. The converter benches
+(`make calibration-steps` and the conversions) were not run on the new drivers. The gap between the
+old and the new side of a bit flip in calibration is the SAR flip's own and reads -2 ps at ff_hot by
+the strict 10 % points. The hold margin of the latches at ss_cold is 0.34 ns with the bus 1.5 ns
+after the edge. The LSB nodes reach 45 mV above the supply at tt, which should be read at ff_hot.
