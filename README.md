@@ -258,7 +258,7 @@ the opposite. Every signal changes on a clock edge and settles within 3 ns of it
 | SAMPVO | V_o sampling, cycles 42 and 43 | also cycles 0 and 1 with RST high: the top plates and the LSB node reset, every LSB-side plate on VCM, the MSB-side plates on the integrator's reset output |
 | INT | integration, cycles 10 to 41 | integration cycles, 10 to 41 (34 to 41 for C_E) |
 | RST | integrator reset, cycles 0 to 9 and 52 to 63 | also every cycle before integration |
-| CAL | low | high through every calibration conversion. With INT high the top plates are reset in φ1 and the termination unit follows T in both phases. Every bit, the termination unit and (with ECAL) C_E are off from each clock edge until the middle tap of the delay line, so a level applied on either edge reaches its plate only while the top plates are held or on the summing nodes |
+| CAL | low | high through every calibration conversion. With INT high the top plates are reset in φ1 and the termination unit follows T in both phases. The drivers hold D7..D0, T, E, INT and ECAL in latches from each clock edge until the middle tap of the delay line (bits 6 to 4 about 0.8 ns later at tt), so every plate keeps its level through the edge and takes the new one only after the top plates are held (rising edge) or released (falling edge). With CAL low the latches are open |
 | ECAL | low | high during the integration of the C_E measurement: C_E follows E in both phases, and the loop comparator is ignored |
 | CMP_SAR | from the core: high keeps the trial bit, read on rising edges | as in conversion (fine step) |
 | CMP_DSM | from the core: loop comparator, read on falling edges | as in conversion |
