@@ -240,10 +240,12 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        side.
      - serious
      - A calibration control bus (CAL, T, ECAL) in the sequencer, ``adc_core``, the drivers and the
-       model. With CAL and INT high the top plates are reset in φ1, every bit, the termination unit
-       and (with ECAL) C_E are off from each clock edge to the middle tap, so a level set on either
-       edge reaches its plate only while the top plates are held or on the summing nodes, and the
-       termination unit reaches both references on both sides.
+       model. With CAL and INT high the top plates are reset in φ1, the drivers hold the bus levels
+       in latches from each clock edge to the middle tap, so a level set on either edge reaches its
+       plate only once the top plates are held or released, and the termination unit reaches both
+       references on both sides. A first cut turned the plates off around each edge instead; their
+       switches' charge then went into the top-plate reset at the falling edge and read δ_7 213 LSB
+       off on transistors, and the floating plates followed the top plates to 1.84 V.
      - ``drivers_check`` (calibration margins around both edges), ``make calibration-steps``
        (six calibration conversions on transistors, recorded in doc/results), the logic bench.
    * - 27
