@@ -80,7 +80,11 @@ XOPEN bus_open CAL edge VDDD VSS sg13g2_nand2_2
 * Bits 6 to 4 open about 0.8 ns later (tt). They sit on switches of bit 7's size with a half to an
 * eighth of its load, so in the bit 7 exchange they settled long before bit 7, and the top plates
 * carried their whole step while bit 7 followed. Its plate went to 1.77 V at tt.
-XEDGED1 edge_delayed1 edge VDDD VSS sg13g2_dlygate4sd3_1
+* The delay cells run only in calibration. Left on every clock edge in a conversion, the ss_cold
+* conversions stopped with 'timestep too small' 9 ns after CLK rose in cycle 1 on every solver
+* setting but the last.
+XEDGECAL edge_calibration edge CAL VDDD VSS sg13g2_and2_1
+XEDGED1 edge_delayed1 edge_calibration VDDD VSS sg13g2_dlygate4sd3_1
 XEDGED2 edge_delayed edge_delayed1 VDDD VSS sg13g2_dlygate4sd3_1
 XOPENL bus_open_late edge edge_delayed CAL VDDD VSS sg13g2_o21ai_1 $ closes with bus_open
 XLD7 held_d7 D7 bus_open VDDD VSS sg13g2_dlhq_1
