@@ -29,4 +29,10 @@ The conversion mode of the drivers is then as quiet as before the latches: the l
 transparent, their gates and the late INT latch's reset stay constant, and only the edge detector
 moves.
 
-The README gives the runs that each conversion of the CI run that followed needed.
+`benches/drivers_check.sp` at tt after the change gives the conversion figures of the latched
+drivers to within 7 ps (phase gaps 6.803 and 7.328 ns, reset lead 3.011 ns, smallest
+break-before-make 0.469 ns, SAR flip margin 0.065 ns). In calibration bits 6 to 4 now leave their
+levels 0.85 ns after bit 7 (0.76 ns before, the AND gate's delay), and the latches open 7 ns after
+the summing switches. The drivers check was not rerun at ss_cold and ff_hot, and the calibration
+deck of the core was not rerun. The README gives the runs that each conversion of the CI run that
+followed needed.
