@@ -25,7 +25,9 @@ CODE_CENTRE = 127
 INTEGRATION_CYCLES = range(10, 42)
 
 # Time for all runs of one bench, reruns included
-BUDGET_S = 60 * 60
+# With the model's runs beside them, no conversion of the sign-off run had landed after 40 minutes on
+# 8 cores, so one that stops twice can't finish within an hour.
+BUDGET_S = 120 * 60
 
 # Integration methods, step limits and relative tolerances, tried in turn when ngspice stops with
 # 'Timestep too small'. Gear first: it stopped on 1 of 6 conversions where the trapezoidal method
