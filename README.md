@@ -26,11 +26,18 @@ The converter rows come from whole conversions on transistors with the sequencer
 integrator is simulated as drawn (Magic extraction, capacitance only); the arrays, bootstraps,
 comparators and drivers are schematics with estimated wire loads.
 
-Source: the run `bash .ci/run` on a clean clone of 2026-12-20 (commit "Converter benches:
-thermal-node capacitors taken out again; they moved the solver stops, not removed them"), which ran `signoff run` on both
-configurations. `signoff/integrator.toml` ended SIGNOFF PASS. `signoff/pyras.toml` ended SIGNOFF
-OPEN: every row with a figure was met, and the rows still open are those on the pending list (the
-model, the sequencer bench with calibration and the flow, which are not built yet).
+Source of the transistor rows: the run `bash .ci/run` on a clean clone of 2026-12-20 (commit
+"Converter benches: thermal-node capacitors taken out again; they moved the solver stops, not removed
+them"), which ran `signoff run` on both configurations. `signoff/integrator.toml` ended SIGNOFF PASS
+and `signoff/pyras.toml` SIGNOFF OPEN, with every row that had a figure met. That circuit had no
+calibration control. The drivers have since gained it, with latches on the bus, and the sequencer
+returns the code to 0x80 on a falling edge. Those transistor rows have not been refreshed on a
+whole run since: the one converter run on the new sequencer is `make convert CORNER=tt` on the first
+calibration drivers, before the latches (codes 3270, 32761 and 62254, zero error 1 LSB, coarse error
+0, peak V_o 0.203 V, power 11.86 µW). A clean-clone `.ci/run` of commit "Drivers: the delay cells of
+the late bus latches run only in calibration" was started at 22:54 UTC. By 23:45 it had finished
+the integrator's configuration (SIGNOFF PASS), the model's 24 samples and the block decks, but had
+landed no transistor conversion. The model rows below come from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -55,6 +62,14 @@ model, the sequencer bench with calibration and the flow, which are not built ye
 | Zero-input code shift, input common mode at VCM ± 0.1 V (LSB), own row | ≤ 16 | | 0 | |
 | Unknown sequencer outputs after reset (Icarus) | 0 | 0 | | |
 | Integrator: DRC, LVS, extraction (`signoff/integrator.toml`) | clean, match | pass | | |
+| Fine transfer, code against its unquantized residue (LSB), own row, `make convert` at tt on the first calibration drivers | ≤ 1.5 | 0.37 | not run | not run |
+| Model against transistors on the zero-input error (LSB), same run | ≤ 8 | 3 | not run | not run |
+| Model SNDR after calibration, 8 mismatch samples (dB, least to most) | ≥ 78 | 83.85 to 84.38 | 83.93 to 84.90 | 82.90 to 83.74 |
+| Model SFDR after calibration, 8 mismatch samples (dB) | ≥ 88 | 96.3 to 105.4 | 95.0 to 106.1 | 95.8 to 104.5 |
+| Model SNDR with design weights, same conversions (dB) | | 66.3 to 74.7 | 66.3 to 74.2 | 66.2 to 75.6 |
+| Model SNDR after calibration, nominal capacitors (dB), own row at tt | ≥ 78 | 83.98 | 84.82 | 83.18 |
+| Model SNDR, stretch | ≥ 84 | missed on 6 of 8 samples | met on 7 of 8 | missed |
+| Sequencer bench around the model, failures (`signoff sim ... logic`) | 0 | 0 | | |
 
 The power row counts the transistor blocks only. The sequencer runs in Icarus during these benches,
 so its power will come from the flow's power report once it has been through the flow. The rows on
