@@ -68,7 +68,7 @@ landed no transistor conversion. The model rows below come from that run.
 | Model SFDR after calibration, 8 mismatch samples (dB) | ≥ 88 | 96.3 to 105.4 | 95.0 to 106.1 | 95.8 to 104.5 |
 | Model SNDR with design weights, same conversions (dB) | | 66.3 to 74.7 | 66.3 to 74.2 | 66.2 to 75.6 |
 | Model SNDR after calibration, nominal capacitors (dB), own row at tt | ≥ 78 | 83.98 | 84.82 | 83.18 |
-| Model SNDR, stretch | ≥ 84 | missed on 6 of 8 samples | met on 7 of 8 | missed |
+| Model SNDR, stretch row (nominal capacitors) | ≥ 84 | 83.98, missed | 84.82, met | 83.18, missed |
 | Sequencer bench around the model, failures (`signoff sim ... logic`) | 0 | 0 | | |
 
 The power row counts the transistor blocks only. The sequencer runs in Icarus during these benches,
