@@ -36,8 +36,8 @@ whole run since: the one converter run on the new sequencer is `make convert COR
 calibration drivers, before the latches (codes 3270, 32761 and 62254, zero error 1 LSB, coarse error
 0, peak V_o 0.203 V, power 11.86 µW). A clean-clone `.ci/run` of commit "Drivers: the delay cells of
 the late bus latches run only in calibration" was started at 22:54 UTC. By 23:52 it had finished
-the integrator's configuration (SIGNOFF PASS), the model's 24 samples and the block decks, but had
-landed no transistor conversion. The model rows below come from that run.
+the integrator's configuration (SIGNOFF PASS) and the model's 24 samples, but had landed no
+transistor conversion, and its verdict was not seen. The model rows below come from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
