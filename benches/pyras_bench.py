@@ -258,6 +258,14 @@ def required(values, name):
     return values[name]
 
 
+def read_loop_sum(values, vdd, cycles):
+    """Sum of the loop bits over the integration cycles, E_1 forced to +1."""
+    loop_bits = [logic_bit(required(values, f"e_cycle_{cycle}"), vdd, f"E in cycle {cycle}") for cycle in cycles]
+    if loop_bits[0] != 1:
+        raise MeasurementError("the first loop bit is not forced to +1")
+    return sum(2 * bit - 1 for bit in loop_bits)
+
+
 def design_sum(coarse, loop_sum, fine):
     """The sequencer's output sum with design weights: quarter LSB, rounded once, clamped."""
     quarter = 4 * ZERO_CODE + 1024 * (coarse - CODE_CENTRE) + 128 * loop_sum + 6 * (fine - CODE_CENTRE)
@@ -277,11 +285,7 @@ def conversion_result(values, vdd, vref):
     code = read_word(values, "data", 16, vdd)
     coarse = read_word(values, "coarse", 8, vdd)
     fine = read_word(values, "fine", 8, vdd)
-    loop_bits = [logic_bit(required(values, f"e_cycle_{cycle}"), vdd, f"E in cycle {cycle}")
-                 for cycle in INTEGRATION_CYCLES]
-    if loop_bits[0] != 1:
-        raise MeasurementError("the first loop bit is not forced to +1")
-    loop_sum = sum(2 * bit - 1 for bit in loop_bits)
+    loop_sum = read_loop_sum(values, vdd, INTEGRATION_CYCLES)
     if design_sum(coarse, loop_sum, fine) != code:
         raise MeasurementError(f"code {code} is not the sum of coarse {coarse}, loop {loop_sum:+d} "
                                f"and fine {fine}")
@@ -382,10 +386,7 @@ def calibration_result(values, vdd, weight, pass_index):
         loop_sum = 0
         reading = 6 * (fine - CODE_CENTRE)
     else:
-        loop_bits = [logic_bit(required(values, f"e_cycle_{cycle}"), vdd, f"E in cycle {cycle}") for cycle in cycles]
-        if loop_bits[0] != 1:
-            raise MeasurementError("the first loop bit is not forced to +1")
-        loop_sum = sum(2 * bit - 1 for bit in loop_bits)
+        loop_sum = read_loop_sum(values, vdd, cycles)
         reading = 32 * loop_sum + 1.5 * (fine - CODE_CENTRE)
     own = read_word(values, "data", 16, vdd)
     own = (own - CODES if own >= CODES // 2 else own) / 4
