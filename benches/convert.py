@@ -19,8 +19,8 @@ def main():
     # Model at the same corner: noiseless, nominal capacitors, design weights
     try:
         model_codes, _ = model.dc_codes(corner, Path(folder) / "model", bench.TEST_INPUTS)
-        model_zero = model.signed_zero_error(model_codes)
-        transistor_zero = model.signed_zero_error({name: result["code"] for name, result in results.items()})
+        model_zero = bench.signed_zero_error(model_codes)
+        transistor_zero = bench.signed_zero_error({name: result["code"] for name, result in results.items()})
     except (model.ModelError, bench.MeasurementError, OSError) as error:
         bench.fail(f"model: {error}")
 

@@ -342,14 +342,6 @@ def dc_codes(corner, folder, inputs):
     return codes, parameters
 
 
-def signed_zero_error(codes):
-    """Zero-input code less the line through the codes of -0.45 and +0.45 of full scale, signed."""
-    for name in ("minus", "zero", "plus"):
-        if name not in codes:
-            raise ModelError(f"no code for the {name} input")
-    return codes["zero"] - (codes["plus"] + codes["minus"]) / 2
-
-
 def seed_from_environment():
     """The sign-off seed of a mismatch sample, or None for a nominal run."""
     seed = os.environ.get("SIGNOFF_SEED", "")

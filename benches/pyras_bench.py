@@ -460,8 +460,15 @@ def code_figures(codes):
         check_code(name, codes[name])
     check_zero(codes["zero"])
     error = max(abs(codes[name] - ideal_code(fraction)) for name, fraction in TEST_INPUTS.items())
-    line_at_zero = (codes["plus"] + codes["minus"]) / 2
-    return {"code_error_pct": 100 * error / CODES, "zero_error_lsb": abs(codes["zero"] - line_at_zero)}
+    return {"code_error_pct": 100 * error / CODES, "zero_error_lsb": abs(signed_zero_error(codes))}
+
+
+def signed_zero_error(codes):
+    """Zero-input code less the line through the codes of -0.45 and +0.45 of full scale, signed."""
+    for name in TEST_INPUTS:
+        if name not in codes:
+            raise MeasurementError(f"no code for the {name} input")
+    return codes["zero"] - (codes["plus"] + codes["minus"]) / 2
 
 
 def power_uw(values, corner):

@@ -63,12 +63,12 @@ def test_design_codes_follow_the_bus():
 
 @pytest.mark.parametrize("zero, expected", [(32770, 2.5), (32765, -2.5)])
 def test_signed_zero_error_in_both_directions(zero, expected):
-    assert model.signed_zero_error({"minus": 3276, "zero": zero, "plus": 62259}) == pytest.approx(expected)
+    assert pyras_bench.signed_zero_error({"minus": 3276, "zero": zero, "plus": 62259}) == pytest.approx(expected)
 
 
 def test_zero_error_needs_every_input():
-    with pytest.raises(model.ModelError):
-        model.signed_zero_error({"minus": 3276, "plus": 62259})
+    with pytest.raises(pyras_bench.MeasurementError):
+        pyras_bench.signed_zero_error({"minus": 3276, "plus": 62259})
 
 
 # Block-run decks
