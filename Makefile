@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/sequencer.sv
 PYTHON ?= python3
 
-.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa calibration-steps signoff clean
+.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa calibration-steps calibrate signoff clean
 
 all: rtl layout
 
@@ -63,6 +63,11 @@ soa: rtl layout
 calibration-steps: layout
 	bash benches/run_bench.sh benches/long_runs.toml calibration_steps tt; \
 	status=$$?; bash benches/record.sh calibration_steps tt calibration-steps; exit $$status
+
+# About a day of one core: the 39 conversions run as many at a time as there are cores
+calibrate: layout
+	bash benches/run_bench.sh benches/long_runs.toml calibrate tt; \
+	status=$$?; bash benches/record.sh calibrate tt; exit $$status
 
 signoff: rtl layout
 	signoff run signoff/pyras.toml

@@ -43,4 +43,11 @@ module calibration_cosim (
     // DATA carries the sequencer's own reading, in quarter LSB, because READY stays low in calibration
     assign reading = 16'(sequencer.reading_q);
 
+`ifdef RECORD_DECISIONS
+    decision_recorder recorder (
+        .clk(in[4]), .cmp_sar(in[1]), .cmp_dsm(in[0]), .calibrating(sequencer.calibrating),
+        .weight_index(sequencer.weight_index), .pass_index(sequencer.pass_index), .cycle(sequencer.cycle)
+    );
+`endif
+
 endmodule

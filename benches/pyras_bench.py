@@ -148,22 +148,28 @@ def prepare_folder(conversion, folder):
     return run_folder
 
 
-def run_conversions(conversions, folder, budget_s, on_finish=None):
+def run_conversions(conversions, folder, budget_s, on_finish=None, jobs=None):
     """Runs every conversion as its own ngspice process, side by side, each in its own folder.
 
     A run that stops with 'Timestep too small' starts again at once with the next solver setting,
     and all runs share one time budget. Every other failure, a conversion that stops with every
     setting and a run still going when the budget is spent end the bench. on_finish(conversion) is
-    called as each conversion lands.
+    called as each conversion lands. With jobs, at most that many run at a time, the rest waiting
+    in order.
     """
     for image in {Path(conversion.sequencer) for conversion in conversions}:
         if not image.exists():
             raise MeasurementError(f"{image} is missing: run make first")
+    if jobs is not None and jobs < 1:
+        raise MeasurementError(f"{jobs} jobs can run no conversion")
     deadline = time.monotonic() + budget_s
+    waiting = list(conversions)
+    first = waiting[:] if jobs is None else waiting[:jobs]
+    del waiting[:len(first)]
     running = []
     try:
-        running += [_start(conversion, folder) for conversion in conversions]
-        _watch(running, folder, deadline, on_finish)
+        running += [_start(conversion, folder) for conversion in first]
+        _watch(running, folder, deadline, on_finish, waiting)
     finally:
         # A refusal, a failed run or an interrupt must not leave ngspice processes behind
         for _, process, log, _, _ in running:
@@ -172,9 +178,12 @@ def run_conversions(conversions, folder, budget_s, on_finish=None):
             log.close()
 
 
-def _watch(running, folder, deadline, on_finish):
+def _watch(running, folder, deadline, on_finish, waiting=()):
+    waiting = list(waiting)
     failures = []
-    while running and not failures:
+    while (running or waiting) and not failures:
+        if waiting and not running:
+            running.append(_start(waiting.pop(0), folder))
         time.sleep(0.2)
         for entry in list(running):
             conversion, process, log, log_path, start = entry
@@ -193,6 +202,8 @@ def _watch(running, folder, deadline, on_finish):
                 conversion.values = parse_values(text)
                 if on_finish:
                     on_finish(conversion)
+                if waiting:
+                    running.append(_start(waiting.pop(0), folder))
             elif status != "time-out" and "Timestep too small" in text:
                 print(f"{conversion.name}: timestep too small with {conversion.method} and a "
                       f"{conversion.step_limit * 1e9:.0f} ns step limit, after {conversion.seconds:.0f} s",

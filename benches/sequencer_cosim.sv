@@ -23,4 +23,11 @@ module sequencer_cosim (
     assign out = {dac_code, termination, loop_bit, sample_in, sample_vo, integrate, integrator_reset, cal_mode,
                   loop_dac_fixed, ready, cal_busy};
 
+`ifdef RECORD_DECISIONS
+    decision_recorder recorder (
+        .clk(in[4]), .cmp_sar(in[1]), .cmp_dsm(in[0]), .calibrating(sequencer.calibrating),
+        .weight_index(sequencer.weight_index), .pass_index(sequencer.pass_index), .cycle(sequencer.cycle)
+    );
+`endif
+
 endmodule

@@ -1,8 +1,9 @@
-"""Converts -0.45 FS and zero input side by side with the kit's SOA warnings on and reads every MOS
-terminal pair."""
+"""Converts -0.45 FS and zero input, and runs one bit-7 calibration conversion, side by side with the
+kit's SOA warnings on, and reads every MOS terminal pair."""
 
 from pathlib import Path
 
+import calibration_steps
 import pyras_bench as bench
 import terminal_voltages
 
@@ -15,12 +16,30 @@ PERIOD_S = 976.5625e-9
 STOP_S = (64 + 52.4) * PERIOD_S
 INPUTS = {"minus": -0.45, "zero": 0.0}
 
+# The bit-7 exchange moves the largest plates between the references on every edge
+CALIBRATION = "bit7_calibration"
+
 
 def main():
     try:
         corner, folder = bench.corner_from_environment()
         conversions = [bench.Conversion(name, fraction, soa=True, stop_s=STOP_S) for name, fraction in INPUTS.items()]
-        results = bench.convert(conversions, corner, folder)
+        image = calibration_steps.compile_image(7, 0, folder)
+        conversions.append(bench.Conversion(CALIBRATION, 0.0, soa=True, cal=True, sequencer=image,
+                                            saves=bench.CALIBRATION_SAVES, control=bench.CALIBRATION_CONTROL))
+        results = {}
+
+        def landed(conversion):
+            if conversion.name == CALIBRATION:
+                results[conversion.name] = bench.calibration_result(conversion.values, corner["vdd"], 7, 0)
+            else:
+                results[conversion.name] = bench.conversion_result(conversion.values, corner["vdd"], corner["vref"])
+            print(f"{conversion.name}: landed after {conversion.seconds:.0f} s and {conversion.attempts} run(s)",
+                  flush=True)
+
+        bench.run_conversions(conversions, folder, bench.BUDGET_S, landed)
+        for name in INPUTS:
+            bench.check_code(name, results[name]["code"])
         pairs = []
         warnings = 0
         for conversion in conversions:
@@ -39,11 +58,13 @@ def main():
 
     for name in INPUTS:
         bench.report(f"code_{name}", results[name]["code"])
+    bench.report("bit7_reading_lsb", results[CALIBRATION]["reading_lsb"])
+    bench.report("bit7_vo_peak_v", results[CALIBRATION]["vo_peak_v"])
     bench.report("soa_worst_pair_v", max(result[2] for result in pairs))
     bench.report("soa_devices_over", sum(1 for result in pairs if result[4]))
     bench.report("soa_points_over", sum(result[4] for result in pairs))
     bench.report("swsoa_warnings_on_iterates", warnings)
-    bench.report_runs(conversions, results)
+    bench.report_runs(conversions, {name: results[name] for name in INPUTS})
     bench.finish()
 
 

@@ -259,6 +259,7 @@ case "{behaviour}" in
     "runs long") sleep 30 ;;
     "one lands") if [ "$(basename "$PWD")" = "fast" ]; then echo "ready_now = 1.2"; exit 0; fi; sleep 30 ;;
     "stalls once") if [ -e attempted ]; then echo "ready_now = 1.2"; exit 0; fi ;;
+    "lands") echo start >> ../starts; sleep 0.5; echo end >> ../starts; echo "ready_now = 1.2"; exit 0 ;;
 esac
 touch attempted
 echo "doAnalyses: TRAN:  Timestep too small; time = 4.88e-05"
@@ -331,3 +332,22 @@ def test_a_refused_conversion_stops_the_others(tmp_path, monkeypatch):
         bench.run_conversions([fast, slow], folder, 60, refuse)
     assert bench.time.monotonic() - start < 20
     assert slow.values == {}
+
+
+def test_jobs_limit_the_conversions_running_at_once(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "lands")
+    conversions = [bench.Conversion(name, 0.0) for name in ("a", "b", "c", "d", "e")]
+    landed = []
+    bench.run_conversions(conversions, folder, 60, landed.append, jobs=2)
+    assert sorted(conversion.name for conversion in landed) == ["a", "b", "c", "d", "e"]
+    running, most = 0, 0
+    for line in (folder / "starts").read_text().split():
+        running += 1 if line == "start" else -1
+        most = max(most, running)
+    assert most == 2
+
+
+def test_no_jobs_is_refused(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "lands")
+    with pytest.raises(bench.MeasurementError, match="0 jobs"):
+        bench.run_conversions([bench.Conversion("zero", 0.0)], folder, 60, jobs=0)
