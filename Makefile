@@ -94,3 +94,31 @@ layout:
 .PHONY: layout-png
 layout-png: layout
 	$(PYTHON) layout/layout_png.py $(LAYOUT_GDS) doc/integrator_layout.png
+
+# Datasheet: tables from their runs (model at tt on the first of two mismatch samples, the OTA loop
+# and one transistor conversion at tt), then the curves drawn from the committed tables
+DATASHEET_RUNS := benches/datasheet_runs.toml
+DATASHEET_BUILD := $(BUILD)/datasheet
+DATASHEET_TABLES := doc/results/datasheet
+
+.PHONY: datasheet-data datasheet-model-data datasheet-loop-gain-data datasheet-conversion-data datasheet-plots
+datasheet-data: datasheet-model-data datasheet-loop-gain-data datasheet-conversion-data
+
+datasheet-model-data: layout
+	signoff sim $(DATASHEET_RUNS) datasheet_model --corner tt --samples 2 -j 1 --out $(DATASHEET_BUILD)/model-tt
+	@mkdir -p $(DATASHEET_TABLES)
+	cp $(addprefix $(DATASHEET_BUILD)/model-tt/spec/datasheet_model/tt_sample_1/,transfer.csv spectrum.csv sndr.csv) \
+		$(DATASHEET_TABLES)/
+
+datasheet-loop-gain-data: layout
+	signoff sim $(DATASHEET_RUNS) datasheet_loop_gain --corner tt --out $(DATASHEET_BUILD)/loop-gain-tt
+	@mkdir -p $(DATASHEET_TABLES)
+	cp $(DATASHEET_BUILD)/loop-gain-tt/spec/datasheet_loop_gain/tt/loop_gain.csv $(DATASHEET_TABLES)/
+
+datasheet-conversion-data: rtl layout
+	signoff sim $(DATASHEET_RUNS) datasheet_conversion --corner tt --out $(DATASHEET_BUILD)/conversion-tt
+	@mkdir -p $(DATASHEET_TABLES)
+	cp $(DATASHEET_BUILD)/conversion-tt/spec/datasheet_conversion/tt/conversion.csv $(DATASHEET_TABLES)/
+
+datasheet-plots:
+	$(PYTHON) benches/datasheet_plots.py $(DATASHEET_TABLES) doc/datasheet

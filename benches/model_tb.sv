@@ -8,7 +8,7 @@ module model_tb;
     localparam int CyclesPerConversion = 64;
 
     real vref, vinp, vinn, vrefp, vrefn, vcm;
-    real amplitude, frequency_hz, input_fraction, phase;
+    real amplitude, frequency_hz, input_fraction, phase, step_start, step_stop;
     logic clk, rst_n, cal;
     logic cmp_sar, cmp_dsm;
     logic [7:0] dac_code;
@@ -57,6 +57,7 @@ module model_tb;
     end
 
     integer record, conversions, recorded, limit, cycles, calibrate, warmup;
+    logic stepping;
     string record_name, mode;
 
     task automatic wait_cycles(input int count);
@@ -74,6 +75,10 @@ module model_tb;
             if (ready) begin
                 $fdisplay(record, "code %0d coarse %0d loop %0d fine %0d", data, coarse_code, loop_sum, fine_code);
                 recorded++;
+
+                // Next step of a staircase, set in the idle cycles before the next sampling
+                if (stepping && count > 1)
+                    input_fraction = step_start + (step_stop - step_start) * recorded / (count - 1);
             end
         end
     endtask
@@ -81,7 +86,7 @@ module model_tb;
     initial begin
         if (!$value$plusargs("vref=%f", vref)) $fatal(1, "model_tb: give +vref=V");
         if (!$value$plusargs("record=%s", record_name)) $fatal(1, "model_tb: give +record=FILE");
-        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: give +mode=dc or +mode=sine");
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: give +mode=dc, +mode=sine or +mode=steps");
         if (!$value$plusargs("conversions=%d", conversions)) $fatal(1, "model_tb: give +conversions=N");
         if (!$value$plusargs("calibrate=%d", calibrate)) calibrate = 0;
         vrefp = vref;
@@ -91,12 +96,17 @@ module model_tb;
         phase = 0.0;
         frequency_hz = 0.0;
         input_fraction = 0.0;
+        stepping = 1'b0;
         if (mode == "dc") begin
             if (!$value$plusargs("input=%f", input_fraction)) $fatal(1, "model_tb: give +input=FRACTION");
         end else if (mode == "sine") begin
             if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "model_tb: give +amplitude=FRACTION");
             if (!$value$plusargs("frequency=%f", frequency_hz)) $fatal(1, "model_tb: give +frequency=HZ");
             if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
+        end else if (mode == "steps") begin
+            if (!$value$plusargs("start=%f", step_start)) $fatal(1, "model_tb: give +start=FRACTION");
+            if (!$value$plusargs("stop=%f", step_stop)) $fatal(1, "model_tb: give +stop=FRACTION");
+            input_fraction = step_start;
         end else $fatal(1, "model_tb: unknown mode %s", mode);
         if (!$value$plusargs("warmup=%d", warmup)) warmup = 0;
 
@@ -139,6 +149,7 @@ module model_tb;
         end
 
         $fdisplay(record, "record");
+        stepping = mode == "steps";
         record_conversions(conversions);
         $fdisplay(record, "extremes lsb_min %.6f lsb_max %.6f vo_peak %.6f", core.lsb_min_v, core.lsb_max_v,
                   core.vo_peak_v);
