@@ -20,6 +20,8 @@ SPICE, the integrator is drawn by a Magic script, and the sequencer is synthesis
                                                                   DATA[15:0], READY ◄┘
 ```
 
+The [datasheet](doc/datasheet.md) gives the pins, timing, operating conditions, characteristics and curves.
+
 ## Results
 
 The converter rows come from whole conversions on transistors with the sequencer in the loop. The
