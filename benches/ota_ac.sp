@@ -103,6 +103,10 @@ alter lfbn = 1T
 alter lcm = 1T
 
 * operating point, in two passes to find the CMFB offset
+* ngspice starts each operating point with Newton from the last solution. At ff, 1.32 V, 85 C with
+* wcs passives that Newton run diverged in the second pass and left gmin and source stepping a
+* state they failed from, so every operating point below steps gmin from the start instead.
+option noopiter
 save all
 alter vshp dc = $cm_settled
 alter vshn dc = $cm_settled
