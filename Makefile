@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/sequencer.sv
 PYTHON ?= python3
 
-.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa calibration-steps calibrate signoff clean
+.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa calibration-steps calibrate crossed-corners signoff clean
 
 all: rtl layout
 
@@ -68,6 +68,28 @@ calibration-steps: layout
 calibrate: layout
 	bash benches/run_bench.sh benches/long_runs.toml calibrate tt; \
 	status=$$?; bash benches/record.sh calibrate tt; exit $$status
+
+# Every block bench at six crossings of the specified ranges, then zero input alone at the crossing
+# that the conversion rows name, two ngspice processes at a time. The record keeps every run,
+# misses and runs without figures included, and the target fails on a row without a figure.
+CROSSED := benches/crossed_corners.toml
+CROSSED_RUNS := $(BUILD)/sim/crossed
+CROSSED_CORNERS := ss_cold_high ff_hot_low sf_typ fs_typ ss_bcs_cold_low ff_wcs_hot_high
+CROSSED_BENCHES := comparator_noise comparator_decide sar_kick ota_ac ota_offset startup
+CROSSED_ZERO := ff_hot_low
+
+crossed-corners: rtl layout
+	rm -rf $(CROSSED_RUNS) && mkdir -p $(CROSSED_RUNS) && date +%s > $(CROSSED_RUNS)/started
+	for run in $(foreach bench,$(CROSSED_BENCHES),$(addprefix $(bench):,$(CROSSED_CORNERS))) \
+			convert_zero:$(CROSSED_ZERO); do \
+		bench=$${run%%:*}; corner=$${run#*:}; \
+		signoff sim $(CROSSED) $$bench --corner $$corner -j 2 --out $(CROSSED_RUNS)/$$bench-$$corner \
+			> $(CROSSED_RUNS)/$$bench-$$corner.signoff.log 2>&1; \
+		echo "$$bench at $$corner (signoff sim exit status $$?):"; \
+		grep '^row ' $(CROSSED_RUNS)/$$bench-$$corner.signoff.log | sed 's/^/  /'; \
+	done
+	$(PYTHON) benches/crossed_record.py $(CROSSED) $(CROSSED_RUNS) doc/results/crossed-corners.md \
+		$$(cat $(CROSSED_RUNS)/started)
 
 signoff: rtl layout
 	signoff run signoff/pyras.toml
