@@ -98,7 +98,7 @@ def conversion(folder, out):
     vo_axes.plot(table["cycle"], table["vo_v"], "o-", color=CALIBRATED, markersize=3, linewidth=0.7)
     for limit in (-SWING_LIMIT_V, SWING_LIMIT_V):
         vo_axes.axhline(limit, color="grey", linewidth=0.5, linestyle="--")
-    vo_axes.set_ylabel("settled V_o (V)")
+    vo_axes.set_ylabel("settled V_o, differential (V)")
     vo_axes.grid(True, linewidth=0.3)
     bit_axes.step(table["cycle"], table["loop_bit"], where="mid", color=DESIGN)
     bit_axes.set_yticks([-1, 1])

@@ -1,0 +1,372 @@
+# Pyras datasheet
+
+Pyras is a 16-bit analog-to-digital converter for bridge and thermocouple sensor chips on IHP SG13G2.
+It runs from one 1.2 V supply on sg13_lv devices and converts a differential input of up to ±VREF at
+16 kS/s from a 1.024 MHz clock. Each conversion of 64 cycles makes an 8-bit coarse SAR decision,
+integrates the residue for 32 cycles in a first-order delta-sigma loop, and converts what is left on
+the integrator with an 8-bit fine SAR step on the same capacitor array. The sequencer adds the
+three parts with stored weights. A foreground calibration measures those weights from pairs of code
+sets of equal value, so capacitor mismatch of the array drops out of the result.
+
+Because the coarse code is subtracted on the very capacitors that sample the input, an error of the
+coarse step costs nothing within the loop's range, the fine step's comparator noise reaches the
+input divided by 32·16/3 = 171, and the sampling noise is averaged over 32 samples. What the
+calibration leaves is mostly the OTA's offset and the leak of its finite gain.
+
+## Block diagram
+
+```
+ VINP ─[bootstrap P]─ VGP ─┐                       ┌─[StrongARM, SAR]─── CMP_SAR ──┐
+                           ▼                       │                               ▼
+ VREFP, VREFN, VCM ──► [array P] ── TOPP ──┬───────┤                          [sequencer] ◄── CLK, RST_N, CAL
+                                           │  [integrator: OTA,                    │   │
+ VREFP, VREFN, VCM ──► [array N] ── TOPN ──┴─► SC CMFB, C_F] ── OUTP, OUTN         │   └──► DATA[15:0], READY,
+                           ▲                                    │    │             │        CAL_BUSY
+ VINN ─[bootstrap N]─ VGN ─┘      back onto the arrays ◄────────┘    └─[StrongARM, loop]── CMP_DSM ──► (sequencer)
+                                  for the fine step                                 │
+              switch gates ◄── [drivers: phases, latches, buffers] ◄── control bus ◄┘
+```
+
+Each array side holds 16 unit capacitors (C_u = 31 fF, cap_cmim) on its MSB side and 24 behind a
+bridge capacitor on its LSB side, including the termination unit and the loop DAC C_E of 8 units.
+Only the MSB side samples the input. The integrator is a folded-cascode OTA with switched-capacitor
+common-mode feedback and C_F = 3 C_u a side, so each integration cycle has a gain of G = 16/3.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VINP, VINN | analog input | VDDA | differential input, full scale ±VREF |
+| VREFP | analog input | VDDA | positive reference, VREF |
+| VREFN | analog input | VSS | negative reference, 0 V |
+| VCM | analog input | VDDA | common-mode reference, VREF/2 |
+| VDDA | supply | | arrays, bootstraps, integrator and comparators |
+| VDDD | supply | | switch drivers |
+| VSS | ground | | |
+| CLK | digital input | sequencer | conversion clock, 1.024 MHz; high is phase 1 |
+| RST_N | digital input | sequencer | asynchronous reset, active low; restores the design weights |
+| CAL | digital input | sequencer | a rising edge requests a foreground calibration |
+| DATA[15:0] | digital output | sequencer | conversion result, offset binary (32768 is zero input) |
+| READY | digital output | sequencer | high for one cycle when DATA has a new result |
+| CAL_BUSY | digital output | sequencer | high while the calibration runs |
+
+The code is `DATA = 32768 + 65536·(VINP − VINN)/(2·VREF)` for an ideal converter, clamped to 0 and
+65535. One LSB is 2·VREF/65536, 36.6 µV at 1.2 V. The references track the supply in every run
+(VREF = VDD), so a bridge excited from the same supply converts ratiometrically.
+
+## Interface timing
+
+### Conversion
+
+Conversions run back to back from the release of RST_N. The sequencer is in cycle 0 of the first
+conversion while reset is held, and each rising edge of CLK starts the next cycle. Every bench
+releases RST_N while CLK is low, a quarter period before the first rising edge. Other release times
+have not been simulated on transistors.
+
+| Cycles | Step |
+|---|---|
+| 0–1 | the input is sampled on the MSB side of each array, top plates at VCM, integrator in reset |
+| 2–9 | coarse SAR, bits 7 to 0 |
+| 10–41 | residue integration: the input is sampled again in every phase 1 and integrated in phase 2 |
+| 42–43 | the integrator output is sampled back onto the arrays |
+| 44–51 | fine SAR |
+| 52 | DATA takes the new result and READY is high |
+| 53–63 | idle |
+
+```
+cycle      51     52     53           63      0      1     ...     51     52
+CLK     ‾|_|‾|_|‾|_|‾|_|‾  ...  ‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾  ...  ‾|_|‾|_|‾|_|‾|_
+READY   ________|‾‾‾‾‾‾|________________________________________________|‾‾‾‾‾‾|___
+DATA    =======X============== result n =====================================X=====
+```
+
+| Timing | Value | Note |
+|---|---|---|
+| Conversion period | 64 cycles, 62.5 µs | 16 kS/s at 1.024 MHz |
+| First READY after reset | 52nd rising edge of CLK after RST_N rises | |
+| READY | high from the rising edge that starts cycle 52 to the next rising edge | low through a calibration |
+| DATA | changes on the rising edge that starts cycle 52 and holds for 64 cycles | read it while READY is high or at READY's falling edge |
+| Latency | 52 cycles (50.8 µs) from the start of the conversion | no pipeline |
+| Output delay from CLK | not characterised | the sequencer has not been through the flow |
+
+The code follows the mean of the 32 input samples taken in phase 1 of cycles 10 to 41, as long as the
+input stays within the slew limit below. A ramp through zero in the middle of integration converts
+like zero input (see the slew run in the table below), so the converter behaves like an integrating
+converter with a 31.25 µs window, not like a sample-and-hold.
+
+### Calibration
+
+CAL is sampled on rising edges of CLK. A rise (low at one rising edge, high at a later one) requests
+a calibration, which starts at the next conversion boundary. The conversion under way finishes and
+gives its READY. The calibration then runs 36 calibration conversions (2304 cycles, 2.25 ms) with no
+input, four for each of bits 0 to 7 and C_E. CAL_BUSY rises with the rising edge that starts the first
+and falls with the one that ends the last. READY stays low in between. The new weights take effect at
+once, so the first READY after CAL_BUSY falls carries a calibrated result. A rise of CAL during a
+calibration is ignored, and CAL may stay high. RST_N at any time ends a calibration and restores the
+design weights.
+
+```
+CLK       ‾|_|‾|_|‾ ... ‾|_|‾|_|‾|_|‾ ...               ... ‾|_|‾|_|‾|_|‾ ... ‾|_|‾
+CAL       ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ (may stay high or fall at any time) ______
+cycle          n: 52 .. 63  | cal 1: 0 .. 63 | ... | cal 36: 0 .. 63 | 0 .. 52
+CAL_BUSY  __________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________________
+READY     ______|‾|_____________________________________________________________|‾|__
+```
+
+The input need not be held during the calibration, because no calibration conversion samples it.
+Each weight comes from four readings with the code sets exchanged in the second and fourth, so the
+OTA's offset cancels in it. Because each weight is built on
+those below it, the error of the first measurements reaches the MSB weights as a common gain error,
+and the step at each coarse transition carries only its own reading's error.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| VDDA, VDDD | 1.08 | 1.2 | 1.32 | V | |
+| Temperature | −20 | 27 | 85 | °C | |
+| VREFP (VREF) | | VDD | | V | every run ties VREF to the supply |
+| VCM | | VREF/2 | | V | |
+| Clock frequency | | 1.024 | | MHz | no other frequency has been simulated |
+| Differential input | −VREF | | +VREF | V | converted on transistors at 0 and ±0.45 FS, on the model from −0.49 to +0.49 FS |
+| Input common mode | VCM − 0.1 | VCM | VCM + 0.1 | V | each input between 0 V and VDD |
+| Input slew, differential | | | 0.25 | V/ms | a full-scale sine up to about 35 Hz |
+| Source impedance | | 1 kΩ with 50 pF to ground | | | the benches' sensor model; no other source has been simulated |
+| Input leakage, each input | | 0.1 | 7.4 | nA | 7.4 nA at ff_hot from the array's block runs |
+| Supply and reference source resistance | | 1 and 10 | | Ω | the benches' values |
+
+The slew limit comes from the loop's tolerance, which is 4 coarse LSB (8.44 mV each at 1.08 V). The
+centred residue, the uncalibrated MSB transition, both comparators' offsets, the OTA's offset and the
+DAC's settling take 2.8 of them at 3σ, which leaves 1.2 coarse LSB (10 mV) for the input's movement
+over the 40 µs of coarse step and integration.
+
+Only the output common mode is controlled, so an input common-mode error moves the integrator's
+summing nodes by about −0.9 times the error. The OTA keeps its gain over the stated range, and the
+converter was run at both ends of it at ss_cold.
+
+The input leakage is static and depends on the input level, so through a high-impedance source it
+becomes a small gain and linearity error at hot. Through 1 kΩ it is below 8 µV, through 10 kΩ
+77 µV (2 LSB) at ff_hot.
+
+## Electrical characteristics
+
+Every figure comes from the runs in the table of runs below, at the corners of the specification:
+tt (1.2 V, 27 °C), ss_cold (ss devices and wcs passives, 1.08 V, −20 °C) and ff_hot (ff devices and
+bcs passives, 1.32 V, 85 °C). Min and Max are taken over the three corners, Typ is tt. Mismatch gives
+the spread over the fixed-seed samples of the run named, at the corner named. The crossings of the
+specification's supply, temperature and process ranges (for example ss devices at 1.32 V and 85 °C)
+have not been run yet, so that column reads "not run" throughout. A figure that no run has made
+reads "not run" or "pending" with the reason, and a figure that misses its limit is marked unmet.
+
+Sources: **T** is a whole conversion on transistors with the sequencer in the loop, the extracted
+integrator (Magic, capacitance only) and schematics with estimated wire loads for the arrays,
+bootstraps, comparators and drivers. **X** is the extracted integrator with schematic loads.
+**S** is a schematic block. **M** is the real-number model with parameters from block runs at the
+same corner. **L** is the sequencer's logic in Icarus.
+
+### Conversion on transistors
+
+Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
+
+| Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Code error of the three test inputs, of 65536 | ≤ 1 | 0.012 | 0.012 | 0.015 | % | not run | | T | A |
+| Zero input from the line through ±0.45 FS | ≤ 16 | 0.5 | 0.5 | 3.5 | LSB | not run | 5 to 13 at tt, 4 seeds | T | A, E |
+| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62253 | 3269, 32761, 62254 | 3269, 32761, 62260 | | not run | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | A, E |
+| Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | not run | 0 to 1 at tt | T | A, E |
+| Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | not run | 0.203 to 0.226 at tt | T | A, E |
+| Same, 0.25 V/ms ramp through zero | ≤ 0.48 | | | | V | not run | 0.202 to 0.216 at ss_cold, 2 seeds | T | F |
+| Code against its unquantized residue (fine transfer) | ≤ 1.5 | not run | 0.37 | not run | LSB | not run | not run | T | B |
+| Model against transistors on the zero-input error | ≤ 8 | not run | 3 | not run | LSB | not run | not run | T, M | B |
+| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA | ≤ 16 | 0 | 0 | 0 | LSB | not run | not run | T | A |
+| Supply rejection from the residue, stretch | ≥ 60 | 75.8 | 76.5 | 85.8 | dB | not run | not run | T | A |
+| Zero-input code shift, input common mode VCM ± 0.1 V | ≤ 16 | | | 0 (ss_cold) | LSB | not run | not run | T | A |
+| Power, both supplies and the references, analog core | ≤ 80 at tt | not recorded | 11.7 | not recorded | µW | not run | 10.6 to 12.3 at tt | T | A, E |
+| Same, +0.2 FS on the present circuit | | | 11.9 | | µW | not run | | T | D3 |
+| Power of the sequencer | | pending | pending | pending | µW | pending | | | the flow has not run |
+| Every MOS terminal pair, −0.45 FS at ff_hot | ≤ 1.6 | | | 1.545 | V | not run | | T | G |
+| Same, zero input at ff_hot | ≤ 1.6 | | | pending | V | | | T | not run on the present drivers |
+
+At tt the three codes sit 5 to 8 LSB below their ideal values, which is an offset of about −7 LSB
+with a gain error under 0.01 %. The calibration removes neither, because it measures the weights
+against the termination unit and does not see offset.
+
+### Integrator and comparators
+
+| Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| OTA DC gain with its load | ≥ 60 | 71.4 | 75.3 | 77.8 | dB | not run | | X | C, D2 |
+| OTA DC gain at V_o = ±0.24 V a side | ≥ 66 | 67.8 | 72.4 | 74.4 | dB | not run | | X | C |
+| OTA loop phase margin | ≥ 60 | 76.4 | 76.4 | 84.1 | degrees | not run | | X | C, D2 |
+| OTA loop unity-gain frequency | | | 5.05 | | MHz | not run | | X | D2 |
+| CMFB loop phase margin | ≥ 60 | 92.6 | 92.6 | 93.5 | degrees | not run | | X | C |
+| OTA input-referred offset | ≤ 4.22 | | | | mV | not run | 2.22 worst of 8 at ss_cold | X | C |
+| Bias current, zero-current start and slow ramp, against a forced start | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | | not run | | X | C |
+| Integrator DRC, LVS and extraction | clean, match | | pass | | | | | layout | C |
+| Comparator noise, an estimate from .noise | ≤ 300 | 122 | 150 | 178 | µV rms | not run | | S | C |
+| Comparator decision, 1 mV beyond its offset | ≤ 20 | 4.6 | 5.4 | 7.6 | ns | not run | 7.68 worst of 8 at ss_cold | S | C |
+| SAR kick on the top-plate difference | ≤ 1 | 0.65 | 0.78 | 0.78 | mV | not run | | S | C |
+
+Run A read the same figures on these benches as run C. The comparator noise is an estimate from
+`.noise` at the start of evaluation, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. For the same reason no noise figure of the whole converter comes from
+transistors, and the SNDR rows below come from the model.
+
+### Model after calibration
+
+Coherent −1 dBFS sine of 4096 conversions in bin 7 (27.3 Hz), after a full calibration through the
+sequencer. Typ is the tt run with nominal capacitors. Min and Max include the eight mismatch samples
+at each corner. The rows of run D1 come from the staircase and the amplitude sweep behind the curves
+below, on two mismatch samples at tt.
+
+| Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| SNDR after calibration | ≥ 78 | 82.90 | 83.98 | 84.90 | dB | not run | 83.85 to 84.38 at tt, 83.93 to 84.90 at ss_cold, 82.90 to 83.74 at ff_hot | M | C |
+| SFDR after calibration | ≥ 88 | 95.0 | 96.1 | 106.1 | dB | not run | 96.3 to 105.4 at tt, 95.0 to 106.1 at ss_cold, 95.8 to 104.5 at ff_hot | M | C |
+| SNDR, stretch, nominal capacitors | ≥ 84 | 83.18 (ff_hot), unmet | 83.98, unmet | 84.82 (ss_cold), met | dB | not run | | M | C |
+| SNDR with design weights, same conversions | | 66.2 | 84.4 | 84.5 | dB | not run | 66.3 to 74.7 at tt, 66.3 to 74.2 at ss_cold, 66.2 to 75.6 at ff_hot | M | C |
+| Largest distance from the fitted line, calibrated | | | | | LSB | not run | 4.5 and 4.7 at tt, seeds 1 and 2 | M | D1 |
+| Same, design weights | | | | | LSB | not run | 13.1 and 12.7 at tt, seeds 1 and 2 | M | D1 |
+| Gain error after calibration, against 2·VREF | | | | | % | not run | +0.004 and −0.231 at tt, seeds 1 and 2 | M | D1 |
+| Same, design weights | | | | | % | not run | +0.022 and +0.002 at tt, seeds 1 and 2 | M | D1 |
+| Offset, zero input | | | | | LSB | not run | −99.6 and +18.0 at tt, seeds 1 and 2 | M | D1 |
+| SNDR at −60 dBFS after calibration, plus 60 dB (dynamic range) | | | | | dB | not run | 86.5 and 86.3 at tt, seeds 1 and 2 | M | D1 |
+| Noise and distortion at −60 dBFS, input-referred | | | | | µV rms | not run | 40.2 and 41.0 at tt, seeds 1 and 2 | M | D1 |
+| Sequencer bench around the model, failures | 0 | | 0 | | | | | L, M | C |
+| Unknown sequencer outputs after reset | 0 | | 0 | | | | | L | C |
+
+The seeds of run D1 are the first two samples of run C at tt, and their −1 dBFS figures are the same
+to the last digit. The offset of each sample comes from the OTA's input-referred offset of that
+sample (−3.04 and +0.66 mV in its block runs). The summing node settles to the offset in every
+transfer, so it reaches the input scaled by the top plate's capacitance over the sampling
+capacitance, about 1.2. Where the offset matters, the system must remove it, for example by
+converting a shorted input or by reversing the bridge excitation.
+
+The gain after calibration follows the termination unit, because every weight is measured against
+it and it is the one unit whose weight is taken as exact. Its mismatch against the rest of the array
+(0.22 % at 1σ for one unit) becomes a gain error of the converter, which the design weights do not
+have. A measurement that needs its gain to better than about 0.7 % (3σ of one unit) must calibrate
+the gain at system level.
+
+### Calibration on transistors and the flow
+
+| Item | State |
+|---|---|
+| Calibration conversions of bit 0, bit 7 and C_E on transistors (`make calibration-steps`) | unmet on the first calibration drivers (run H, δ_7 read −212.8 LSB against −0.09 LSB from a block run of the array), not run on the present drivers, which hold the bus in latches |
+| Full calibration on transistors with planted unit errors (`make calibrate`) | pending, not built |
+| Sequencer through the OpenROAD flow: setup and hold slack at slow and fast corners, routing, power | pending, not built |
+| Every row at the crossings of the supply, temperature and process ranges | not run |
+
+### Runs
+
+| Run | Command | Date (UTC) and circuit |
+|---|---|---|
+| A | `bash .ci/run` on a clean clone (`signoff run` on both configurations) | 2026-12-20, commit da9ab6f, before the calibration control |
+| B | `make convert CORNER=tt` | 2026-12-20 20:44, first calibration drivers, before the bus latches |
+| C | `bash .ci/run` on a clean clone, unfinished | started 2026-12-20 22:54 at commit 6044d33; the integrator's configuration (SIGNOFF PASS) and the model's 24 samples finished, no transistor conversion landed |
+| D1 | `make datasheet-model-data` | 2026-12-21 02:14, commit 29f17ef with uncommitted changes (the staircase of the model testbench, since committed); its −1 dBFS figures equal sample 1 of run C |
+| D2 | `make datasheet-loop-gain-data` | 2026-12-21 02:07, commit 29f17ef with uncommitted changes; its DC gain and phase margin equal run C's at tt |
+| D3 | `make datasheet-conversion-data` | 2026-12-21 02:06, commit 29f17ef, the present circuit with the bus latches (the work tree's uncommitted changes were in other benches) |
+| E | `make mismatch` | 2026-12-20 14:37, before the calibration control |
+| F | `make slew` | 2026-12-20 15:52, before the calibration control |
+| G | `make soa` | 2026-12-20 16:34, before the code's return to 0x80 moved to a falling edge |
+| H | `make calibration-steps` | 2026-12-20 21:31, first calibration drivers |
+
+Runs A, E, F and G are on a circuit without the calibration control, and run B on its first
+version. The transistor rows will be refreshed from the next complete CI run on the present circuit.
+
+## What 1.2 V costs
+
+The first cost is swing. Full scale is the differential span 2·VREF, 2.4 V at 1.2 V, two thirds of the
+3.6 V of a 1.8 V design, and the OTA's output must stay where it keeps its gain. We hold V_o within
+±0.24 V a side (0.48 V differential), where the OTA keeps at least 66 dB. The loop bounds V_o at
+G·(V_E + |r|), with the loop step V_E = 4 coarse LSB and the residue |r| at most 4 coarse LSB at the
+loop's own limit. With G = 16/3 that is 16/3 · 8 · 9.375 mV = 0.40 V at tt and 0.36 V at ss_cold, so
+the swing is not what limits the loop. A gain of 8 would reach 0.60 V. G = 16/3 in turn makes one fine
+LSB weigh 256/(32·16/3) = 1.5 output LSB, not a power of two.
+
+The second cost is kT/C. One LSB is 2.4 V/65536 = 36.6 µV. For 84 dB SNDR at −1 dBFS the total noise
+must stay under 0.891 · 1.2 V/√2 / 10^(84/20) = 47.7 µV rms. The sampling noise of both sides,
+averaged over the 32 integration samples, is √(2kT/(32·C_S)). With C_S = 16 C_u = 0.5 pF at 85 °C
+this is √(2 · 1.38·10⁻²³ · 358 / (32 · 0.5·10⁻¹²)) = 24.9 µV, about a quarter of the budget in power, and
+it sets C_u = 31 fF (cap_cmim 4.5 × 4.5 µm). At 1.8 V the full scale and the budget would be 1.5
+times larger, and the same share would allow 2.25 times less capacitance.
+
+The third cost is the OTA's gain, which a folded cascode at 1.08 V and −20 °C gets with little
+headroom to spare. With a finite gain A the summing node keeps an error of V_o,max/A, which the gain G
+of the next transfer carries to V_o, where the fine step must resolve it to one fine LSB of FS/256.
+The reference design (Ku, Choi and Sim, "A 87.5-dB-SNDR Residue-integrated SAR ADC with a
+Digital-domain Capacitor Mismatch Calibration", section II.1, equations (1) to (4)) has a gain of 8 a
+cycle and V_o,max = FS/4, so it needs
+
+    8 · (FS/4) / A < FS/256,   A > 512 (54.2 dB).
+
+With Pyras's G = 16/3 and V_o,max = 16/3 · 8 · FS/256 = FS/6 at the loop's limit the same condition
+gives A > 256 · (16/3) / 6 = 228 (47.2 dB). Pyras therefore needs less than the reference's 512, and
+we still hold the OTA above 512 with margin: every OTA gain row above clears 54.2 dB by more than
+10 dB, at the edge of the swing too. The margin is there because a finite gain also leaks 1/(β·A) of
+V_o in every cycle, which leaves a pattern that repeats at every coarse code and that the
+calibration can't remove. The model carries the leak with the gain of its block run, and its SNDR
+starts to fall only below about 55 dB of gain.
+
+## Curves
+
+Each curve is drawn by `make datasheet-plots` from a table in `doc/results/datasheet/`, whose first
+line names the run that wrote it. `make datasheet-data` reruns them.
+
+### Transfer error, model
+
+![transfer error](datasheet/transfer_error.png)
+
+Code less the straight line fitted to it, over a staircase of 2048 inputs from −0.49 to +0.49 FS,
+one conversion a step, with the design weights (the coarse code, loop bits and fine code read from
+the bus) and after calibration (DATA). Model at tt with the capacitor mismatch of seed 1 and noise on,
+run D1. With design weights the error steps at the coarse transitions, where the array's units
+differ. After calibration only the noise and the leak pattern are left.
+
+### Output spectrum, model
+
+![output spectrum](datasheet/spectrum.png)
+
+The −1 dBFS sine of the model bench (4096 conversions, bin 7), with the same seed and parameters as
+run D1, in dB against a full-scale sine. Its SNDR and SFDR are the rows of the table above for this sample.
+
+### SNDR over input amplitude, model
+
+![SNDR over amplitude](datasheet/sndr_amplitude.png)
+
+The same sine at −80, −60, −40, −30, −20, −10, −6, −3 and −1 dBFS, each after its own calibration, run D1.
+
+### OTA loop gain
+
+![OTA loop gain and phase](datasheet/loop_gain.png)
+
+The differential loop gain of the integrator in phase 2, with both array sides and both comparators
+as its load, from the `ota_ac` bench at tt on the extracted integrator, run D2. Below about 1 kHz the
+bench's DC-only closure of the loop shapes the curve, so it is drawn from 1 kHz.
+
+### One conversion on transistors
+
+![integrator output and loop bits of one conversion](datasheet/conversion.png)
+
+Settled V_o 10 ns before the end of phase 2 of each integration cycle, and the loop bit E of that
+cycle, for an input of +0.2 FS at tt (run D3, transistors with the extracted integrator). The dashed
+lines are the ±0.48 V of the swing row. The conversion read code 45870 (coarse 178, loop sum +2,
+fine 115) against an unquantized residue of 45870.08 and an ideal 45875.2, with the coarse code
+right. The residue of about +0.17 coarse LSB moves V_o up by 2·G·r every two cycles until the loop
+repeats a +1 in cycles 32 and 33. The peak settled V_o is 0.187 V, and the floating LSB nodes stayed
+between 0.18 and 1.02 V, inside the rails. The core drew 11.9 µW from both supplies and the
+references. The run took 1995 s of one core on the first solver setting.
+
+## Layout
+
+![integrator layout](integrator_layout.png)
+
+The integrator is drawn by a Magic script with the kit's device generators, 90.0 by 152.8 µm, with the
+input pair and C_F in common centroid, and its summing nodes and top-plate paths drawn as mirror
+images. The arrays, bootstraps, comparators and drivers are schematics so far.
+
+The sequencer's layout below comes from the stock OpenROAD flow, and the picture is missing until the
+flow has run.
+
+![sequencer layout](sequencer_layout.png)
