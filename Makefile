@@ -142,5 +142,7 @@ datasheet-conversion-data: rtl layout
 	@mkdir -p $(DATASHEET_TABLES)
 	cp $(DATASHEET_BUILD)/conversion-tt/spec/datasheet_conversion/tt/conversion.csv $(DATASHEET_TABLES)/
 
+# matplotlib is needed by the plots alone, so only this target installs it
 datasheet-plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) benches/datasheet_plots.py $(DATASHEET_TABLES) doc/datasheet
