@@ -74,9 +74,14 @@ XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
 * its old level through the edge and moves straight to the new one once the top-plate reset has
 * closed (rising edge) or opened (falling edge). With CAL low they stay open. The bus may move 1.5 ns
 * after the edge, so CLK reaches the latch gates through two gates only.
+* Each latch is a transmission gate, and the level is held on the two gates that it drives for the
+* 6 to 9 ns from the edge to the middle tap. Kit latch cells cost 216 transistors, a quarter of the
+* converter's, and a conversion's run time with them; with all twelve opening together at the middle
+* tap, calibration conversions stopped with 'timestep too small' there.
 XPH1C phase1_copy_bar PH1 VDDD VSS sg13g2_inv_1 $ smallest load on PH1
 XEDGE edge CLK phase1_copy_bar VDDD VSS sg13g2_xnor2_1
 XOPEN bus_open CAL edge VDDD VSS sg13g2_nand2_2
+XOPENB bus_open_bar bus_open VDDD VSS sg13g2_inv_1
 * Bits 6 to 4 open about 0.8 ns later (tt). They sit on switches of bit 7's size with a half to an
 * eighth of its load, so in the bit 7 exchange they settled long before bit 7, and the top plates
 * carried their whole step while bit 7 followed. Its plate went to 1.77 V at tt.
@@ -87,18 +92,31 @@ XEDGECAL edge_calibration edge CAL VDDD VSS sg13g2_and2_1
 XEDGED1 edge_delayed1 edge_calibration VDDD VSS sg13g2_dlygate4sd3_1
 XEDGED2 edge_delayed edge_delayed1 VDDD VSS sg13g2_dlygate4sd3_1
 XOPENL bus_open_late edge edge_delayed CAL VDDD VSS sg13g2_o21ai_1 $ closes with bus_open
-XLD7 held_d7 D7 bus_open VDDD VSS sg13g2_dlhq_1
-XLD6 held_d6 D6 bus_open_late VDDD VSS sg13g2_dlhq_1
-XLD5 held_d5 D5 bus_open_late VDDD VSS sg13g2_dlhq_1
-XLD4 held_d4 D4 bus_open_late VDDD VSS sg13g2_dlhq_1
-XLD3 held_d3 D3 bus_open VDDD VSS sg13g2_dlhq_1
-XLD2 held_d2 D2 bus_open VDDD VSS sg13g2_dlhq_1
-XLD1 held_d1 D1 bus_open VDDD VSS sg13g2_dlhq_1
-XLD0 held_d0 D0 bus_open VDDD VSS sg13g2_dlhq_1
-XLT held_t T bus_open VDDD VSS sg13g2_dlhq_1
-XLE held_e E bus_open VDDD VSS sg13g2_dlhq_1
-XLINT held_int INT bus_open VDDD VSS sg13g2_dlhq_1
-XLECAL held_ecal ECAL bus_open VDDD VSS sg13g2_dlhq_1
+XOPENLB bus_open_late_bar bus_open_late VDDD VSS sg13g2_inv_1
+XLD7N D7 bus_open held_d7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, so the bus sees little load
+XLD7P D7 bus_open_bar held_d7 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD6N D6 bus_open_late held_d6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD6P D6 bus_open_late_bar held_d6 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD5N D5 bus_open_late held_d5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD5P D5 bus_open_late_bar held_d5 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD4N D4 bus_open_late held_d4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD4P D4 bus_open_late_bar held_d4 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD3N D3 bus_open held_d3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD3P D3 bus_open_bar held_d3 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD2N D2 bus_open held_d2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD2P D2 bus_open_bar held_d2 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD1N D1 bus_open held_d1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD1P D1 bus_open_bar held_d1 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD0N D0 bus_open held_d0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLD0P D0 bus_open_bar held_d0 VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLTN T bus_open held_t VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLTP T bus_open_bar held_t VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLEN E bus_open held_e VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLEP E bus_open_bar held_e VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLINTN INT bus_open held_int VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLINTP INT bus_open_bar held_int VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLECALN ECAL bus_open held_ecal VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLECALP ECAL bus_open_bar held_ecal VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * A second copy of INT opens only at the late tap, when the LSB-side VCM switches close, so the VCM
 * switches of the termination unit and C_E join them when INT falls in calibration. Held low with
 * CAL low.
