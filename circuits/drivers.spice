@@ -74,10 +74,10 @@ XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
 * its old level through the edge and moves straight to the new one once the top-plate reset has
 * closed (rising edge) or opened (falling edge). With CAL low they stay open. The bus may move 1.5 ns
 * after the edge, so CLK reaches the latch gates through two gates only.
-* Each latch is a transmission gate, and the level is held on the two gates that it drives for the
-* 6 to 9 ns from the edge to the middle tap. Kit latch cells cost 216 transistors, a quarter of the
-* converter's, and a conversion's run time with them; with all twelve opening together at the middle
-* tap, calibration conversions stopped with 'timestep too small' there.
+* Each latch is a transmission gate, and the level is held on the gates that it drives for the 6 to
+* 9 ns from the edge to the middle tap. Kit latch cells took 216 transistors, a quarter of the
+* converter's, and a quarter of a conversion's run time, and calibration conversions stopped with
+* 'timestep too small' where all twelve opened together.
 XPH1C phase1_copy_bar PH1 VDDD VSS sg13g2_inv_1 $ smallest load on PH1
 XEDGE edge CLK phase1_copy_bar VDDD VSS sg13g2_xnor2_1
 XOPEN bus_open CAL edge VDDD VSS sg13g2_nand2_2
