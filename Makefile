@@ -146,3 +146,17 @@ datasheet-conversion-data: rtl layout
 datasheet-plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) benches/datasheet_plots.py $(DATASHEET_TABLES) doc/datasheet
+
+# Sequencer through the stock OpenROAD flow on ihp-sg13g2, and the picture of its routed layout
+FLOW_WORK := $(BUILD)/flow
+FLOW_GDS := $(FLOW_WORK)/results/ihp-sg13g2/sequencer/base/6_final.gds
+
+.PHONY: flow flow-png
+flow:
+	bash flow/run.sh $(FLOW_WORK)
+
+$(FLOW_GDS): $(RTL) $(wildcard flow/*)
+	bash flow/run.sh $(FLOW_WORK)
+
+flow-png: $(FLOW_GDS)
+	$(PYTHON) flow/layout_png.py $(FLOW_GDS) doc/sequencer_layout.png
