@@ -31,10 +31,11 @@ BUDGET_S = 120 * 60
 
 # Integration methods, step limits and relative tolerances, tried in turn when ngspice stops with
 # 'Timestep too small'. Gear first: it stopped on 1 of 6 conversions where the trapezoidal method
-# stopped on 13 of 24. The last setting ran through a deck that stopped on every other one, at 1.7
-# times the run time.
-SOLVERS = (("gear", 13e-9, 1e-3), ("trap", 10e-9, 1e-3), ("gear", 7e-9, 1e-3), ("trap", 13e-9, 1e-3),
-           ("trap", 7e-9, 1e-3), ("gear", 13e-9, 1e-4))
+# stopped on 13 of 24. Gear at reltol 1e-4 comes next, because it ran through a deck that stopped
+# on every other setting, at 1.7 times the run time, and in the calibration decks the trapezoidal
+# method at 10 ns stopped on all five runs that reached it, two of them after half an hour.
+SOLVERS = (("gear", 13e-9, 1e-3), ("gear", 13e-9, 1e-4), ("gear", 7e-9, 1e-3), ("trap", 10e-9, 1e-3),
+           ("trap", 7e-9, 1e-3), ("gear", 7e-9, 1e-4))
 
 
 class MeasurementError(Exception):

@@ -241,8 +241,10 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - serious
      - A calibration control bus (CAL, T, ECAL) in the sequencer, ``adc_core``, the drivers and the
        model. With CAL and INT high the top plates are reset in φ1, the drivers hold the bus levels
-       in latches from each clock edge to the middle tap, so a level set on either edge reaches its
-       plate only once the top plates are held or released, and the termination unit reaches both
+       in transmission-gate latches from each clock edge to the middle tap (kit latch cells cost a
+       quarter of a conversion's run time and stopped the solver where they opened together), so a
+       level set on either edge reaches its plate only once the top plates are held or released,
+       and the termination unit reaches both
        references on both sides. A first cut turned the plates off around each edge instead; their
        switches' charge then went into the top-plate reset at the falling edge and read δ_7 213 LSB
        off on transistors, and the floating plates followed the top plates to 1.84 V.

@@ -98,3 +98,14 @@ ladder stays, and the benches count the reruns.
 The zero error's move under cshunt says something about the design as well. The uncalibrated zero
 error depends on a few femtofarads on the LSB nodes, the bridge and the summing nodes, so the
 calibration must measure those weights on the drawn circuit rather than trust the estimates.
+
+In the calibration conversions the stops gather at one place: 6.5 to 7.5 ns after a clock edge, as
+the middle tap of the delay line crosses the threshold of its inverter. With kit latch cells on the
+bus, ten stops of the calibration-steps run fell there in cycles 1 to 8. With transmission gates
+instead (note drivers-bus-latch-transmission-gates.md) the first three stops moved to cycles 10 and
+11, the first of integration, at the same point of the edge. Two cuts of stopped decks, one of each
+drivers version, were run again with every node saved. Both stopped at the same time as before, and
+in both the last accepted points show the middle-tap inverter halfway through its edge (its output
+at 0.36 V rising and at 0.68 V falling) and the PH1 buffers and the early-tap gate just starting to
+move. No node lay near a rail. The trapezoidal method at 10 ns then stopped on both bit-7 decks as
+well, half an hour into each, so the ladder now tries Gear at reltol 1e-4 second.
