@@ -1,4 +1,4 @@
-// Switching activity of the routed sequencer over plain conversions
+// Switching activity and output signature of the sequencer over plain conversions
 `timescale 1ns / 1ps
 
 module sequencer_activity_tb;
@@ -14,6 +14,7 @@ module sequencer_activity_tb;
     logic [15:0] data;
     logic termination, loop_bit, sample_in, sample_vo, integrate, integrator_reset;
     logic cal_mode, loop_dac_fixed, ready, cal_busy;
+    logic [63:0] signature = '0;
     string vcd;
 
     pyras_sequencer dut (
@@ -33,18 +34,30 @@ module sequencer_activity_tb;
     end
     always @(negedge clk) #20 cmp_sar = lfsr[7];
 
+    // Output signature
+    // Every output is folded in 100 ns after each edge, so a run of the RTL and one of the routed
+    // netlist can be compared.
+    wire [33:0] outputs = {dac_code, termination, loop_bit, sample_in, sample_vo, integrate,
+                           integrator_reset, cal_mode, loop_dac_fixed, data, ready, cal_busy};
+    always @(clk) if (rst_n) begin
+        #100;
+        if ((^outputs) === 1'bx) $fatal(1, "unknown output at %0t ns", $time);
+        signature = signature * 64'd33 ^ 64'(outputs);
+    end
+
     initial begin
-        if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "no +vcd=FILE");
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
 
         // Record whole conversions from the first cycle 0
         repeat (64) @(posedge clk);
-        $dumpfile(vcd);
-        $dumpvars(1, dut);
+        if ($value$plusargs("vcd=%s", vcd)) begin
+            $dumpfile(vcd);
+            $dumpvars(1, dut);
+        end
         repeat (64 * Conversions) @(posedge clk);
         $dumpflush;
-        if (^data === 1'bx) $fatal(1, "DATA unknown after %0d conversions", Conversions);
+        #200 $display("signature = %h", signature);
         $finish;
     end
 endmodule

@@ -43,6 +43,16 @@ iverilog -g2012 -o "$final/activity.vvp" "$root/flow/activity_tb.sv" "$final/gat
 vvp -n "$final/activity.vvp" +vcd="$final/activity_raw.vcd" >"$final/activity.log"
 sed -E 's/^(\$var wire 1 \S+ )\\/\1/' "$final/activity_raw.vcd" >"$final/activity.vcd"
 
+# The routed netlist must give the RTL's outputs on the same inputs
+iverilog -g2012 -o "$final/rtl.vvp" "$root/flow/activity_tb.sv" "$root/rtl/sequencer.sv"
+vvp -n "$final/rtl.vvp" >"$final/rtl.log"
+gates_signature=$(grep '^signature = ' "$final/activity.log" || true)
+rtl_signature=$(grep '^signature = ' "$final/rtl.log" || true)
+if [ -z "$gates_signature" ] || [ "$gates_signature" != "$rtl_signature" ]; then
+    echo "flow: the routed netlist's outputs differ from the RTL's (${gates_signature:-none}, ${rtl_signature:-none})"
+    exit 1
+fi
+
 # Timing at each corner, power at typical
 for corner in slow fast typical; do
     vcd=()
