@@ -79,7 +79,8 @@ CROSSED_BENCHES := comparator_noise comparator_decide sar_kick ota_ac ota_offset
 CROSSED_ZERO := ff_hot_low
 
 crossed-corners: rtl layout
-	rm -rf $(CROSSED_RUNS) && mkdir -p $(CROSSED_RUNS) && date +%s > $(CROSSED_RUNS)/started
+	rm -rf $(CROSSED_RUNS) && mkdir -p $(CROSSED_RUNS)
+	echo "$$(date +%s) $$(git describe --always --dirty)" > $(CROSSED_RUNS)/started
 	for run in $(foreach bench,$(CROSSED_BENCHES),$(addprefix $(bench):,$(CROSSED_CORNERS))) \
 			convert_zero:$(CROSSED_ZERO); do \
 		bench=$${run%%:*}; corner=$${run#*:}; \
@@ -88,8 +89,7 @@ crossed-corners: rtl layout
 		echo "$$bench at $$corner (signoff sim exit status $$?):"; \
 		grep '^row ' $(CROSSED_RUNS)/$$bench-$$corner.signoff.log | sed 's/^/  /'; \
 	done
-	$(PYTHON) benches/crossed_record.py $(CROSSED) $(CROSSED_RUNS) doc/results/crossed-corners.md \
-		$$(cat $(CROSSED_RUNS)/started)
+	$(PYTHON) benches/crossed_record.py $(CROSSED) $(CROSSED_RUNS) doc/results/crossed-corners.md
 
 signoff: rtl layout
 	signoff run signoff/pyras.toml

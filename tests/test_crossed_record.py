@@ -95,7 +95,26 @@ def test_record_of_complete_runs_passes(tmp_path):
     shutil.copytree(RUNS, runs)
     shutil.copytree(runs / "kick-cold", runs / "kick-hot")
     (runs / "ac-hot" / "spec" / "table.md").write_text((runs / "ac-cold" / "spec" / "table.md").read_text())
-    assert record.main([str(CONFIG), str(runs), str(tmp_path / "crossed.md"), "0"]) == 0
+    assert record.main([str(CONFIG), str(runs), str(tmp_path / "crossed.md")]) == 0
+
+
+def test_record_names_the_start_commit(tmp_path):
+    result = tmp_path / "crossed.md"
+    record.main([str(CONFIG), str(RUNS), str(result)])
+    assert "started at commit abc1234 (at the record " in result.read_text()
+
+
+@pytest.mark.parametrize("text", [None, "", "1766290000\n", "abc1234 1766290000\n"])
+def test_missing_or_garbled_start_fails(tmp_path, text):
+    runs = tmp_path / "runs"
+    shutil.copytree(RUNS, runs)
+    if text is None:
+        (runs / "started").unlink()
+    else:
+        (runs / "started").write_text(text)
+    result = tmp_path / "crossed.md"
+    assert record.main([str(CONFIG), str(runs), str(result)]) == 1
+    assert not result.exists()
 
 
 def test_missing_runs_folder_fails(tmp_path):
