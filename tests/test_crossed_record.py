@@ -101,7 +101,7 @@ def test_record_of_complete_runs_passes(tmp_path):
 def test_record_names_the_start_commit(tmp_path):
     result = tmp_path / "crossed.md"
     record.main([str(CONFIG), str(RUNS), str(result)])
-    assert "started at commit abc1234 (at the record " in result.read_text()
+    assert "started at commit abc1234 (at the record " in " ".join(result.read_text().split())
 
 
 @pytest.mark.parametrize("text", [None, "", "1766290000\n", "abc1234 1766290000\n"])
