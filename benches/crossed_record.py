@@ -25,12 +25,15 @@ def read_config(path):
         raise RecordError(f"{path} defines no corner")
     rows = []
     for spec in config.get("spec", []):
-        bench, _, figure = spec["figure"].partition(".")
-        if not figure:
-            raise RecordError(f"row {spec['name']}: figure {spec['figure']!r} names no bench")
-        rows.append({"name": spec["name"], "bench": bench, "about": spec["about"], "unit": spec.get("unit", ""),
-                     "limit": limit_text(spec), "samples": spec.get("samples", 0),
-                     "corners": spec.get("corners", corners)})
+        try:
+            bench, _, figure = spec["figure"].partition(".")
+            if not figure:
+                raise RecordError(f"row {spec['name']}: figure {spec['figure']!r} names no bench")
+            rows.append({"name": spec["name"], "bench": bench, "about": spec["about"], "unit": spec.get("unit", ""),
+                         "limit": limit_text(spec), "samples": spec.get("samples", 0),
+                         "corners": spec.get("corners", corners)})
+        except KeyError as missing:
+            raise RecordError(f"{path}: a row has no {missing}") from None
     if not rows:
         raise RecordError(f"{path} has no row")
     return corners, rows

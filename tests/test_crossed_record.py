@@ -27,7 +27,10 @@ def test_config_gives_corners_in_order_and_limits():
     assert {row["name"]: row["corners"] for row in rows}["startup"] == ["hot"]
 
 
-@pytest.mark.parametrize("text", ["", "kind = \"models\"\n", "[[corner]]\nname = \"a\"\n", "[[corner\nname = 1"])
+@pytest.mark.parametrize("text", ["", "kind = \"models\"\n", "[[corner]]\nname = \"a\"\n", "[[corner\nname = 1",
+                                  "[[corner]]\nname = \"a\"\n[[spec]]\nname = \"b\"\nfigure = \"x.y\"\nmax = 1\n",
+                                  "[[corner]]\nname = \"a\"\n[[spec]]\nname = \"b\"\nfigure = \"xy\"\nabout = \"c\"\nmax = 1\n",
+                                  "[[corner]]\nname = \"a\"\n[[spec]]\nname = \"b\"\nfigure = \"x.y\"\nabout = \"c\"\n"])
 def test_config_without_corners_or_rows_is_refused(tmp_path, text):
     path = tmp_path / "config.toml"
     path.write_text(text)
