@@ -40,12 +40,13 @@ yosys -q -l "$final/gates.log" -p "read_liberty -ignore_miss_func \
     read_verilog $results/6_final.v; hierarchy -top pyras_sequencer; flatten -separator /; \
     opt_clean; write_verilog -noattr $final/gates.v"
 iverilog -g2012 -o "$final/activity.vvp" "$root/flow/activity_tb.sv" "$final/gates.v"
-vvp -n "$final/activity.vvp" +vcd="$final/activity_raw.vcd" >"$final/activity.log"
+vvp -n "$final/activity.vvp" +vcd="$final/activity_raw.vcd" >"$final/activity.log" \
+    || { tail -n 5 "$final/activity.log"; exit 1; }
 sed -E 's/^(\$var wire 1 \S+ )\\/\1/' "$final/activity_raw.vcd" >"$final/activity.vcd"
 
 # The routed netlist must give the RTL's outputs on the same inputs
 iverilog -g2012 -o "$final/rtl.vvp" "$root/flow/activity_tb.sv" "$root/rtl/sequencer.sv"
-vvp -n "$final/rtl.vvp" >"$final/rtl.log"
+vvp -n "$final/rtl.vvp" >"$final/rtl.log" || { tail -n 5 "$final/rtl.log"; exit 1; }
 gates_signature=$(grep '^signature = ' "$final/activity.log" || true)
 rtl_signature=$(grep '^signature = ' "$final/rtl.log" || true)
 if [ -z "$gates_signature" ] || [ "$gates_signature" != "$rtl_signature" ]; then

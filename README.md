@@ -164,6 +164,7 @@ the integrator with its layout, so every bench simulates the extracted integrato
 | startup | start from the zero-current state and a slow supply ramp, each against a forced start | ibias_ratio (twice) |
 | logic | sequencer reset test in Icarus | unknown_outputs |
 | model | block runs, then a calibration and a 4096-point sine on the real-number model in Icarus (see Model) | sndr_db, sfdr_db, sndr_design_db, sfdr_design_db |
+| flow | the sequencer through the stock OpenROAD flow (see Sequencer layout) | setup_slack_ns, hold_slack_ns, route_violations, power_uw, cells, cell_area_um2 |
 
 The three converter benches fill in one plain deck, `benches/conversion.sp` (input, common mode,
 ripple, slew), and share one helper that runs, reads and refuses. They print no figure when READY is
@@ -377,6 +378,49 @@ and every port and probed inner net is labelled in the top cell. The summing nod
 and their paths to the pair, the switches and C_F are mirror images about the middle of C_F.
 `doc/notes/integrator-layout.md` gives the floorplan, the matching and the extracted wiring.
 
+## Sequencer layout
+
+![sequencer layout](doc/sequencer_layout.png)
+
+The sequencer is placed and routed by the stock OpenROAD flow on the kit's ihp-sg13g2 platform,
+driven by one script, `flow/run.sh`. `make flow` and the `flow` bench both run it, in a work folder
+of their own (`build/flow`, or the bench's run folder). It takes the RTL through synthesis, placement,
+clock tree, routing and fill, then times the routed design, simulates the routed netlist for its
+switching activity and reads the figures from the reports (`flow/figures.py`). The flow repairs the
+kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners together, and
+`flow/config.mk` gives the settings that the kit needs (tracks on the cells' grid, a fanout of 8 in
+the clock tree, fill without decap cells). The picture is drawn by `make flow-png`
+(`flow/layout_png.py`, KLayout) from the routed GDS in the work folder.
+
+The constraints in `flow/sequencer.sdc` derate every cell and net by 5 % either way. They hold every
+output to 3 ns after the clock edge that moves it, which is the bus's settling time in the Interface
+section. CMP_SAR and CMP_DSM arrive within 30 ns of the edge before the one that reads them, and CAL
+and RST_N within 100 ns of a rising edge. After routing, each corner is timed alone on the final
+database with the flow's extracted parasitics (nominal RC) and the derate. Power is read at the
+typical corner (1.2 V, 25 °C) with the switching of a gate-level simulation of the routed netlist:
+eight conversions whose comparators each give one pseudo-random decision a cycle, no calibration.
+That run must reproduce the outputs of the RTL on the same inputs, or the bench fails.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow corner (the DAC code outputs against their 3 ns) | 0.792 ns | ≥ 0 |
+| Worst hold slack, fast corner (weight registers) | 0.126 ns | ≥ 0 |
+| Violations after detailed routing | 0 | 0 |
+| Power at 1.024 MHz, typical corner | 43.2 µW | |
+| Cells without fill, and their area | 6,614, 79,376 µm² | |
+| Die | 532 by 532 µm | |
+
+The figures come from `signoff sim signoff/pyras.toml flow` on commit "Flow: the routed netlist must
+reproduce the RTL's outputs over the activity run". signoff gives a command bench one core, so that
+run took 968 s on one thread, with the machine loaded by other runs, and `make flow` took 670 s on
+two threads. The longest path between registers, from the loop sum on a falling edge to DATA on the
+next rising one, takes 15.6 ns at the slow corner, in a half period of 488 ns.
+
+The power is four times the sequencer's 10 µW in the power budget, almost all of it clock power of
+the 486 flip-flops and their tree (`doc/notes/flow-sequencer-power.md`). The placement is spread
+to 30 % with a free site beside every cell, because the detailed router did not converge in time on
+denser placements (`doc/notes/flow-detailed-routing-time.md`).
+
 ## Layout of the repository
 
 | Path | Content |
@@ -384,6 +428,7 @@ and their paths to the pair, the switches and C_F are mirror images about the mi
 | `circuits/` | one SPICE subcircuit a block, `adc_core.spice` wires them |
 | `layout/` | the Magic script that draws the integrator, and its two helpers |
 | `rtl/sequencer.sv` | the conversion sequencer |
+| `flow/` | the sequencer's OpenROAD flow: settings, constraints, the run script and the reading of its reports |
 | `benches/` | sign-off benches, the conversion deck and the measurement code of the converter benches |
 | `benches/long_runs.toml` | configuration of the long runs that the make targets start |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
