@@ -11,8 +11,10 @@ else
     work=$root/build/flow
 fi
 work=$(mkdir -p "$work" && cd "$work" && pwd)
-: "${FLOW_HOME:?FLOW_HOME is not set}"
-: "${PDK_ROOT:?PDK_ROOT is not set}"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD-flow-scripts in $FLOW_HOME"; exit 1; }
+[ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "flow: no ihp-sg13g2 kit in $PDK_ROOT"; exit 1; }
 
 # The flow shares the machine with the other benches in CI, so it gets two cores at most.
 export NUM_CORES=$(( $(nproc) < 2 ? $(nproc) : 2 ))
