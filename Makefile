@@ -159,4 +159,4 @@ $(FLOW_GDS): $(RTL) $(wildcard flow/*)
 	bash flow/run.sh $(FLOW_WORK)
 
 flow-png: $(FLOW_GDS)
-	$(PYTHON) flow/layout_png.py $(FLOW_GDS) doc/sequencer_layout.png
+	$(PYTHON) layout/layout_png.py $(FLOW_GDS) doc/sequencer_layout.png routed

@@ -391,7 +391,7 @@ switching activity and reads the figures from the reports (`flow/figures.py`). T
 kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners together, and
 `flow/config.mk` gives the settings that the kit needs (tracks on the cells' grid, a fanout of 8 in
 the clock tree, fill without decap cells). The picture is drawn by `make flow-png`
-(`flow/layout_png.py`, KLayout) from the routed GDS in the work folder.
+(`layout/layout_png.py`, KLayout) from the routed GDS in the work folder.
 
 The constraints in `flow/sequencer.sdc` derate every cell and net by 5 % either way. They hold every
 output to 3 ns after the clock edge that moves it, which is the bus's settling time in the Interface
