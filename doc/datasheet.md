@@ -87,7 +87,7 @@ DATA    =======X============== result n =====================================X==
 | READY | high from the rising edge that starts cycle 52 to the next rising edge | low through a calibration |
 | DATA | changes on the rising edge that starts cycle 52 and holds for 64 cycles | read it while READY is high or at READY's falling edge |
 | Latency | 52 cycles (50.8 µs) from the start of the conversion | no pipeline |
-| Output delay from CLK | not characterised | the sequencer has not been through the flow |
+| Output delay from CLK | at most 3 ns after the edge that moves it | every output, slow corner with a 5 % derate, 0.792 ns of slack on the worst (a DAC code bit), run K |
 
 The code follows the mean of the 32 input samples taken in phase 1 of cycles 10 to 41, as long as the
 input stays within the slew limit below. A ramp through zero in the middle of integration converts
@@ -153,16 +153,32 @@ becomes a small gain and linearity error at hot. Through 1 kΩ it is below 8 µV
 Every figure comes from the runs in the table of runs below, at the corners of the specification:
 tt (1.2 V, 27 °C), ss_cold (ss devices and wcs passives, 1.08 V, −20 °C) and ff_hot (ff devices and
 bcs passives, 1.32 V, 85 °C). Min and Max are taken over the three corners, Typ is tt. Mismatch gives
-the spread over the fixed-seed samples of the run named, at the corner named. The crossings of the
-specification's supply, temperature and process ranges (for example ss devices at 1.32 V and 85 °C)
-have not been run yet, so that column reads "not run" throughout. A figure that no run has made
-reads "not run" or "pending" with the reason, and a figure that misses its limit is marked unmet.
+the spread over the fixed-seed samples of the run named, at the corner named. A figure that no run
+has made reads "not run" with the reason, and a figure that misses its limit is marked unmet.
+
+The Crossings column gives the lowest and highest figure over six crossings of the specification's
+process, supply and temperature ranges (run J), misses included. The passives are typical unless
+named, and VREF follows the supply as at the corners.
+
+| Crossing | Devices | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | −20 °C | typical |
+| ff_hot_low | ff | 1.08 V | 85 °C | typical |
+| sf_typ | sf | 1.2 V | 27 °C | typical |
+| fs_typ | fs | 1.2 V | 27 °C | typical |
+| ss_bcs_cold_low | ss | 1.08 V | −20 °C | bcs |
+| ff_wcs_hot_high | ff | 1.32 V | 85 °C | wcs |
+
+The six block benches ran at every crossing. On transistors only zero input was converted, once
+and alone, at ff_hot_low, where the OTA keeps least gain over its swing. The rows of the three test inputs, of the
+supply and common-mode benches and of the model were not run at the crossings.
 
 Sources: **T** is a whole conversion on transistors with the sequencer in the loop, the extracted
 integrator (Magic, capacitance only) and schematics with estimated wire loads for the arrays,
 bootstraps, comparators and drivers. **X** is the extracted integrator with schematic loads.
 **S** is a schematic block. **M** is the real-number model with parameters from block runs at the
-same corner. **L** is the sequencer's logic in Icarus.
+same corner. **L** is the sequencer's logic in Icarus. **F** is the sequencer as routed by the
+OpenROAD flow, timed with the flow's extracted parasitics.
 
 ### Conversion on transistors
 
@@ -170,42 +186,66 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Code error of the three test inputs, of 65536 | ≤ 1 | 0.012 | 0.012 | 0.015 | % | not run | | T | A |
+| Code error of the three test inputs, of 65536 | ≤ 1 | 0.012 | 0.012 | 0.015 | % | 0.0092, zero input alone at ff_hot_low | | T | A, J |
 | Zero input from the line through ±0.45 FS | ≤ 16 | 0.5 | 0.5 | 3.5 | LSB | not run | 5 to 13 at tt, 4 seeds | T | A, E |
-| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62253 | 3269, 32761, 62254 | 3269, 32761, 62260 | | not run | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | A, E |
-| Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | not run | 0 to 1 at tt | T | A, E |
-| Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | not run | 0.203 to 0.226 at tt | T | A, E |
+| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62253 | 3269, 32761, 62254 | 3269, 32761, 62260 | | 32762, zero input at ff_hot_low | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | A, E, J |
+| Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | 0, zero input at ff_hot_low | 0 to 1 at tt | T | A, E, J |
+| Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | 0.176, zero input at ff_hot_low | 0.203 to 0.226 at tt | T | A, E, J |
 | Same, 0.25 V/ms ramp through zero | ≤ 0.48 | | | | V | not run | 0.202 to 0.216 at ss_cold, 2 seeds | T | F |
-| Code against its unquantized residue (fine transfer) | ≤ 1.5 | not run | 0.37 | not run | LSB | not run | not run | T | B |
+| Code against its unquantized residue (fine transfer) | ≤ 1.5 | not run | 0.37 | not run | LSB | 0.69, zero input at ff_hot_low | not run | T | B, J |
 | Model against transistors on the zero-input error | ≤ 8 | not run | 3 | not run | LSB | not run | not run | T, M | B |
 | Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA | ≤ 16 | 0 | 0 | 0 | LSB | not run | not run | T | A |
 | Supply rejection from the residue, stretch | ≥ 60 | 75.8 | 76.5 | 85.8 | dB | not run | not run | T | A |
 | Zero-input code shift, input common mode VCM ± 0.1 V | ≤ 16 | | | 0 (ss_cold) | LSB | not run | not run | T | A |
-| Power, both supplies and the references, analog core | ≤ 80 at tt | not recorded | 11.7 | not recorded | µW | not run | 10.6 to 12.3 at tt | T | A, E |
-| Same, +0.2 FS on the present circuit | | | 11.9 | | µW | not run | | T | D3 |
-| Power of the sequencer | | pending | pending | pending | µW | pending | | | the flow has not run |
+| Power, both supplies and the references, analog core | | not recorded | 11.7 | not recorded | µW | 15.5, zero input alone at ff_hot_low | 10.6 to 12.3 at tt | T | A, E, J |
+| Same, three test inputs on the first calibration drivers | | | 11.86 | | µW | | | T | B |
+| Same, +0.2 FS on the kit-latch drivers | | | 11.9 | | µW | | | T | D3 |
+| Power of the converter, analog core and sequencer | ≤ 80 at tt | | 55.1 | | µW | not run | | T, F | B, K |
 | Every MOS terminal pair, −0.45 FS at ff_hot | ≤ 1.6 | | | 1.545 | V | not run | | T | G |
-| Same, zero input at ff_hot | ≤ 1.6 | | | pending | V | | | T | not run on the present drivers |
+| Same, zero input and a bit-7 calibration conversion at ff_hot | ≤ 1.6 | | | no reading | V | not run | | T | G2, stopped by hand |
 
 At tt the three codes sit 5 to 8 LSB below their ideal values, which is an offset of about −7 LSB
 with a gain error under 0.01 %. The calibration removes neither, because it measures the weights
 against the termination unit and does not see offset.
 
+The converter's power at tt is the analog core's 11.86 µW of run B and the sequencer's 43.2 µW from
+the flow at its typical corner (1.2 V, 25 °C), 55.1 µW in all. That meets the specification's 80 µW
+but not the 49 µW of the power budget, because the sequencer draws four times its 10 µW allowance
+(see Sequencer below).
+
+Zero input at ff_hot_low read 32762 (coarse 127, loop sum 0, fine 123) against an unquantized
+32762.69, with the OTA at its least gain over the swing. Every comparator decision of the coarse step
+was made on more than 3 mV. The loop comparator fires while the outputs recover from each rising
+edge, so near V_o = 0 it can misjudge a few millivolts, which is below 0.1 coarse LSB at the
+integrator's input. The C_E bottom plates leave the rails by about 0.3 V for 5 ns after every rising
+edge that ends a phase 2 with E low (1.42 V at most across a terminal pair), while the top plates and
+LSB nodes are reset, so no charge that the conversion keeps is lost.
+
 ### Integrator and comparators
 
 | Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| OTA DC gain with its load | ≥ 60 | 71.4 | 75.3 | 77.8 | dB | not run | | X | C, D2 |
-| OTA DC gain at V_o = ±0.24 V a side | ≥ 66 | 67.8 | 72.4 | 74.4 | dB | not run | | X | C |
-| OTA loop phase margin | ≥ 60 | 76.4 | 76.4 | 84.1 | degrees | not run | | X | C, D2 |
+| OTA DC gain with its load | ≥ 60 | 71.4 | 75.3 | 77.8 | dB | 70.1 to 79.1 | | X | C, D2, J |
+| OTA DC gain at V_o = ±0.24 V a side | ≥ 66 | 67.8 | 72.4 | 74.4 | dB | 56.0 (ff_hot_low, unmet) to 77.6 | | X | C, J |
+| OTA loop phase margin | ≥ 60 | 76.4 | 76.4 | 84.1 | degrees | 75.0 to 85.0 | | X | C, D2, J |
 | OTA loop unity-gain frequency | | | 5.05 | | MHz | not run | | X | D2 |
-| CMFB loop phase margin | ≥ 60 | 92.6 | 92.6 | 93.5 | degrees | not run | | X | C |
-| OTA input-referred offset | ≤ 4.22 | | | | mV | not run | 2.22 worst of 8 at ss_cold | X | C |
-| Bias current, zero-current start and slow ramp, against a forced start | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | | not run | | X | C |
+| CMFB loop phase margin | ≥ 60 | 92.6 | 92.6 | 93.5 | degrees | 89.5 to 96.4 | | X | C, J |
+| OTA input-referred offset | ≤ 4.22 | | | | mV | 2.07 to 2.25, worst of 8 at each | 2.22 worst of 8 at ss_cold | X | C, J |
+| Bias current, zero-current start and slow ramp, against a forced start | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | | 1, slow ramp only | | X | C, J |
 | Integrator DRC, LVS and extraction | clean, match | | pass | | | | | layout | C |
-| Comparator noise, an estimate from .noise | ≤ 300 | 122 | 150 | 178 | µV rms | not run | | S | C |
-| Comparator decision, 1 mV beyond its offset | ≤ 20 | 4.6 | 5.4 | 7.6 | ns | not run | 7.68 worst of 8 at ss_cold | S | C |
-| SAR kick on the top-plate difference | ≤ 1 | 0.65 | 0.78 | 0.78 | mV | not run | | S | C |
+| Comparator noise, an estimate from .noise | ≤ 300 | 122 | 150 | 178 | µV rms | 128 to 181 | | S | C, J |
+| Comparator decision, 1 mV beyond its offset | ≤ 20 | 4.6 | 5.4 | 7.6 | ns | 4.82 to 7.05, and 4.88 to 7.17 worst of 8 at each | 7.68 worst of 8 at ss_cold | S | C, J |
+| SAR kick on the top-plate difference | ≤ 1 | 0.65 | 0.78 | 0.78 | mV | 0.53 to 1.03 (fs_typ, unmet) | | S | C, J |
+
+Two rows of the project's own are missed at a crossing, and both misses stand. At ff_hot_low the
+OTA keeps 70.1 dB at rest but only 56.0 dB at ±0.24 V a side, because hot and at 1.08 V both of its
+output cascodes are left with about 0.1 V. Its gain stays above 66 dB up to about ±0.16 V a side
+(0.32 V differential), and every transistor conversion so far settled within 0.23 V differential,
+where 68.7 dB remains. The fix is shorter cascode-bias resistors in the drawn integrator, which has
+not been redrawn. At fs_typ the SAR kick reads 1.034 mV, because the fast NMOS and slow PMOS
+reference switches of the MSB plates differ most there and the comparator's common-mode pull turns
+into a difference. No single PMOS width holds every corner and crossing, and the locked corners come
+first. The kick uses a fifth of its share of the loop tolerance, and every decision was right.
 
 Run A read the same figures on these benches as run C. The comparator noise is an estimate from
 `.noise` at the start of evaluation, because ngspice has no periodic noise analysis and its devices
@@ -248,14 +288,59 @@ it and it is the one unit whose weight is taken as exact. Its mismatch against t
 have. A measurement that needs its gain to better than about 0.7 % (3σ of one unit) must calibrate
 the gain at system level.
 
-### Calibration on transistors and the flow
+### Calibration on transistors
 
-| Item | State |
-|---|---|
-| Calibration conversions of bit 0, bit 7 and C_E on transistors (`make calibration-steps`) | unmet on the first calibration drivers (run H, δ_7 read −212.8 LSB against −0.09 LSB from a block run of the array), not run on the present drivers, which hold the bus in latches |
-| Full calibration on transistors with planted unit errors (`make calibrate`) | pending, not built |
-| Sequencer through the OpenROAD flow: setup and hold slack at slow and fast corners, routing, power | pending, not built |
-| Every row at the crossings of the supply, temperature and process ranges | not run |
+`make calibration-steps` runs calibration conversions of bit 0, bit 7 and C_E at tt, each with its
+sets in both orders, started at their step by a wrapper of the sequencer. A step's δ is half the
+difference of its two readings and its offset half their sum. Each δ is held against a block run of
+the same array, which gives what an exact calibration reads. The run on the present drivers (run I)
+was stopped by hand after 78 minutes to free the cores, so it wrote no record. Three of its six
+conversions gave a reading. Bit 0 with the sets (A, B) and bit 7 in both orders stopped with
+'timestep too small' on five of the six solver settings each and gave none.
+
+| Parameter | Limit | Reading | Block run | Unit | Source | Run |
+|---|---|---|---|---|---|---|
+| C_E readings, sets (A, B) and (B, A) | | −6.00, −6.00 | | LSB | T | I |
+| δ_E, C_E against bit 3 | within 4 of the block run | 0.00 | −0.001 | LSB | T | I |
+| Offset of the C_E readings | | −6.0 | | LSB | T | I |
+| Bit 0 reading, sets (B, A) | | −6.00 | | LSB | T | I |
+| δ_0, bit 0 against the termination unit | within 4 of the block run | no reading | −0.001 | LSB | T | I |
+| δ_7, bit 7 against bits 6 to 0 and the termination unit | within 4 of the block run | no reading | −0.090 | LSB | T | I |
+| Peak settled integrator output | ≤ 0.48 | 0.009 (C_E), 0.197 (bit 0, B, A) | | V | T | I |
+| Floating LSB node, distance from VCM and margin to the rails | ≤ 0.56, ≥ 0 | not read, because the target reads them only once every conversion has landed | | V | T | I |
+| δ_0, δ_7 and δ_E on the first calibration drivers | within 4 of the block run | +1.5, −212.8 (unmet), −3.0 | −0.001, −0.09, −0.001 | LSB | T | H |
+| Full calibration on an array with planted unit errors (`make calibrate`) | | not run, because its 39 conversions need about 16 hours of one core | | | T | |
+
+On the first calibration drivers every reading came out about −280 LSB off, because the reference
+switches' charge went into the top-plate reset at the falling edge. The drivers have since held the
+bus from each clock edge to the middle tap of their delay line, first in kit latch cells and now in
+transmission gates. `make calibrate` is built and tested on hand-worked decisions but has not been
+run, so the calibrated weights on transistors have no figure.
+
+### Sequencer
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow (run K). Every corner is timed
+alone on the routed design with the flow's extracted parasitics (nominal RC) and a derate of 5 % either
+way. Every output must settle within 3 ns of the clock edge that moves it. Power is read at the
+typical corner with the switching of a gate-level simulation of the routed netlist over eight
+conversions, in which each comparator gives one pseudo-random decision a cycle. A calibration was not
+part of that simulation.
+
+| Parameter | Limit | Value | Unit | Corner | Source | Run |
+|---|---|---|---|---|---|---|
+| Worst setup slack (the DAC code outputs against their 3 ns) | ≥ 0 | 0.792 | ns | slow (1.08 V, 125 °C) | F | K |
+| Worst hold slack (weight registers) | ≥ 0 | 0.126 | ns | fast (1.32 V, −40 °C) | F | K |
+| Violations after detailed routing | 0 | 0 | | | F | K |
+| Power at 1.024 MHz | 10, power budget | 43.2, over the budget | µW | typical (1.2 V, 25 °C) | F | K |
+| Cells without fill | | 6,614 | | | F | K |
+| Cell area | | 79,376 | µm² | | F | K |
+| Die | | 532 by 532 | µm | | F | K |
+
+Almost all of the power is clock power: 27.1 µW in the 486 flip-flops, nearly all of it at their
+clock pins, and 12.2 µW in the clock tree. The logic takes 3.8 µW, and 1.0 µW of the total is
+leakage. 397 of the flip-flops hold calibration state, which changes only during a calibration or
+at its end, so gating their clock during conversions would remove most of the 27.1 µW. That is a
+change to the RTL and has not been made.
 
 ### Runs
 
@@ -266,14 +351,21 @@ the gain at system level.
 | C | `bash .ci/run` on a clean clone, unfinished | started 2026-12-20 22:54 at commit 6044d33; the integrator's configuration (SIGNOFF PASS) and the model's 24 samples finished, no transistor conversion landed |
 | D1 | `make datasheet-model-data` | 2026-12-21 02:14, commit 29f17ef with uncommitted changes (the staircase of the model testbench, since committed); its −1 dBFS figures equal sample 1 of run C |
 | D2 | `make datasheet-loop-gain-data` | 2026-12-21 02:07, commit 29f17ef with uncommitted changes; its DC gain and phase margin equal run C's at tt |
-| D3 | `make datasheet-conversion-data` | 2026-12-21 02:06, commit 29f17ef, the present circuit with the bus latches (the work tree's uncommitted changes were in other benches) |
+| D3 | `make datasheet-conversion-data` | 2026-12-21 02:06, commit 29f17ef, the bus held in kit latch cells (the work tree's uncommitted changes were in other benches) |
 | E | `make mismatch` | 2026-12-20 14:37, before the calibration control |
 | F | `make slew` | 2026-12-20 15:52, before the calibration control |
 | G | `make soa` | 2026-12-20 16:34, before the code's return to 0x80 moved to a falling edge |
+| G2 | `make soa` | 2026-12-21 03:01, present drivers, stopped by hand after 45 minutes to free the cores, no reading |
 | H | `make calibration-steps` | 2026-12-20 21:31, first calibration drivers |
+| I | `make calibration-steps` | 2026-12-21 03:02, present drivers (commit ce87dd3), stopped by hand after 78 minutes, no record written |
+| J | `make crossed-corners` | 2026-12-21 02:37 to 03:58, record `doc/results/crossed-corners.md`; the zero-input conversion ran from 03:20 on the present drivers, and the record names commit b90f288, the head when it was written |
+| K | `signoff sim signoff/pyras.toml flow` | 2026-12-21 03:43, commit dd0f711, 968 s on one thread |
 
-Runs A, E, F and G are on a circuit without the calibration control, and run B on its first
-version. The transistor rows will be refreshed from the next complete CI run on the present circuit.
+Runs A, E, F and G are on a circuit without the calibration control, runs B and H on its first
+version, and runs C and D1 to D3 on drivers that held the bus in kit latch cells. The present
+drivers hold it in transmission gates (commit ce87dd3). These are open in conversion, and the
+drivers check gives the same conversion timing at tt, ss_cold and ff_hot to within a few
+picoseconds, but the conversion rows of runs A, B, D3, E, F and G have not been repeated on them.
 
 ## What 1.2 V costs
 
@@ -366,7 +458,9 @@ The integrator is drawn by a Magic script with the kit's device generators, 90.0
 input pair and C_F in common centroid, and its summing nodes and top-plate paths drawn as mirror
 images. The arrays, bootstraps, comparators and drivers are schematics so far.
 
-The sequencer's layout below comes from the stock OpenROAD flow, and the picture is missing until the
-flow has run.
+The sequencer below is placed and routed by the stock OpenROAD flow on the kit's ihp-sg13g2 platform,
+6,614 cells on a die of 532 by 532 µm (run K). Its placement is spread to 30 % with a free site
+beside every cell, because the detailed router did not converge in time on denser placements. The
+picture is drawn by `make flow-png` from the routed GDS of a `make flow` run.
 
 ![sequencer layout](sequencer_layout.png)
