@@ -109,3 +109,22 @@ in both the last accepted points show the middle-tap inverter halfway through it
 at 0.36 V rising and at 0.68 V falling) and the PH1 buffers and the early-tap gate just starting to
 move. No node lay near a rail. The trapezoidal method at 10 ns then stopped on both bit-7 decks as
 well, half an hour into each, so the ladder now tries Gear at reltol 1e-4 second.
+
+The sign-off run of commit "CI: OpenROAD and the flow scripts are tools that the flow bench needs"
+showed how much the stops cost: after 58 minutes 8 of its first 15 conversions had stopped once,
+between 2 % and 55 % of the way through, at 6 to 7 ns after a rising edge or 15 to 19 ns after a
+falling one. The run was stopped by hand. Cuts of stopped decks, each run to just past its stop:
+
+| Deck | Options | Result |
+|---|---|---|
+| calibration, kit latches, stop at 1.47139 us | KLU instead of Sparse | same stop |
+| same | gmin 1e-10 | same stop |
+| same | vntol 1e-5 | stop at 0.98411 us |
+| same | abstol 1e-11 | runs through |
+| same | vntol 1e-5 and abstol 1e-11 | runs through |
+| conversion +0.45 FS at ss_cold, stop at 74 ns | vntol 1e-5 and abstol 1e-11 | runs through |
+
+So Newton failed on its current tolerance, not on pivoting or on a node near a rail. The conversion
+deck now sets abstol to 10 pA. A 10 pA residual held for a whole microsecond would move 10 aC, about
+half the charge of one LSB on the 500 fF array, and Newton ends far below its tolerance once it
+converges, so we expect no visible change of the codes; the next sign-off run shows it.
