@@ -73,9 +73,11 @@ transistor conversion, and its verdict was not seen. The model rows below come f
 | Model SNDR, stretch row (nominal capacitors) | ≥ 84 | 83.98, missed | 84.82, met | 83.18, missed |
 | Sequencer bench around the model, failures (`signoff sim ... logic`) | 0 | 0 | | |
 
-The power row counts the transistor blocks only. The sequencer runs in Icarus during these benches,
-so its power will come from the flow's power report once it has been through the flow. The rows on
-the model, the sequencer's bench with calibration and the flow have no figure yet.
+The power row counts the transistor blocks only. The sequencer runs in Icarus during these benches;
+the flow puts its power at 43.2 µW at 1.024 MHz (typical corner, from the routed netlist's activity
+over eight conversions, commit "Flow: the routed netlist must reproduce the RTL's outputs over the
+activity run"), so the converter draws about 55 µW at tt. That meets the 80 µW row but not the
+sequencer's 10 µW share of the power budget (`doc/notes/flow-sequencer-power.md`).
 
 Every zero-input conversion of the run, at all three corners, with and without ripple and at all
 three input common modes, read 32761 (coarse 127, loop sum 0, fine 122). The first drawing of the
