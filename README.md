@@ -32,14 +32,16 @@ Source of the transistor rows: the run `bash .ci/run` on a clean clone of 2026-1
 "Converter benches: thermal-node capacitors taken out again; they moved the solver stops, not removed
 them"), which ran `signoff run` on both configurations. `signoff/integrator.toml` ended SIGNOFF PASS
 and `signoff/pyras.toml` SIGNOFF OPEN, with every row that had a figure met. That circuit had no
-calibration control. The drivers have since gained it, with latches on the bus, and the sequencer
-returns the code to 0x80 on a falling edge. Those transistor rows have not been refreshed on a
-whole run since: the one converter run on the new sequencer is `make convert CORNER=tt` on the first
-calibration drivers, before the latches (codes 3270, 32761 and 62254, zero error 1 LSB, coarse error
-0, peak V_o 0.203 V, power 11.86 µW). A clean-clone `.ci/run` of commit "Drivers: the delay cells of
-the late bus latches run only in calibration" was started at 22:54 UTC. By 23:52 it had finished
-the integrator's configuration (SIGNOFF PASS) and the model's 24 samples, but had landed no
-transistor conversion, and its verdict was not seen. The model rows below come from that run.
+calibration control. The drivers have since gained it, with bus latches that are now transmission
+gates, and the sequencer returns the code to 0x80 on a falling edge. No whole run on the present
+circuit has finished yet, so those transistor rows have not been refreshed. The converter runs on
+the new sequencer since then are `make convert CORNER=tt` on the first calibration drivers (codes
+3270, 32761 and 62254, zero error 1 LSB, coarse error 0, peak V_o 0.203 V, power 11.86 µW) and the
+datasheet's one conversion of +0.2 FS at tt on kit latch cells (code 45870 against an unquantized
+45870.08, `doc/datasheet.md`). The model rows below come from the clean-clone run of commit
+"Drivers: the delay cells of the late bus latches run only in calibration", which finished the
+integrator's configuration and the model's 24 samples but was stopped before its conversions
+landed.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -85,14 +87,24 @@ integrator had turned common mode into a differential charge, because its summin
 wiring was not mirrored, and read 32730 to 32813 over the input common mode at ss_cold. The wiring is
 now drawn as mirror images (`doc/notes/integrator-layout-common-mode.md`).
 
-The whole run took 32 minutes on 8 cores. `.ci/run` gives signoff every core, so the eighteen
+The run of 2026-12-20 took 32 minutes on 8 cores. `.ci/run` gives signoff every core, so the eighteen
 conversions of the three converter benches ran side by side, each in 1,260 to 1,500 s. Three of the
-eighteen stopped with 'timestep too small' and finished on a later solver setting: −0.45 FS at tt
-(twice, then Gear at 7 ns, 1,876 s in all), zero input at tt and the supply bench's clean run at tt
-(once each). The run before, without the comparator's output wiring, had one, at ff_hot.
-The note on solver stops gives five attempts at the cause. Two of them removed a stop on every deck
-they were tried on and then stopped elsewhere in a whole run, so the cause stays open and the
-benches keep their fallback ladder.
+eighteen stopped with 'timestep too small' and finished on a later solver setting.
+
+Calibration control made the converter far slower to simulate. The kit latch cells took it from
+468 to 860 MOS devices, and ngspice evaluates each at every Newton iteration, so a conversion at tt
+took about 2,000 s of one core. Two clean-clone runs did not land their conversions within an hour,
+and the landing run of the last commit before this was stopped at its two-hour limit. The latches
+are now transmission gates (672 devices, 24 % less time on the same 15 us cut,
+`doc/notes/drivers-bus-latch-transmission-gates.md`). Half of the conversions of a whole run still
+stopped with 'timestep too small', where a delay-line tap switched, and each stop costs the run up to
+that point. Newton's current tolerance in the conversion deck is now 10 pA instead of 1 pA, after
+which cuts of three stopped decks ran through (`doc/notes/converter-solver-stops.md`). A clean-clone
+run of commit "Conversion deck: Newton's current tolerance at 10 pA, because at 1 pA half of the
+conversions stopped where a delay-line tap switched" was started at 05:18 UTC on 2026-12-21. After
+22 minutes 1 of its first 15 conversions had stopped, against 3 at the same point of the run before
+it (8 of 15 after 58 minutes), and its conversions had used 9 minutes of CPU each. A whole run will take well over the
+45 minutes that CI aims at.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
