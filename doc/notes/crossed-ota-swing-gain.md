@@ -37,8 +37,8 @@ The same deck with the swing points moved gives, at this crossing,
 
 so the gain stays above 66 dB to about ±0.16 V a side (0.32 V differential). Every transistor
 conversion so far settled within 0.23 V differential (±0.115 V a side), where 68.7 dB remains. Zero
-input converted at this crossing peaked at 0.176 V and read 0.69 LSB from its unquantized residue
-(see the note on zero input at ff, 1.08 V, 85 C). The 66 dB row covers the full 0.48 V that the
+input converted at this crossing peaked at 0.176 V and read 1.18 LSB from its unquantized residue,
+one fine step off a tie (see the note on zero input at ff, 1.08 V, 85 C). The 66 dB row covers the full 0.48 V that the
 `integrator_swing` row allows, so it is missed here although the converter's own swing keeps its
 gain.
 

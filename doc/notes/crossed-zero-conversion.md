@@ -1,15 +1,21 @@
 # Zero input at ff, 1.08 V, 85 C
 
 The crossed-corner run converts zero input alone at ff_hot_low, the crossing where the OTA keeps
-least gain over its swing (see the note on the OTA gain over the swing at ff, 1.08 V, 85 C). It read
-32762 (coarse 127, loop sum 0, fine 123) against an unquantized 32762.69, with a peak settled V_o
-of 0.176 V. Its first run stopped with 'timestep too small' at 39.56 µs, 7 ns after the clock rose
-in cycle 40 (Gear, 13 ns step limit), and the second solver setting ran through, as the note on
-solver stops describes for the locked corners.
+least gain over its swing (see the note on the OTA gain over the swing at ff, 1.08 V, 85 C). Both
+runs of `make crossed-corners` stopped first with 'timestep too small' at 39.56 µs, 7 ns after the
+clock rose in cycle 40 (Gear, 13 ns step limit), as the note on solver stops describes for the
+locked corners, and ran through on the next solver setting of their ladder:
 
-We read a copy of the same deck that saved the top plates, LSB nodes, three bottom plates a side,
-the summing nodes and the comparator clocks, once with each of the two solver settings. Both gave
-the same decisions and extremes within a few millivolts.
+| Run | Solver that ran through | Code | Coarse, loop sum, fine | Unquantized | Peak settled V_o |
+|---|---|---|---|---|---|
+| first | trapezoidal, 10 ns, reltol 1e-3 | 32762 | 127, 0, 123 | 32762.69 | 0.176 V |
+| second (the record) | Gear, 13 ns, reltol 1e-4 | 32764 | 127, 0, 124 | 32762.82 | 0.176 V |
+
+The two codes differ by one fine step because the fine bit 2 trial is a tie (below).
+
+We read a copy of the first run's deck that saved the top plates, LSB nodes, three bottom plates a
+side, the summing nodes and the comparator clocks, with the Gear setting up to its stop and the
+trapezoidal one to the end. Both gave the same decisions and extremes within a few millivolts.
 
 ## Decisions
 
@@ -20,11 +26,13 @@ the same decisions and extremes within a few millivolts.
 | loop, cycles 10 to 41 | settled V_o alternates between −172 mV and −0.05 mV, from cycle 18 between +168 mV and −5 mV, and ends at −29.9 mV | 16 loop bits of each sign |
 | fine step, cycles 44 to 51 | −28.1, +424, +198, +84.7, +28.2, −0.03, +14.1, +7.0 mV | fine 123 |
 
-Zero input lies about halfway between codes 127 and 128, as the centred residue span puts it, so
-the MSB trial was decided on 3.7 mV and every later trial on more than 3 mV. The fine bit 2 trial met a tie (−33 µV), which only moves
-the code within its quantization. The summing-node difference stays within ±0.06 mV of zero at the
-end of every phase 2, and the output common mode within ±2 mV, except +9.5 mV in the first
-integration cycle.
+Zero input lies about halfway between codes 127 and 128, as the centred residue span puts it, so the
+MSB trial was decided on 3.7 mV and every later trial on more than 3 mV. The fine bit 2 trial met a
+tie (−33 µV with the trapezoidal setting), which the two solver settings decided either way. It
+moves the code by one fine step (1.5 LSB) around its unquantized value, 0.69 and 1.18 LSB away,
+within the 1.5 LSB of the fine transfer row. The summing-node difference stays within ±0.06 mV of
+zero at the end of every phase 2, and the output common mode within ±2 mV, except +9.5 mV in the
+first integration cycle.
 
 Each rising clock edge lifts OUTP and OUTN together by about 0.25 V for 10 ns (outputs up to
 0.94 V), while the summing nodes are released and the CMFB capacitors swap. The loop comparator
