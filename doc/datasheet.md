@@ -186,13 +186,13 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Code error of the three test inputs, of 65536 | ≤ 1 | 0.012 | 0.012 | 0.015 | % | 0.0092, zero input alone at ff_hot_low | | T | A, J |
+| Code error of the three test inputs, of 65536 | ≤ 1 | 0.012 | 0.012 | 0.015 | % | 0.0061, zero input alone at ff_hot_low | | T | A, J |
 | Zero input from the line through ±0.45 FS | ≤ 16 | 0.5 | 0.5 | 3.5 | LSB | not run | 5 to 13 at tt, 4 seeds | T | A, E |
-| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62253 | 3269, 32761, 62254 | 3269, 32761, 62260 | | 32762, zero input at ff_hot_low | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | A, E, J |
+| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62253 | 3269, 32761, 62254 | 3269, 32761, 62260 | | 32764, zero input at ff_hot_low | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | A, E, J |
 | Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | 0, zero input at ff_hot_low | 0 to 1 at tt | T | A, E, J |
 | Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | 0.176, zero input at ff_hot_low | 0.203 to 0.226 at tt | T | A, E, J |
 | Same, 0.25 V/ms ramp through zero | ≤ 0.48 | | | | V | not run | 0.202 to 0.216 at ss_cold, 2 seeds | T | F |
-| Code against its unquantized residue (fine transfer) | ≤ 1.5 | not run | 0.37 | not run | LSB | 0.69, zero input at ff_hot_low | not run | T | B, J |
+| Code against its unquantized residue (fine transfer) | ≤ 1.5 | not run | 0.37 | not run | LSB | 1.18, zero input at ff_hot_low | not run | T | B, J |
 | Model against transistors on the zero-input error | ≤ 8 | not run | 3 | not run | LSB | not run | not run | T, M | B |
 | Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA | ≤ 16 | 0 | 0 | 0 | LSB | not run | not run | T | A |
 | Supply rejection from the residue, stretch | ≥ 60 | 75.8 | 76.5 | 85.8 | dB | not run | not run | T | A |
@@ -213,8 +213,9 @@ the flow at its typical corner (1.2 V, 25 °C), 55.1 µW in all. That meets the 
 but not the 49 µW of the power budget, because the sequencer draws four times its 10 µW allowance
 (see Sequencer below).
 
-Zero input at ff_hot_low read 32762 (coarse 127, loop sum 0, fine 123) against an unquantized
-32762.69, with the OTA at its least gain over the swing. Every comparator decision of the coarse step
+Zero input at ff_hot_low read 32764 (coarse 127, loop sum 0, fine 124) against an unquantized
+32762.82, with the OTA at its least gain over the swing. The fine step's bit-2 trial was a tie
+(−33 µV on the comparator), which the first run of that crossing had decided the other way (32762). Every comparator decision of the coarse step
 was made on more than 3 mV. The loop comparator fires while the outputs recover from each rising
 edge, so near V_o = 0 it can misjudge a few millivolts, which is below 0.1 coarse LSB at the
 integrator's input. The C_E bottom plates leave the rails by about 0.3 V for 5 ns after every rising
@@ -358,7 +359,7 @@ change to the RTL and has not been made.
 | G2 | `make soa` | 2026-12-21 03:01, present drivers, stopped by hand after 45 minutes to free the cores, no reading |
 | H | `make calibration-steps` | 2026-12-20 21:31, first calibration drivers |
 | I | `make calibration-steps` | 2026-12-21 03:02, present drivers (commit ce87dd3), stopped by hand after 78 minutes, no record written |
-| J | `make crossed-corners` | 2026-12-21 02:37 to 03:58, record `doc/results/crossed-corners.md`; the zero-input conversion ran from 03:20 on the present drivers, and the record names commit b90f288, the head when it was written |
+| J | `make crossed-corners` | 2026-12-21 04:07 to 05:49 UTC, record `doc/results/crossed-corners.md` (commit f6014f8); the zero-input conversion stopped once and finished with Gear at reltol 1e-4, on the transmission-gate drivers before the conversion deck's 10 pA current tolerance |
 | K | `signoff sim signoff/pyras.toml flow` | 2026-12-21 03:43, commit dd0f711, 968 s on one thread |
 
 Runs A, E, F and G are on a circuit without the calibration control, runs B and H on its first
