@@ -10,10 +10,6 @@ Pyras conversion on transistors, with the sequencer in Icarus through d_cosim
 .param slew = 0
 .option method=gear reltol=1e-3
 
-* Newton's current tolerance is 10 pA. At the default 1 pA about half of the conversions stopped with
-* 'timestep too small' as a delay-line tap switched, and cuts of two stopped decks ran through at 10 pA.
-.option abstol=1e-11
-
 .include header.spice
 .include cells.spice
 .include adc_core.spice

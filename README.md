@@ -98,13 +98,12 @@ and the landing run of the last commit before this was stopped at its two-hour l
 are now transmission gates (672 devices, 24 % less time on the same 15 us cut,
 `doc/notes/drivers-bus-latch-transmission-gates.md`). Half of the conversions of a whole run still
 stopped with 'timestep too small', where a delay-line tap switched, and each stop costs the run up to
-that point. Newton's current tolerance in the conversion deck is now 10 pA instead of 1 pA, after
-which cuts of three stopped decks ran through (`doc/notes/converter-solver-stops.md`). A clean-clone
-run of commit "Conversion deck: Newton's current tolerance at 10 pA, because at 1 pA half of the
-conversions stopped where a delay-line tap switched" was started at 05:18 UTC on 2026-12-21. After
-22 minutes 1 of its first 15 conversions had stopped, against 3 at the same point of the run before
-it (8 of 15 after 58 minutes), and its conversions had used 9 minutes of CPU each. A whole run will take well over the
-45 minutes that CI aims at.
+that point. With Newton's current tolerance at 10 pA instead of 1 pA (in two of them with the
+voltage tolerance at 10 µV as well), cuts of three stopped decks ran through, but a clean-clone run on it (started 05:18 UTC on 2026-12-21) had 5 of its 15
+conversions stopped after 32 minutes, about the rate before, so the tolerance went back to the
+default (`doc/notes/converter-solver-stops.md`). With a stop rate near one half, each stopped
+conversion rerun from the start at 1.7 times the cost, and 18 conversions of about 1,500 s of one
+core each, a whole run needs close to two hours on 8 cores, far over the 45 minutes that CI aims at.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,

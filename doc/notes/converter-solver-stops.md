@@ -124,7 +124,9 @@ falling one. The run was stopped by hand. Cuts of stopped decks, each run to jus
 | same | vntol 1e-5 and abstol 1e-11 | runs through |
 | conversion +0.45 FS at ss_cold, stop at 74 ns | vntol 1e-5 and abstol 1e-11 | runs through |
 
-So Newton failed on its current tolerance, not on pivoting or on a node near a rail. The conversion
-deck now sets abstol to 10 pA. A 10 pA residual held for a whole microsecond would move 10 aC, about
-half the charge of one LSB on the 500 fF array, and Newton ends far below its tolerance once it
-converges, so we expect no visible change of the codes; the next sign-off run shows it.
+So Newton failed on its current tolerance there, not on pivoting or on a node near a rail. A cut of
+the supply bench's deck with ripple at tt, stopped at 9.28 us, ran through with both as well.
+The conversion deck then set abstol to 10 pA, and a clean-clone sign-off run was started on it
+(commit "Conversion deck: Newton's current tolerance at 10 pA, ..."). After 32 minutes 5 of its 15
+conversions had stopped, at 771 to 1,628 s, about the rate of the run before. This was attempt 6:
+it moved the stops and did not remove them, so the tolerance went back to the default.
