@@ -298,3 +298,22 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - The same change as row 31: the plates sit on 0x80 (one unit net) when the VO switches close.
      - ``convert``, ``supply_ripple`` and ``input_common_mode`` print ``fine_transfer_error_lsb``,
        held at 1.5 LSB or less at every corner (row ``fine_transfer`` of the project's own).
+   * - 33
+     - The calibration bus latches, built from the kit's latch cells, took the converter from 468 to
+       860 MOS devices, and a tt conversion from about 900 to about 2,000 s of one core. About half
+       of the conversions of a whole run then stopped with 'timestep too small' where a delay-line
+       tap switched and started again from zero. Neither clean-clone run on that circuit landed its
+       conversions within an hour, and CI met its two-hour limit.
+     - serious
+     - The latches are transmission gates (672 devices, 24 % less run time). The stops remain: a
+       10 pA current tolerance let cuts of three stopped decks run through but not a whole run, and
+       was taken out again. Open: CI stays far above its 45 minutes until the stops or the device
+       count fall further.
+     - The drivers check at three corners; the CI log; ``doc/notes/converter-solver-stops.md``.
+   * - 34
+     - At the specification's crossings the OTA keeps 56.0 dB over ±0.24 V a side at ff, 85 °C and
+       1.08 V (its cascodes have about 0.1 V left), and the SAR kick reads 1.034 mV at fs, 27 °C.
+     - moderate
+     - Listed, not mended: the OTA fix lies in the drawn integrator's cascode-bias resistors, and a
+       larger MSB-side reference PMOS took fs to 0.68 mV but ff_hot past 1 mV.
+     - ``make crossed-corners`` (``doc/results/crossed-corners.md``).
