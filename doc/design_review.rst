@@ -297,7 +297,9 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - moderate
      - The same change as row 31: the plates sit on 0x80 (one unit net) when the VO switches close.
      - ``convert``, ``supply_ripple`` and ``input_common_mode`` print ``fine_transfer_error_lsb``,
-       held at 1.5 LSB or less at every corner (row ``fine_transfer`` of the project's own).
+       held at 1.5 LSB or less at every corner (row ``fine_transfer`` of the project's own). Open:
+       the clean-clone run of commit c105122 read +0.45 FS at ss_cold 7.6 LSB above its
+       unquantized residue (62262 against 62254.39), so the fix holds at tt only so far.
    * - 33
      - The calibration bus latches, built from the kit's latch cells, took the converter from 468 to
        860 MOS devices, and a tt conversion from about 900 to about 2,000 s of one core. About half

@@ -104,6 +104,10 @@ conversions stopped after 32 minutes, about the rate before, so the tolerance we
 default (`doc/notes/converter-solver-stops.md`). With a stop rate near one half, each stopped
 conversion rerun from the start at 1.7 times the cost, and 18 conversions of about 1,500 s of one
 core each, a whole run needs close to two hours on 8 cores, far over the 45 minutes that CI aims at.
+The first conversions of that run to land, after about 50 minutes, read 3270 and 62254 at tt
+(0.19 and 0.33 LSB from their unquantized residues), 3269 at ff_hot (1.04 LSB) and 62262 at ss_cold
+for +0.45 FS, 7.6 LSB above its unquantized 62254.39. That misses the fine-transfer row, so the
+V_o overload of review row 32 is still there at ss_cold, and the row is on the pending list.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
