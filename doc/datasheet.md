@@ -192,7 +192,7 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 | Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | 0, zero input at ff_hot_low | 0 to 1 at tt | T | A, E, J |
 | Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | 0.176, zero input at ff_hot_low | 0.203 to 0.226 at tt | T | A, E, J |
 | Same, 0.25 V/ms ramp through zero | ≤ 0.48 | | | | V | not run | 0.202 to 0.216 at ss_cold, 2 seeds | T | F |
-| Code against its unquantized residue (fine transfer) | ≤ 1.5 | not run | 0.37 | not run | LSB | 1.18, zero input at ff_hot_low | not run | T | B, J |
+| Code against its unquantized residue (fine transfer) | ≤ 1.5 | 0.19 | 0.37 | 7.6 at ss_cold, +0.45 FS, unmet | LSB | 1.18, zero input at ff_hot_low | not run | T | B, J, L |
 | Model against transistors on the zero-input error | ≤ 8 | not run | 3 | not run | LSB | not run | not run | T, M | B |
 | Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA | ≤ 16 | 0 | 0 | 0 | LSB | not run | not run | T | A |
 | Supply rejection from the residue, stretch | ≥ 60 | 75.8 | 76.5 | 85.8 | dB | not run | not run | T | A |
@@ -361,6 +361,7 @@ change to the RTL and has not been made.
 | I | `make calibration-steps` | 2026-12-21 03:02, present drivers (commit ce87dd3), stopped by hand after 78 minutes, no record written |
 | J | `make crossed-corners` | 2026-12-21 04:07 to 05:49 UTC, record `doc/results/crossed-corners.md` (commit f6014f8); the zero-input conversion stopped once and finished with Gear at reltol 1e-4, on the transmission-gate drivers before the conversion deck's 10 pA current tolerance |
 | K | `signoff sim signoff/pyras.toml flow` | 2026-12-21 03:43, commit dd0f711, 968 s on one thread |
+| L | clean-clone `.ci/run` of commit c105122 (transmission-gate drivers, 10 pA current tolerance) | started 2026-12-21 05:18 UTC; the four conversions that had landed by 06:12 (tt −0.45 and +0.45 FS, ff_hot −0.45 FS, ss_cold +0.45 FS); the run had not finished |
 
 Runs A, E, F and G are on a circuit without the calibration control, runs B and H on its first
 version, and runs C and D1 to D3 on drivers that held the bus in kit latch cells. The present
