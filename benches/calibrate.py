@@ -165,18 +165,6 @@ def block_weights(deltas):
     return weights
 
 
-def all_weight_sets():
-    sets = {}
-    for weight in WEIGHTS:
-        code_a, termination_a, loop_dac_a = bench.calibration_set(weight, False)
-        code_b, termination_b, loop_dac_b = bench.calibration_set(weight, True)
-        sets[f"w{weight}"] = {"code_a": code_a, "termination_a": termination_a, "loop_dac_a": loop_dac_a or 0,
-                              "code_b": code_b, "termination_b": termination_b, "loop_dac_b": loop_dac_b or 0,
-                              "loop_dac_driven": int(weight == bench.LOOP_DAC_WEIGHT)}
-    sets["unit"] = steps.weight_sets()["unit"]
-    return sets
-
-
 def block_deltas(runs):
     unit = steps.exchange_charges(runs["unit"])
     unit_charge = sum(unit) / len(unit)
@@ -225,7 +213,7 @@ def main():
         started = time.monotonic()
         ports = steps.subckt_ports(netlist.read_text(), "cdac")
         runs = {name: steps.run_weight_deck(name, steps.weight_deck(parameters, ports), folder)
-                for name, parameters in all_weight_sets().items()}
+                for name, parameters in steps.weight_sets({f"w{weight}": weight for weight in WEIGHTS}).items()}
         expected = block_weights(block_deltas(runs))
         print(f"block run: {time.monotonic() - started:.0f} s", flush=True)
 
@@ -252,11 +240,7 @@ def main():
         runs_to_make = conversions(folder)
         bench.run_conversions(runs_to_make, folder, BUDGET_S, landed, jobs=os.cpu_count())
         weights, calibrated_codes = replay(calibration, readings_q, tests, design_codes, Path(folder) / "replay")
-        extremes = {}
-        for node in ("lsbp", "lsbn"):
-            calibrating = [c for c in runs_to_make if c.name not in TESTS]
-            extremes[f"{node}_max_v"] = max(bench.required(c.values, f"{node}_max") for c in calibrating)
-            extremes[f"{node}_min_v"] = min(bench.required(c.values, f"{node}_min") for c in calibrating)
+        extremes = steps.lsb_node_extremes([c for c in runs_to_make if c.name not in TESTS])
         design_zero = bench.signed_zero_error(design_codes)
         calibrated_zero = bench.signed_zero_error(calibrated_codes)
     except (bench.MeasurementError, steps.BlockError, ReplayError, OSError, KeyError) as error:

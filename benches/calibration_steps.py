@@ -88,10 +88,13 @@ def cdac_instance(name, ports, side):
     return f"{name} " + " ".join(nets[port.upper()] for port in ports) + " cdac"
 
 
-def weight_sets():
-    """Sets of each weight as deck parameters, and the MSB unit that scales them to LSB."""
+def weight_sets(weights=None):
+    """Sets of each weight as deck parameters, and the MSB unit that scales them to LSB.
+
+    weights maps a run name to its weight index, the three steps of this bench by default.
+    """
     sets = {}
-    for step, weight in STEPS.items():
+    for step, weight in (STEPS if weights is None else weights).items():
         code_a, termination_a, loop_dac_a = bench.calibration_set(weight, False)
         code_b, termination_b, loop_dac_b = bench.calibration_set(weight, True)
         driven = int(weight == bench.LOOP_DAC_WEIGHT)
@@ -189,6 +192,15 @@ def ota_offset_mv(offset_lsb, vref, unit_cap_ff, top_ff):
     return 1e3 * offset_lsb * lsb_v * MSB_UNITS * unit_cap_ff / top_ff
 
 
+def lsb_node_extremes(conversions):
+    """Highest and lowest level of each floating LSB node over the conversions' runs."""
+    extremes = {}
+    for node in ("lsbp", "lsbn"):
+        extremes[f"{node}_max_v"] = max(bench.required(c.values, f"{node}_max") for c in conversions)
+        extremes[f"{node}_min_v"] = min(bench.required(c.values, f"{node}_min") for c in conversions)
+    return extremes
+
+
 def lsb_node_figures(extremes, vdd, vref):
     vcm = vref / 2
     swing = max(extremes["lsbp_max_v"] - vcm, extremes["lsbn_max_v"] - vcm,
@@ -232,10 +244,7 @@ def main():
 
         bench.run_conversions(conversions, folder, bench.BUDGET_S, landed)
         pairs = pair_figures(readings)
-        extremes = {}
-        for node in ("lsbp", "lsbn"):
-            extremes[f"{node}_max_v"] = max(bench.required(c.values, f"{node}_max") for c in conversions)
-            extremes[f"{node}_min_v"] = min(bench.required(c.values, f"{node}_min") for c in conversions)
+        extremes = lsb_node_extremes(conversions)
     except (bench.MeasurementError, BlockError, OSError, KeyError) as error:
         bench.fail(str(error))
 

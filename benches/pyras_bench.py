@@ -179,12 +179,10 @@ def run_conversions(conversions, folder, budget_s, on_finish=None, jobs=None):
             log.close()
 
 
-def _watch(running, folder, deadline, on_finish, waiting=()):
-    waiting = list(waiting)
+def _watch(running, folder, deadline, on_finish, waiting):
+    # Waiting runs start as others land, and a stopped run restarts itself, so none waits on an empty list
     failures = []
-    while (running or waiting) and not failures:
-        if waiting and not running:
-            running.append(_start(waiting.pop(0), folder))
+    while running and not failures:
         time.sleep(0.2)
         for entry in list(running):
             conversion, process, log, log_path, start = entry
