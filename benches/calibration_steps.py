@@ -236,11 +236,9 @@ def main():
             result = bench.calibration_result(conversion.values, vdd, STEPS[step], int(pass_index))
             results[conversion.name] = result
             readings[conversion.name] = result["reading_lsb"]
-            reruns = f", after {conversion.attempts - 1} stopped run(s)" if conversion.attempts > 1 else ""
             print(f"{conversion.name}: reading {result['reading_lsb']:+.2f} LSB (loop {result['loop_sum']:+d}, "
-                  f"fine {result['fine']}), peak V_o {result['vo_peak_v']:.3f} V, {conversion.seconds:.0f} s with "
-                  f"{conversion.method} at {conversion.step_limit * 1e9:.0f} ns and reltol "
-                  f"{conversion.reltol:g}{reruns}", flush=True)
+                  f"fine {result['fine']}), peak V_o {result['vo_peak_v']:.3f} V, {conversion.seconds:.0f} s, "
+                  f"{bench.run_summary(conversion)}", flush=True)
 
         bench.run_conversions(conversions, folder, bench.BUDGET_S, landed)
         pairs = pair_figures(readings)

@@ -1,14 +1,15 @@
 Pyras conversion on transistors, with the sequencer in Icarus through d_cosim
 
 * Set per run
-* The converter benches rewrite these four values, the integration method, the tran line's step
-* limit and the SOA settings below. The input is a fraction of full scale (2 VREF) and moves at slew
-* V/s, through its DC value in the middle of integration.
+* The converter benches rewrite these four values, the solver options, the tran line, a source that
+* places breakpoints around earlier solver stops, and the SOA settings below. The input is a
+* fraction of full scale (2 VREF) and moves at slew V/s, through its DC value in the middle of
+* integration.
 .param input_fraction = 0
 .param common_mode_shift = 0
 .param ripple_vpp = 0
 .param slew = 0
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 
 .include header.spice
 .include cells.spice

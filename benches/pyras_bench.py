@@ -29,13 +29,23 @@ INTEGRATION_CYCLES = range(10, 42)
 # 8 cores, so one that stops twice can't finish within an hour.
 BUDGET_S = 120 * 60
 
-# Integration methods, step limits and relative tolerances, tried in turn when ngspice stops with
-# 'Timestep too small'. Gear first: it stopped on 1 of 6 conversions where the trapezoidal method
-# stopped on 13 of 24. Gear at reltol 1e-4 comes next, because it ran through a deck that stopped
-# on every other setting, at 1.7 times the run time, and in the calibration decks the trapezoidal
-# method at 10 ns stopped on all five runs that reached it, two of them after half an hour.
-SOLVERS = (("gear", 13e-9, 1e-3), ("gear", 13e-9, 1e-4), ("gear", 7e-9, 1e-3), ("trap", 10e-9, 1e-3),
-           ("trap", 7e-9, 1e-3), ("gear", 7e-9, 1e-4))
+# Solver settings
+# A conversion runs with Gear, reltol 1e-3, a 13 ns step limit and the KLU solver, which took 11 %
+# off the run time with the same time points. Where ngspice stops with 'Timestep too small', the run
+# starts again from zero with the same setting, which retraces the same points, and a comb of
+# breakpoints, each of which cuts the step and the integration order, covers a short window around
+# the stop. A stop inside a window makes its comb finer. ngspice starts each try of a step from the
+# iterate on which the last one failed, and the kit's PSP models have no voltage limiting, so a step
+# whose first try diverged fails however far it is cut. Small steps keep the first try from
+# diverging. Options can't be changed for a stretch of a run, because a resumed run keeps the
+# options that its analysis started with.
+SOLVER_OPTIONS = "method=gear reltol=1e-3 klu"
+STEP_LIMIT_S = 13e-9
+WINDOW_SPACINGS_S = (0.2e-9, 0.05e-9, 0.01e-9)
+WINDOW_BEFORE_S = 20e-9
+WINDOW_AFTER_S = 80e-9
+MAX_RUNS = 8
+STOP_TIME = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
 class MeasurementError(Exception):
@@ -53,9 +63,7 @@ class Conversion:
     stop_s: float = 0.0
     values: dict = field(default_factory=dict)
     seconds: float = 0.0
-    method: str = SOLVERS[0][0]
-    step_limit: float = SOLVERS[0][1]
-    reltol: float = SOLVERS[0][2]
+    windows: list = field(default_factory=list)
     attempts: int = 0
     cal: bool = False
     sequencer: Path = SEQUENCER_VVP
@@ -73,13 +81,13 @@ DECK_SETTINGS = {
     "swsoa": r"^\.param SWSOA = \d$",
     "soa_record": r"^set soa_record = \d$",
     "cal": r"^vcal cal_request 0 .*$",
-    "method": r"^\.option method=\w+ reltol=\S+$",
+    "method": r"^\.option method=.*$",
     "step_limit": r"^tran 1n (\S+) 0 \S+ uic$",
 }
 
 
 def deck_text(conversion, template=None):
-    """The conversion deck with this run's input, ripple, method and step limit filled in."""
+    """The conversion deck with this run's input, ripple and solver windows filled in."""
     text = DECK.read_text() if template is None else template
     replacements = {
         "input_fraction": f".param input_fraction = {conversion.input_fraction!r}",
@@ -89,7 +97,7 @@ def deck_text(conversion, template=None):
         "swsoa": f".param SWSOA = {int(conversion.soa)}",
         "soa_record": f"set soa_record = {int(conversion.soa)}",
         "cal": "vcal cal_request 0 {vdd}" if conversion.cal else "vcal cal_request 0 0",
-        "method": f".option method={conversion.method} reltol={conversion.reltol:g}",
+        "method": f".option {SOLVER_OPTIONS}",
         "step_limit": None,
     }
     for key, pattern in DECK_SETTINGS.items():
@@ -99,14 +107,64 @@ def deck_text(conversion, template=None):
             raise MeasurementError(f"the conversion deck has {len(matches)} lines for {key}, not one")
         if key == "step_limit":
             stop = f"{conversion.stop_s:.6g}" if conversion.stop_s else matches[0]
-            text = expression.sub(f"tran 1n {stop} 0 {conversion.step_limit:.3g} uic", text)
+            text = expression.sub(f"tran 1n {stop} 0 {STEP_LIMIT_S:.3g} uic", text)
         else:
             text = expression.sub(replacements[key], text)
+    if conversion.windows:
+        text = _insert_before(text, r"^\.control$", window_comb(conversion.windows))
     if conversion.saves:
         text = _insert_before(text, r"^tran 1n ", "save " + " ".join(conversion.saves) + "\n")
     if conversion.control:
         text = _insert_before(text, r"^\.endc$", conversion.control.rstrip("\n") + "\n")
     return text
+
+
+def window_comb(windows):
+    """A source held at 0 V whose PWL corners put a breakpoint every spacing through each window."""
+    corners = []
+    for start, end, level in windows:
+        spacing = WINDOW_SPACINGS_S[level]
+        count = math.ceil((end - start) / spacing - 1e-6)
+        corners += [max(start, spacing) + index * spacing for index in range(count + 1)]
+    points = " ".join(f"{time:.6e} 0" for time in corners)
+    return (f"* Breakpoints around the stops of earlier runs\nvsolver solver_comb 0 pwl(0 0 {points})\n"
+            "rsolver solver_comb 0 1meg\n")
+
+
+def add_window(windows, stop_s):
+    """Windows after a stop at stop_s: a new one at the first level, or the one holding it one level
+    tighter and wider. Windows that come to overlap are joined at the tighter level."""
+    if not math.isfinite(stop_s) or stop_s < 0:
+        raise MeasurementError(f"ngspice stopped at {stop_s} s, not a time in the run")
+    start, end, level = stop_s - WINDOW_BEFORE_S, stop_s + WINDOW_AFTER_S, 0
+    kept = []
+    for window in windows:
+        if window[0] <= stop_s <= window[1]:
+            level = max(level, window[2] + 1)
+        if window[0] <= end and start <= window[1]:
+            start, end, level = min(start, window[0]), max(end, window[1]), max(level, window[2])
+        else:
+            kept.append(window)
+    if level >= len(WINDOW_SPACINGS_S):
+        raise MeasurementError(f"timestep too small at {stop_s * 1e6:.4f} us with breakpoints every "
+                               f"{WINDOW_SPACINGS_S[-1] * 1e12:.0f} ps around it")
+    return sorted(kept + [[max(start, 0.0), end, level]])
+
+
+def stop_time(text):
+    """Time of the 'Timestep too small' stop in an ngspice log."""
+    match = STOP_TIME.search(text)
+    if not match:
+        raise MeasurementError("ngspice stopped with 'Timestep too small' and gave no time")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise MeasurementError(f"ngspice stopped at an unreadable time {match.group(1)!r}") from None
+
+
+def describe_windows(windows):
+    return ", ".join(f"breakpoints every {WINDOW_SPACINGS_S[level] * 1e12:.0f} ps from {start * 1e6:.3f} to "
+                     f"{end * 1e6:.3f} us" for start, end, level in windows)
 
 
 def _insert_before(text, pattern, lines):
@@ -152,9 +210,10 @@ def prepare_folder(conversion, folder):
 def run_conversions(conversions, folder, budget_s, on_finish=None, jobs=None):
     """Runs every conversion as its own ngspice process, side by side, each in its own folder.
 
-    A run that stops with 'Timestep too small' starts again at once with the next solver setting,
-    and all runs share one time budget. Every other failure, a conversion that stops with every
-    setting and a run still going when the budget is spent end the bench. on_finish(conversion) is
+    A run that stops with 'Timestep too small' starts again at once with a solver window around the
+    stop, and all runs share one time budget. Every other failure, a conversion that stops inside
+    its tightest window or in each of MAX_RUNS runs, and a run still going when the budget is spent
+    end the bench. on_finish(conversion) is
     called as each conversion lands. With jobs, at most that many run at a time, the rest waiting
     in order.
     """
@@ -204,13 +263,18 @@ def _watch(running, folder, deadline, on_finish, waiting):
                 if waiting:
                     running.append(_start(waiting.pop(0), folder))
             elif status != "time-out" and "Timestep too small" in text:
-                print(f"{conversion.name}: timestep too small with {conversion.method} and a "
-                      f"{conversion.step_limit * 1e9:.0f} ns step limit, after {conversion.seconds:.0f} s",
+                try:
+                    stopped_at = stop_time(text)
+                    conversion.windows = add_window(conversion.windows, stopped_at)
+                except MeasurementError as error:
+                    failures.append(f"{conversion.name}: {error}")
+                    continue
+                print(f"{conversion.name}: timestep too small at {stopped_at * 1e6:.4f} us after "
+                      f"{conversion.seconds:.0f} s, run again with {describe_windows(conversion.windows)}",
                       flush=True)
-                if conversion.attempts == len(SOLVERS):
-                    failures.append(f"{conversion.name}: timestep too small with every solver setting")
+                if conversion.attempts >= MAX_RUNS:
+                    failures.append(f"{conversion.name}: timestep too small in each of {MAX_RUNS} runs")
                 else:
-                    conversion.method, conversion.step_limit, conversion.reltol = SOLVERS[conversion.attempts]
                     running.append(_start(conversion, folder))
             else:
                 failures.append(f"{conversion.name}: ngspice ended with {status}")
@@ -418,16 +482,21 @@ def convert(conversions, corner, folder, budget_s=BUDGET_S):
     def landed(conversion):
         result = conversion_result(conversion.values, corner["vdd"], corner["vref"])
         results[conversion.name] = result
-        reruns = f", after {conversion.attempts - 1} stopped run(s)" if conversion.attempts > 1 else ""
         print(f"{conversion.name}: code {result['code']} (coarse {result['coarse']}, loop {result['loop_sum']:+d}, "
               f"fine {result['fine']}), unquantized {result['unquantized']:.2f}, peak V_o {result['vo_peak_v']:.3f} V, "
-              f"{conversion.seconds:.0f} s with {conversion.method} at {conversion.step_limit * 1e9:.0f} ns and reltol "
-              f"{conversion.reltol:g}{reruns}", flush=True)
+              f"{conversion.seconds:.0f} s, {run_summary(conversion)}", flush=True)
 
     run_conversions(conversions, folder, budget_s, landed)
     for conversion in conversions:
         check_code(conversion.name, results[conversion.name]["code"])
     return results
+
+
+def run_summary(conversion):
+    """The runs that a conversion needed, and its solver windows."""
+    if conversion.attempts <= 1:
+        return "one run"
+    return f"{conversion.attempts} runs, the last with {describe_windows(conversion.windows)}"
 
 
 def report_runs(conversions, results):

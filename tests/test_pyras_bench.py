@@ -170,14 +170,34 @@ def test_missing_measure_is_refused():
 
 def test_deck_takes_the_run_settings():
     conversion = bench.Conversion("slew", -0.45, ripple_vpp=0.03, common_mode_shift=0.1, slew=250.0)
-    conversion.method, conversion.step_limit = "gear", 7e-9
     text = bench.deck_text(conversion)
     assert ".param input_fraction = -0.45\n" in text
     assert ".param ripple_vpp = 0.03\n" in text
     assert ".param common_mode_shift = 0.1\n" in text
     assert ".param slew = 250.0\n" in text
-    assert ".option method=gear reltol" in text
-    assert "\ntran 1n 51.171875u 0 7e-09 uic\n" in text
+    assert ".option method=gear reltol=1e-3 klu\n" in text
+    assert "\ntran 1n 51.171875u 0 1.3e-08 uic\n" in text
+    assert "vsolver" not in text
+
+
+def test_deck_puts_a_comb_of_breakpoints_through_each_window():
+    conversion = bench.Conversion("zero", 0.0, windows=[[24.41e-6, 24.412e-6, 0], [30e-6, 30.0001e-6, 1]])
+    text = bench.deck_text(conversion)
+    comb = text[text.index("vsolver"):text.index("\n.control")]
+    assert comb.split("\n") == [
+        "vsolver solver_comb 0 pwl(0 0 2.441000e-05 0 2.441020e-05 0 2.441040e-05 0 2.441060e-05 0 "
+        "2.441080e-05 0 2.441100e-05 0 2.441120e-05 0 2.441140e-05 0 2.441160e-05 0 2.441180e-05 0 "
+        "2.441200e-05 0 3.000000e-05 0 3.000005e-05 0 3.000010e-05 0)",
+        "rsolver solver_comb 0 1meg",
+    ]
+    assert ".option method=gear reltol=1e-3 klu\n" in text
+    assert "\ntran 1n 51.171875u 0 1.3e-08 uic\n" in text
+
+
+def test_window_from_the_start_begins_its_comb_after_zero():
+    conversion = bench.Conversion("zero", 0.0, windows=[[0.0, 0.4e-9, 0]])
+    text = bench.deck_text(conversion)
+    assert "vsolver solver_comb 0 pwl(0 0 2.000000e-10 0 4.000000e-10 0 6.000000e-10 0)\n" in text
 
 
 def test_deck_runs_on_to_a_later_stop():
@@ -259,6 +279,7 @@ case "{behaviour}" in
     "runs long") sleep 30 ;;
     "one lands") if [ "$(basename "$PWD")" = "fast" ]; then echo "ready_now = 1.2"; exit 0; fi; sleep 30 ;;
     "stalls once") if [ -e attempted ]; then echo "ready_now = 1.2"; exit 0; fi ;;
+    "stalls without a time") echo "doAnalyses: TRAN:  Timestep too small; cause unrecorded."; exit 1 ;;
     "lands") echo start >> ../starts; sleep 0.5; echo end >> ../starts; echo "ready_now = 1.2"; exit 0 ;;
 esac
 touch attempted
@@ -283,33 +304,82 @@ def fake_environment(tmp_path, monkeypatch, behaviour):
     return tmp_path / "runs"
 
 
-def test_stalled_run_is_repeated_with_the_next_solver_setting(tmp_path, monkeypatch):
+def test_stalled_run_is_repeated_with_a_window_around_the_stop(tmp_path, monkeypatch):
     folder = fake_environment(tmp_path, monkeypatch, "stalls once")
     conversion = bench.Conversion("zero", 0.0)
     landed = []
     bench.run_conversions([conversion], folder, 60, landed.append)
     assert conversion.attempts == 2
-    assert (conversion.method, conversion.step_limit, conversion.reltol) == bench.SOLVERS[1]
+    assert conversion.windows == [[pytest.approx(48.78e-6), pytest.approx(48.88e-6), 0]]
     assert conversion.values == {"ready_now": 1.2}
     assert landed == [conversion]
     deck = (folder / "zero" / "conversion.sp").read_text()
-    assert f"method={bench.SOLVERS[1][0]} " in deck
-    assert f" 0 {bench.SOLVERS[1][1]:.3g} uic" in deck
-
-
-def test_last_solver_setting_tightens_the_tolerance():
-    conversion = bench.Conversion("zero", 0.0)
-    conversion.method, conversion.step_limit, conversion.reltol = bench.SOLVERS[-1]
-    assert conversion.reltol == 1e-4
-    assert ".option method=gear reltol=0.0001\n" in bench.deck_text(conversion)
+    assert "vsolver solver_comb 0 pwl(0 0 4.878000e-05 0 4.878020e-05 0 " in deck
+    assert " 4.888000e-05 0)\n" in deck
 
 
 def test_run_that_always_stalls_is_refused(tmp_path, monkeypatch):
     folder = fake_environment(tmp_path, monkeypatch, "always stalls")
     conversion = bench.Conversion("zero", 0.0)
-    with pytest.raises(bench.MeasurementError, match="every solver setting"):
+    with pytest.raises(bench.MeasurementError, match="every 10 ps around it"):
         bench.run_conversions([conversion], folder, 60)
-    assert conversion.attempts == len(bench.SOLVERS)
+    assert conversion.attempts == len(bench.WINDOW_SPACINGS_S) + 1
+
+
+def test_stall_without_a_time_is_refused(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "stalls without a time")
+    conversion = bench.Conversion("zero", 0.0)
+    with pytest.raises(bench.MeasurementError, match="gave no time"):
+        bench.run_conversions([conversion], folder, 60)
+    assert conversion.attempts == 1
+
+
+# Solver windows
+
+def test_first_stop_opens_a_window_around_it():
+    assert bench.add_window([], 24.43e-6) == [[pytest.approx(24.41e-6), pytest.approx(24.51e-6), 0]]
+
+
+def test_window_starts_no_earlier_than_zero():
+    assert bench.add_window([], 14e-9) == [[0.0, pytest.approx(94e-9), 0]]
+
+
+def test_stop_inside_a_window_tightens_and_widens_it():
+    windows = bench.add_window([[24.41e-6, 24.51e-6, 0]], 24.50e-6)
+    assert windows == [[pytest.approx(24.41e-6), pytest.approx(24.58e-6), 1]]
+
+
+@pytest.mark.parametrize("stops", [(10e-6, 20e-6), (20e-6, 10e-6)])
+def test_separate_stops_keep_separate_windows_in_time_order(stops):
+    windows = []
+    for stop in stops:
+        windows = bench.add_window(windows, stop)
+    assert windows == [[pytest.approx(9.98e-6), pytest.approx(10.08e-6), 0],
+                       [pytest.approx(19.98e-6), pytest.approx(20.08e-6), 0]]
+
+
+@pytest.mark.parametrize("levels", [(0, 2), (2, 0)])
+def test_overlapping_windows_join_at_the_tighter_level(levels):
+    windows = [[10e-6, 10.1e-6, levels[0]], [10.15e-6, 10.3e-6, levels[1]]]
+    joined = bench.add_window(windows, 10.11e-6)
+    assert joined == [[pytest.approx(10e-6), pytest.approx(10.3e-6), 2]]
+
+
+def test_stop_inside_the_tightest_window_is_refused():
+    with pytest.raises(bench.MeasurementError, match="around it"):
+        bench.add_window([[10e-6, 10.1e-6, len(bench.WINDOW_SPACINGS_S) - 1]], 10.05e-6)
+
+
+@pytest.mark.parametrize("text", ["doAnalyses: TRAN:  Timestep too small; cause unrecorded.",
+                                  "Timestep too small; time = 4.8.8e-5, timestep"])
+def test_stop_time_missing_or_garbled_is_refused(text):
+    with pytest.raises(bench.MeasurementError):
+        bench.stop_time(text)
+
+
+def test_stop_time_is_read_from_the_log():
+    text = "doAnalyses: TRAN:  Timestep too small; time = 2.44323e-05, timestep = 1.625e-20: cause unrecorded."
+    assert bench.stop_time(text) == pytest.approx(24.4323e-6)
 
 
 def test_run_past_the_shared_budget_is_refused(tmp_path, monkeypatch):

@@ -130,3 +130,88 @@ The conversion deck then set abstol to 10 pA, and a clean-clone sign-off run was
 (commit "Conversion deck: Newton's current tolerance at 10 pA, ..."). After 32 minutes 5 of its 15
 conversions had stopped, at 771 to 1,628 s, about the rate of the run before. This was attempt 6:
 it moved the stops and did not remove them, so the tolerance went back to the default.
+
+## Why a stopped step never recovers
+
+Every stop ends the same way: the last time point takes about 1,300 Newton iterations (ngspice
+prints 'Transient iterations for the last time point = 1313'), which is thirteen cuts of the step by
+8 with the 100 iterations that ngspice allows each, down to 1.6e-20 s. A step that short would
+converge in two iterations from any sane start. ngspice starts each retry of a step from the
+iterate on which the last try gave up, and only its built-in devices replace that start by a
+prediction from the accepted points. The kit's MOS models are PSP in OSDI, which reads the node
+voltages as they stand and has no voltage limiting, so once the first try of a step has diverged
+(to NaN, 'node vdda is nan' with debug output on), every retry fails however small the step. The
+rppd resistors of the delay line are often where the divergence shows first ('V(i1,c) voltage is
+greater than specified by vmax'), but a deck with ideal resistors in their place still stopped.
+
+So the stops come from steps that are too long for the first Newton try at a hard edge, and any
+change of the step sequence moves them, which is what attempts 1 to 6 saw.
+
+## Attempt 7: the same run again, with short steps around the stop
+
+A stop is repeatable: the same deck retraces the same points and stops at the same time. The
+converter benches therefore run a stopped conversion again from zero with the same setting, and add
+a PWL source held at 0 V whose corners place a breakpoint every 200 ps from 20 ns before the stop to
+80 ns after it. ngspice cuts the integration order to one and the step to a tenth at each
+breakpoint, so the window is crossed in short, damped steps, and nothing before the window changes.
+A stop inside a window makes its comb four times finer (50 ps, then 10 ps). Options can't be
+tightened for a window instead: `option reltol=1e-4` before `resume` has no effect, because a
+resumed run keeps the options of the analysis it started with (`set xtrtol` does take effect, but
+takes integers only, so it can loosen trtol and not tighten it).
+
+Checks of the comb on stopped decks:
+
+| Deck | Stop | With the comb |
+|---|---|---|
+| +0.45 FS at ss_cold, reltol 1e-3, abstol 10 pA, vntol 10 uV | 24.4323 us | ran through, code 62262 as in the clean-clone run |
+| −0.45 FS at tt, Gear reltol 1e-3 | 19.5464 us | ran through, code 3270 |
+| +0.45 FS at ss_cold, Gear reltol 1e-3, first microsecond | 74 ns | ran through |
+
+A single breakpoint is not enough. The 74 ns deck ran through with only a `stop when` breakpoint at
+60 ns, but the 24.4323 us deck with `stop when` breakpoints at 24.38 and 24.6 us (and the reltol
+change that did not take effect) stopped at 24.4323 us again. The comb keeps the steps short over
+the whole window.
+
+## Faster settings, measured
+
+With the cost of a stop bounded by a second run, the default setting can be chosen for speed. The
+first 12 us of the zero-input conversion at tt were run with each setting, on a machine with other
+runs beside them, and counted by ngspice's `rusage`:
+
+| Setting | Points | Newton iterations | Run time (s) | Stopped within 12 us |
+|---|---|---|---|---|
+| Gear, reltol 1e-3 (the benches before) | 5,722 | 32,310 | 179 to 197 | no |
+| same, KLU | 5,724 | 32,430 | 160 | no |
+| same, chgtol 3e-14 | 3,910 | 26,838 | 148 | no |
+| same, chgtol 1e-13 | 2,643 | 19,947 | 145 | no |
+| same, trtol 3 (set xtrtol=3) | 3,727 | 26,218 | 191 | no |
+| same, trtol 7, abstol 10 pA, vntol 10 uV | 2,709 | 19,832 | 143 | no |
+| trapezoidal | 4,051 | 26,135 | 188 | no |
+| step limit 26 ns | 5,402 | 32,006 | 230 | no |
+
+ngspice lowers trtol from 7 to 1 whenever an XSPICE device is in the deck, which the sequencer's
+d_cosim is. Whole conversions then showed how often each setting stops:
+
+| Setting | Conversions | Stopped | Where |
+|---|---|---|---|
+| trtol 7, abstol 10 pA, vntol 10 uV | 8 (tt, ss_cold, ff_hot) | 8 | 0.5 to 15 us |
+| trapezoidal | 5 | 4 | 12.7 to 42 us |
+| KLU, chgtol 1e-13 | 5 | 5 | 19 ns to 9.3 us |
+| KLU, chgtol 3e-14 | 6, then 8 more at ss_cold and ff_hot in the benches | 2, then 7 of 8 | 73 ns (supply ramp at ss_cold), 13.7 us (ff_hot); at ss_cold 2.97 to 19.6 us, three of them on one conversion |
+| KLU | 5 at ss_cold | 2 | 38.1 and 46.9 us |
+| Gear, reltol 1e-3 (the old setting) | 2 at ss_cold | 2 | 9.78 and 27.4 us |
+
+At ss_cold most stops of every setting fall 18.6 to 19.1 ns after a falling clock edge in an
+integration cycle, as PH2 rises, the summing-node switches close and the termination and loop DAC
+drivers switch. At the last accepted points before one of them (9.78435 us, zero input at VCM − 0.1
+V, read from a run with the comb that saved every node over the window) the fastest nodes were the
+stack nodes of the termination and loop DAC gates (up to 19 V/ns), about 1 ns before PH2's own edge.
+A comb placed ahead of time over 10 to 24 ns after every falling edge, every 0.5 or 1 ns, did not
+stop the stops: the two runs with it stopped at 2.44 and 5.90 us, 3 ns after a rising edge and 41 ns
+after a falling one. Nor did 2 fF on the starved node of the SAR comparator's window (stop at
+26.9 us instead of 16.6 us). Any change of the step sequence moves the stops, so only a window
+placed after a stop is reliable.
+
+The charge tolerance of 30 fC took a further 17 % off a run but stopped more often at ss_cold,
+where each stop costs a second run up to it, so the benches use KLU alone. A whole conversion with
+KLU took 704 to 718 s at ss_cold and gave the same codes as the old setting.
