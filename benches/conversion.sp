@@ -22,7 +22,7 @@ Pyras conversion on transistors, with the sequencer in Icarus through d_cosim
 * Timing
 .param period = 976.5625n
 .param ramp = 50n
-.param t_stop = {52.4 * period}
+.param t_stop = {54.4 * period}
 .param t_middle = {26 * period}
 
 * Supplies and references through their source impedance
@@ -90,22 +90,22 @@ save v(ready) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(e)
 if $soa_record eq 1
   save all
 end
-tran 1n 51.171875u 0 13n uic
+tran 1n 53.125u 0 13n uic
 if $soa_record eq 1
   write conversion.raw
   listing e > expanded.txt
 end
 
-* READY and the output code in cycle 52, the coarse code on the bus during integration, the fine
-* code after cycle 51
-meas tran ready_now find v(ready) at=51.025390625u
-meas tran ready_before find v(ready) at=50.048828125u
+* READY and the output code in cycle 54, the coarse code on the bus during integration, the fine
+* code after cycle 53
+meas tran ready_now find v(ready) at=52.978515625u
+meas tran ready_before find v(ready) at=52.001953125u
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran data$bit find v(data$bit) at=51.025390625u
+  meas tran data$bit find v(data$bit) at=52.978515625u
 end
 foreach bit 0 1 2 3 4 5 6 7
   meas tran coarse$bit find v(d$bit) at=19.775390625u
-  meas tran fine$bit find v(d$bit) at=51.025390625u
+  meas tran fine$bit find v(d$bit) at=52.978515625u
 end
 
 * Input at the end of sampling and at the end of integration
@@ -129,15 +129,15 @@ end
 meas tran vo_end find vo at=40.517578125u
 
 * Floating LSB nodes against the rails
-meas tran lsbp_max max v(xcore.lsbp) from=0.48828125u to=51.171875u
-meas tran lsbp_min min v(xcore.lsbp) from=0.48828125u to=51.171875u
-meas tran lsbn_max max v(xcore.lsbn) from=0.48828125u to=51.171875u
-meas tran lsbn_min min v(xcore.lsbn) from=0.48828125u to=51.171875u
+meas tran lsbp_max max v(xcore.lsbp) from=0.48828125u to=53.125u
+meas tran lsbp_min min v(xcore.lsbp) from=0.48828125u to=53.125u
+meas tran lsbn_max max v(xcore.lsbn) from=0.48828125u to=53.125u
+meas tran lsbn_min min v(xcore.lsbn) from=0.48828125u to=53.125u
 
-* Supply currents over cycles 2 to 52
-meas tran i_vdda avg i(vdda) from=1.46484375u to=51.171875u
-meas tran i_vddd avg i(vddd) from=1.46484375u to=51.171875u
-meas tran i_vrefp avg i(vrefp) from=1.46484375u to=51.171875u
-meas tran i_vcm avg i(vcm) from=1.46484375u to=51.171875u
+* Supply currents over cycles 2 to 54
+meas tran i_vdda avg i(vdda) from=1.46484375u to=53.125u
+meas tran i_vddd avg i(vddd) from=1.46484375u to=53.125u
+meas tran i_vrefp avg i(vrefp) from=1.46484375u to=53.125u
+meas tran i_vcm avg i(vcm) from=1.46484375u to=53.125u
 .endc
 .end

@@ -15,39 +15,39 @@ vvo vo 0 {vcmv}
 * Sequencer outputs
 * Edges of 1 ns, 1.5 ns after a CLK edge. Cycles start at 10 ns + k * period. Conversion: 0 sampling,
 * 1 and 2 SAR (bit 6 rises and bit 5 falls at the start of 2), 3 and 4 integration (E high from the
-* fall of 3 to the fall of 4), 5 V_o sampling. Calibration integration: 6 and 7 bit 7 (set A in
-* phase 1, set B in phase 2), 8 and 9 C_E with ECAL (E and D3 exchanged on every edge), 10 V_o
+* fall of 3 to the fall of 4), 5 and 6 V_o sampling. Calibration integration: 7 and 8 bit 7 (set A in
+* phase 1, set B in phase 2), 9 and 10 C_E with ECAL (E and D3 exchanged on every edge), 11 V_o
 * sampling with CAL still high.
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n 487.3n {period})
 vsampin sampin 0 pwl(0 {vdd} 988.1n {vdd} 989.1n 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0)
-vsampvo sampvo 0 pwl(0 0 4894.5n 0 4895.5n {vdd} 5871.1n {vdd} 5872.1n 0 9777.5n 0 9778.5n {vdd})
-vint int 0 pwl(0 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0 5871.1n 0 5872.1n {vdd}
-+ 9777.5n {vdd} 9778.5n 0)
+vsampvo sampvo 0 pwl(0 0 4894.5n 0 4895.5n {vdd} 6847.7n {vdd} 6848.7n 0 10754.1n 0 10755.1n {vdd})
+vint int 0 pwl(0 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0 6847.7n 0 6848.7n {vdd}
++ 10754.1n {vdd} 10755.1n 0)
 vrst rst 0 pwl(0 {vdd} 988.1n {vdd} 989.1n 0)
-vcal cal 0 pwl(0 0 5871.1n 0 5872.1n {vdd})
-vecal ecal 0 pwl(0 0 7824.3n 0 7825.3n {vdd} 9777.5n {vdd} 9778.5n 0)
+vcal cal 0 pwl(0 0 6847.7n 0 6848.7n {vdd})
+vecal ecal 0 pwl(0 0 8800.9n 0 8801.9n {vdd} 10754.1n {vdd} 10755.1n 0)
 ve e 0 pwl(0 0 3429.6n 0 3430.6n {vdd} 4406.2n {vdd} 4407.2n 0
-+ 7824.3n 0 7825.3n {vdd} 8312.6n {vdd} 8313.6n 0 8800.9n 0 8801.9n {vdd} 9289.2n {vdd} 9290.2n 0)
-vt t 0 pwl(0 {vdd} 5871.1n {vdd} 5872.1n 0 6359.4n 0 6360.4n {vdd} 6847.7n {vdd} 6848.7n 0
-+ 7336.0n 0 7337.0n {vdd} 7824.3n {vdd} 7825.3n 0)
-vd7 d7 0 pwl(0 {vdd} 6359.4n {vdd} 6360.4n 0 6847.7n 0 6848.7n {vdd} 7336.0n {vdd} 7337.0n 0
-+ 7824.3n 0 7825.3n {vdd})
-vd6 d6 0 pwl(0 0 1964.7n 0 1965.7n {vdd} 2941.3n {vdd} 2942.3n 0 6359.4n 0 6360.4n {vdd}
-+ 6847.7n {vdd} 6848.7n 0 7336.0n 0 7337.0n {vdd} 7824.3n {vdd} 7825.3n 0)
++ 8800.9n 0 8801.9n {vdd} 9289.2n {vdd} 9290.2n 0 9777.5n 0 9778.5n {vdd} 10265.8n {vdd} 10266.8n 0)
+vt t 0 pwl(0 {vdd} 6847.7n {vdd} 6848.7n 0 7336n 0 7337n {vdd} 7824.3n {vdd} 7825.3n 0
++ 8312.6n 0 8313.6n {vdd} 8800.9n {vdd} 8801.9n 0)
+vd7 d7 0 pwl(0 {vdd} 7336n {vdd} 7337n 0 7824.3n 0 7825.3n {vdd} 8312.6n {vdd} 8313.6n 0
++ 8800.9n 0 8801.9n {vdd})
+vd6 d6 0 pwl(0 0 1964.7n 0 1965.7n {vdd} 2941.3n {vdd} 2942.3n 0 7336n 0 7337n {vdd}
++ 7824.3n {vdd} 7825.3n 0 8312.6n 0 8313.6n {vdd} 8800.9n {vdd} 8801.9n 0)
 vd5 d5 0 pwl(0 0 988.1n 0 989.1n {vdd} 1964.7n {vdd} 1965.7n 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd}
-+ 4895.5n 0 6359.4n 0 6360.4n {vdd} 6847.7n {vdd} 6848.7n 0 7336.0n 0 7337.0n {vdd} 7824.3n {vdd}
-+ 7825.3n 0)
-vd4 d4 0 pwl(0 0 6359.4n 0 6360.4n {vdd} 6847.7n {vdd} 6848.7n 0 7336.0n 0 7337.0n {vdd}
-+ 7824.3n {vdd} 7825.3n 0)
-vd3 d3 0 pwl(0 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0 6359.4n 0 6360.4n {vdd}
-+ 6847.7n {vdd} 6848.7n 0 7336.0n 0 7337.0n {vdd} 7824.3n {vdd} 7825.3n 0 8312.6n 0 8313.6n {vdd}
-+ 8800.9n {vdd} 8801.9n 0 9289.2n 0 9290.2n {vdd} 9777.5n {vdd} 9778.5n 0)
-vd2 d2 0 pwl(0 0 6359.4n 0 6360.4n {vdd} 6847.7n {vdd} 6848.7n 0 7336.0n 0 7337.0n {vdd}
-+ 7824.3n {vdd} 7825.3n 0)
-vd1 d1 0 pwl(0 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0 6359.4n 0 6360.4n {vdd}
-+ 6847.7n {vdd} 6848.7n 0 7336.0n 0 7337.0n {vdd} 7824.3n {vdd} 7825.3n 0)
-vd0 d0 0 pwl(0 0 6359.4n 0 6360.4n {vdd} 6847.7n {vdd} 6848.7n 0 7336.0n 0 7337.0n {vdd}
-+ 7824.3n {vdd} 7825.3n 0)
++ 4895.5n 0 7336n 0 7337n {vdd} 7824.3n {vdd} 7825.3n 0 8312.6n 0 8313.6n {vdd} 8800.9n {vdd}
++ 8801.9n 0)
+vd4 d4 0 pwl(0 0 7336n 0 7337n {vdd} 7824.3n {vdd} 7825.3n 0 8312.6n 0 8313.6n {vdd}
++ 8800.9n {vdd} 8801.9n 0)
+vd3 d3 0 pwl(0 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0 7336n 0 7337n {vdd}
++ 7824.3n {vdd} 7825.3n 0 8312.6n 0 8313.6n {vdd} 8800.9n {vdd} 8801.9n 0 9289.2n 0 9290.2n {vdd}
++ 9777.5n {vdd} 9778.5n 0 10265.8n 0 10266.8n {vdd} 10754.1n {vdd} 10755.1n 0)
+vd2 d2 0 pwl(0 0 7336n 0 7337n {vdd} 7824.3n {vdd} 7825.3n 0 8312.6n 0 8313.6n {vdd}
++ 8800.9n {vdd} 8801.9n 0)
+vd1 d1 0 pwl(0 0 2941.3n 0 2942.3n {vdd} 4894.5n {vdd} 4895.5n 0 7336n 0 7337n {vdd}
++ 7824.3n {vdd} 7825.3n 0 8312.6n 0 8313.6n {vdd} 8800.9n {vdd} 8801.9n 0)
+vd0 d0 0 pwl(0 0 7336n 0 7337n {vdd} 7824.3n {vdd} 7825.3n 0 8312.6n 0 8313.6n {vdd}
++ 8800.9n {vdd} 8801.9n 0)
 
 xdrv clk d7 d6 d5 d4 d3 d2 d1 d0 t e sampin sampvo int rst cal ecal
 + hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 hib7 hib6 hib5 hib4 hib3 hib2 hib1 hib0
@@ -82,7 +82,7 @@ cirst irst 0 10f
 cirstb irstb 0 10f
 
 .control
-tran 10n 9900n
+tran 10n 10876.6n
 let vd = v(vddd)[0]
 let low = 0.1*vd
 let mid = 0.5*vd
@@ -131,11 +131,17 @@ meas tran midt_on when v(midt)=$&low rise=1 td=3912n
 meas tran thi_off when v(thi)=$&low fall=1 td=3912n
 meas tran toprst_on when v(toprst)=$&low rise=1 td=3912n
 
-* V_o sampling: CLK rises at 4892.9 ns
-meas tran mid5_off when v(mid5)=$&low fall=1 td=4889n
-meas tran vos_on when v(vos)=$&low rise=1 td=4889n
-meas tran vos_off when v(vos)=$&low fall=1 td=5380n
-meas tran mid5_on when v(mid5)=$&low rise=1 td=5380n
+* V_o sampling, cycles 5 and 6: CLK rises at 4892.9 and 5869.5 ns. In the first cycle the VO
+* switches stay open and the DAC comes back in phase 2; in the second they close after the DAC has
+* left, and the DAC stays off until SAMPVO falls.
+meas tran vos_first max v(vos) from=4889n to=5865n
+meas tran mid5_first_phase2 find v(mid5) at=5600n
+meas tran mid5_off when v(mid5)=$&low fall=1 td=5865n
+meas tran vos_on when v(vos)=$&low rise=1 td=5865n
+meas tran vos_off when v(vos)=$&low fall=1 td=6356n
+meas tran mid5_on when v(mid5)=$&low rise=1 td=6356n
+echo "vos_first_cycle_max_v = $&vos_first"
+echo "mid5_first_phase2_v = $&mid5_first_phase2"
 
 * SAR flip with the DAC on: CLK rises at 1963.2 ns, bit 6 goes high and bit 5 low
 meas tran p_hi6_on when v(hib6)=$&off fall=1 td=1960n
@@ -199,7 +205,7 @@ echo "tlo_conversion_max_v = $&tlo_conversion_max"
 * top-plate reset has closed (rising edge, 90 %) or opened (falling edge, 10 %), and at a rising edge
 * after the summing switches have opened. A failed measure leaves its sentinel, which fails the
 * margins below.
-set edges = ( 6357.9n 6357.9n 6357.9n 6357.9n 6846.2n 6846.2n 6846.2n 6846.2n 7334.5n 8311.1n 8311.1n 8799.4n 8799.4n 9287.7n 9776.0n 9776.0n )
+set edges = ( 7334.5n 7334.5n 7334.5n 7334.5n 7822.8n 7822.8n 7822.8n 7822.8n 8311.1n 9287.7n 9287.7n 9776n 9776n 10264.3n 10752.6n 10752.6n )
 set rising = ( 0 0 0 0 1 1 1 1 0 0 0 1 1 0 1 1 )
 set nold = ( hi7 lo6 tlo mide lo7 hi6 thi elo lo0 ehi lo3 elo hi3 ehi tlo elo )
 set pold = ( hib7 lob6 tlob mideb lob7 hib6 thib elob lob0 ehib lob3 elob hib3 ehib tlob elob )
@@ -290,12 +296,12 @@ echo "cal_flip_gap_max_ns = $&cal_flip_gap_max_ns"
 
 * Calibration, INT falls at V_o sampling (cycle 10): the termination unit and C_E leave their
 * references with the bits (MID5) and reach VCM with the LSB-side bits (MIDL)
-meas tran int_mid5_off when v(mid5)=$&low fall=1 td=9776n
-meas tran int_midl_on when v(midl)=$&low rise=1 td=9776n
-meas tran int_tlo_off when v(tlo)=$&low fall=1 td=9776n
-meas tran int_elo_off when v(elo)=$&low fall=1 td=9776n
-meas tran int_midt_on when v(midt)=$&low rise=1 td=9776n
-meas tran int_mide_on when v(mide)=$&low rise=1 td=9776n
+meas tran int_mid5_off when v(mid5)=$&low fall=1 td=10752.6n
+meas tran int_midl_on when v(midl)=$&low rise=1 td=10752.6n
+meas tran int_tlo_off when v(tlo)=$&low fall=1 td=10752.6n
+meas tran int_elo_off when v(elo)=$&low fall=1 td=10752.6n
+meas tran int_midt_on when v(midt)=$&low rise=1 td=10752.6n
+meas tran int_mide_on when v(mide)=$&low rise=1 td=10752.6n
 let int_drive_skew_ns = max(abs(int_tlo_off-int_mid5_off), abs(int_elo_off-int_mid5_off))*1e9
 let int_vcm_skew_ns = max(abs(int_midt_on-int_midl_on), abs(int_mide_on-int_midl_on))*1e9
 echo "int_drive_skew_ns = $&int_drive_skew_ns"
@@ -303,12 +309,12 @@ echo "int_vcm_skew_ns = $&int_vcm_skew_ns"
 
 * Calibration: no sampling switch and no LSB-node reset from the first integration cycle on, and the
 * VCM switches of the termination unit (and with ECAL, of C_E, after the middle tap) open once INT is up
-meas tran lsbrst_cal max v(lsbrst) from=5870n to=9776n
-meas tran sample_cal max v(sample) from=5870n to=9776n
-meas tran midl_cal max v(midl) from=5870n to=9776n
-meas tran vos_cal max v(vos) from=5876n to=9776n
-meas tran midt_cal max v(midt) from=5876n to=9776n
-meas tran mide_ecal max v(mide) from=7835n to=9776n
+meas tran lsbrst_cal max v(lsbrst) from=6846.6n to=10752.6n
+meas tran sample_cal max v(sample) from=6846.6n to=10752.6n
+meas tran midl_cal max v(midl) from=6846.6n to=10752.6n
+meas tran vos_cal max v(vos) from=6852.6n to=10752.6n
+meas tran midt_cal max v(midt) from=6852.6n to=10752.6n
+meas tran mide_ecal max v(mide) from=8811.6n to=10752.6n
 echo "lsbrst_cal_max_v = $&lsbrst_cal"
 echo "sample_cal_max_v = $&sample_cal"
 echo "midl_cal_max_v = $&midl_cal"
@@ -317,23 +323,23 @@ echo "midt_cal_max_v = $&midt_cal"
 echo "mide_ecal_max_v = $&mide_ecal"
 
 * Calibration: top-plate reset through phase 1 and open through phase 2 (cycle 7)
-meas tran toprst_cal_phase1 min v(toprst) from=6870n to=7320n
-meas tran toprst_cal_phase2 max v(toprst) from=7360n to=7810n
+meas tran toprst_cal_phase1 min v(toprst) from=7846.6n to=8296.6n
+meas tran toprst_cal_phase2 max v(toprst) from=8336.6n to=8786.6n
 echo "toprst_cal_phase1_min_v = $&toprst_cal_phase1"
 echo "toprst_cal_phase2_max_v = $&toprst_cal_phase2"
 
 * Calibration: bottom plates late in each phase, bit 7 and the termination unit in cycle 7, C_E in
 * cycle 9. Set A puts bit 7 and C_E on VREFP on the P side and the termination unit on VREFN.
-meas tran bit7_p_a find v(xcp.bottom7) at=7300n
-meas tran bit7_p_b find v(xcp.bottom7) at=7800n
-meas tran term_p_a find v(xcp.bottom_term) at=7300n
-meas tran term_p_b find v(xcp.bottom_term) at=7800n
-meas tran term_n_a find v(xcn.bottom_term) at=7300n
-meas tran term_n_b find v(xcn.bottom_term) at=7800n
-meas tran e_p_a find v(xcp.bottom_e) at=9250n
-meas tran e_p_b find v(xcp.bottom_e) at=9750n
-meas tran e_n_a find v(xcn.bottom_e) at=9250n
-meas tran e_n_b find v(xcn.bottom_e) at=9750n
+meas tran bit7_p_a find v(xcp.bottom7) at=8276.6n
+meas tran bit7_p_b find v(xcp.bottom7) at=8776.6n
+meas tran term_p_a find v(xcp.bottom_term) at=8276.6n
+meas tran term_p_b find v(xcp.bottom_term) at=8776.6n
+meas tran term_n_a find v(xcn.bottom_term) at=8276.6n
+meas tran term_n_b find v(xcn.bottom_term) at=8776.6n
+meas tran e_p_a find v(xcp.bottom_e) at=10226.6n
+meas tran e_p_b find v(xcp.bottom_e) at=10726.6n
+meas tran e_n_a find v(xcn.bottom_e) at=10226.6n
+meas tran e_n_b find v(xcn.bottom_e) at=10726.6n
 echo "bit7_p_set_a_v = $&bit7_p_a"
 echo "bit7_p_set_b_v = $&bit7_p_b"
 echo "term_p_set_a_v = $&term_p_a"

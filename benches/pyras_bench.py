@@ -377,13 +377,13 @@ def conversion_result(values, vdd, vref):
 
 LOOP_DAC_WEIGHT = 8
 CENTRE_CODE = 0x80
-CALIBRATION_CYCLES = range(1, 53)
+CALIBRATION_CYCLES = range(1, 55)
 BUS_LEVELS = ("cal", "sampin", "sampvo", "int", "rst", "ecal", "t", "e") + tuple(f"d{bit}" for bit in range(7, -1, -1))
 
-# Every bus level in the middle of both phases of cycles 1 to 52 (cycle 0 is cut short by the reset)
+# Every bus level in the middle of both phases of cycles 1 to 54 (cycle 0 is cut short by the reset)
 CALIBRATION_CONTROL = """* Calibration bus in the middle of each phase
 let cycle = 1
-while cycle < 53
+while cycle < 55
   let t_phase1 = (cycle - 0.25) * 976.5625e-9
   let t_phase2 = (cycle + 0.25) * 976.5625e-9
   foreach level {levels}
@@ -414,8 +414,8 @@ def calibration_set(weight, set_b):
 def calibration_controls(weight, cycle):
     """SAMPIN, SAMPVO, INT, RST, CAL and ECAL of a calibration conversion in one cycle."""
     integration = cycle in integration_cycles(weight)
-    return {"cal": 1, "sampin": 0, "sampvo": int(cycle in (1, 42, 43)), "int": int(integration),
-            "rst": int(not integration and (cycle < 42 or cycle >= 52)),
+    return {"cal": 1, "sampin": 0, "sampvo": int(cycle in (1, 42, 43, 44, 45)), "int": int(integration),
+            "rst": int(not integration and (cycle < 42 or cycle >= 54)),
             "ecal": int(integration and weight == LOOP_DAC_WEIGHT)}
 
 

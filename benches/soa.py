@@ -13,7 +13,7 @@ WORST_SHOWN = 10
 # sampled onto plates that hold the previous fine code. Zero input passes the register's return
 # from coarse codes 0x70 to 0x7F to 0x80, which -0.45 FS (coarse code 12) never does.
 PERIOD_S = 976.5625e-9
-STOP_S = (64 + 52.4) * PERIOD_S
+STOP_S = (64 + 54.4) * PERIOD_S
 INPUTS = {"minus": -0.45, "zero": 0.0}
 
 # The bit-7 exchange moves the largest plates between the references on every edge

@@ -51,7 +51,7 @@ XTOPRSTB TOPRSTB SAMPIN top_reset_request early_bar VDDD VSS sg13g2_o21ai_1
 XTOPRST TOPRST TOPRSTB VDDD VSS sg13g2_inv_1
 XLSBRSTB LSBRSTB TOPRST calibration_integrate_bar VDDD VSS sg13g2_nand2_1 $ INT and SAMPVO never overlap
 XLSBRST LSBRST LSBRSTB VDDD VSS sg13g2_inv_1
-XVOSB VOSB SAMPVO phase1_late VDDD VSS sg13g2_nand2_1
+XVOSB VOSB SAMPVO phase1_late vo_second VDDD VSS sg13g2_nand3_1 $ from the second V_o sampling cycle
 XVOS VOS VOSB VDDD VSS sg13g2_inv_1
 XSAMPLEB SAMPLEB SAMPIN phase1_late VDDD VSS sg13g2_nand2_1
 XSAMPLE SAMPLE SAMPLEB VDDD VSS sg13g2_inv_1
@@ -62,10 +62,24 @@ XSAMPLE SAMPLE SAMPLEB VDDD VSS sg13g2_inv_1
 * moves 1 to 2 ns after CLK rises, before the early tap, so neither the enable nor the reset drops or
 * glitches at the end of sampling. Ending the window on the capacitor node instead, together with PH2,
 * made the converter transient stop with 'timestep too small'.
+* V_o sampling takes four cycles. In the first the plates leave the coarse code: the top plates are
+* reset in phase 1 with the VO switches still open, and in phase 2 the DAC drives the plates to 0x80.
+* From the second on, the VO switches join the plates to V_o in every phase 1, and from its phase 2
+* the DAC stays off until SAMPVO falls, so the plates keep the V_o that they reached and each phase
+* closes the rest of the gap. Driven back to the code in every phase 2, they dumped the same charge
+* on the integrator in every phase 1, and at ss_cold the last phase left V_o 30 mV short. Three
+* latches count the cycles off SAMPVO: vo_late from phase 2 of the first cycle, vo_second from
+* phase 1 of the second and vo_hold from its phase 2, so in the second cycle the DAC still turns off
+* at the middle tap, after the top-plate reset has closed. The VO switches wait for vo_second, which
+* moves at a rising edge, long before the late tap: vo_late rises at the falling edge, while the
+* late tap is still high, and closed them for 7 ns.
 XPH1W phase1_wide phase1_late PH1 VDDD VSS sg13g2_or2_1
 XSAMP sampling SAMPIN SAMPVO VDDD VSS sg13g2_or2_1
+XVOLATE vo_late SAMPVO clock_bar VDDD VSS sg13g2_dlhq_1
+XVOSECOND vo_second vo_late CLK VDDD VSS sg13g2_dlhq_1
+XVOHOLD vo_hold vo_second clock_bar VDDD VSS sg13g2_dlhq_1
 
-XMID5 MID5 sampling phase1_wide VDDD VSS sg13g2_nand2_1
+XMID5 MID5 sampling phase1_wide vo_hold SAMPVO VDDD VSS sg13g2_a22oi_1
 XMID5B MID5B MID5 VDDD VSS sg13g2_inv_1
 
 * Bus latches

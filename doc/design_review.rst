@@ -295,11 +295,17 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        levels (15 units net), to the integrator output. V_o jumped to +0.65 V and had not settled
        when the switches opened, so the code read 6 LSB above its unquantized residue.
      - moderate
-     - The same change as row 31: the plates sit on 0x80 (one unit net) when the VO switches close.
+     - First the same change as row 31, so that the plates sit on 0x80 when the VO switches close.
+       The clean-clone run of commit c105122 still read +0.45 FS at ss_cold 7.6 LSB high (62262
+       against 62254.39), and its waveforms showed why: the first VO phase still met the coarse
+       levels, and one phase after a one-unit dump (0.17 V) left V_o 30 mV short at ss_cold. V_o
+       sampling now takes cycles 42 to 45: cycle 42 resets the top plates with the VO switches open
+       and returns the code to 0x80, and from cycle 43 the VO switches close in every phase 1 while
+       the drivers keep the DAC off between the phases, so the plates keep the V_o that they reached
+       and each phase closes the gap about five times again. A run at ss_cold with saved
+       waveforms left the plates 0.6 mV from V_o at the sample (``doc/notes/converter-fine-transfer-ss-cold.md``).
      - ``convert``, ``supply_ripple`` and ``input_common_mode`` print ``fine_transfer_error_lsb``,
-       held at 1.5 LSB or less at every corner (row ``fine_transfer`` of the project's own). Open:
-       the clean-clone run of commit c105122 read +0.45 FS at ss_cold 7.6 LSB above its
-       unquantized residue (62262 against 62254.39), so the fix holds at tt only so far.
+       held at 1.5 LSB or less at every corner (row ``fine_transfer`` of the project's own).
    * - 33
      - The calibration bus latches, built from the kit's latch cells, took the converter from 468 to
        860 MOS devices, and a tt conversion from about 900 to about 2,000 s of one core. About half

@@ -326,10 +326,10 @@ module pyras_core_model (
 
     // Node state: bottom-plate sums (C times V on each side of the bridge), node voltages and the
     // charges of the floating nodes
-    real top_bottoms_p, top_bottoms_n, lsb_bottoms_p, lsb_bottoms_n;
+    real top_bottoms_p, top_bottoms_n, lsb_bottoms_p, lsb_bottoms_n, bit_bottoms_p, bit_bottoms_n;
     real top_p, top_n, lsb_p, lsb_n, summing_p, summing_n, out_p, out_n;
     real top_charge_p, top_charge_n, lsb_charge_p, lsb_charge_n, sum_charge_p, sum_charge_n;
-    logic top_held, lsb_held, joined, integrator_reset;
+    logic top_held, lsb_held, joined, integrator_reset, vo_late, vo_second, vo_hold;
 
     // Extremes for the bench
     real lsb_max_v, lsb_min_v, vo_peak_v;
@@ -345,23 +345,36 @@ module pyras_core_model (
         sampling = SAMPIN || SAMPVO;
         top_held = phase1 && (sampling || (CAL && INT));
         lsb_held = phase1 && sampling;
-        dac_on = !(phase1 && sampling);
+        // The drivers' latches count the V_o sampling cycles off SAMPVO: the VO switches close from
+        // the second cycle, and the DAC stays off from its phase 2 until SAMPVO falls
+        if (phase1) begin
+            vo_second = vo_late;
+        end else begin
+            vo_hold = vo_second;
+            vo_late = SAMPVO;
+        end
+        dac_on = !(phase1 && sampling) && !(vo_hold && SAMPVO);
         joined = !phase1 && INT;
 
-        // MSB side: the code, or the input or V_o while sampling; bits 3 to 0 sample VCM
+        // MSB side: the code, or the input or V_o while sampling; bits 3 to 0 sample VCM. Plates
+        // that neither the DAC nor a sampling switch drives float on what they had.
         if (dac_on) begin
             top_bottoms_p = msb_level_p[code[7:4]] + fifth_p * VCM;
             top_bottoms_n = msb_level_n[code[7:4]] + fifth_n * VCM;
-            lsb_bottoms_p = lsb_level_p[code[3:0]];
-            lsb_bottoms_n = lsb_level_n[code[3:0]];
-        end else begin
-            in_p = SAMPIN ? VINP : out_p;
-            in_n = SAMPIN ? VINN : out_n;
-            top_bottoms_p = msb_p * in_p;
-            top_bottoms_n = msb_n * in_n;
-            lsb_bottoms_p = lsb_bits_p * VCM;
-            lsb_bottoms_n = lsb_bits_n * VCM;
+            bit_bottoms_p = lsb_level_p[code[3:0]];
+            bit_bottoms_n = lsb_level_n[code[3:0]];
+        end else if (phase1 && sampling) begin
+            if (SAMPIN || vo_second) begin
+                in_p = SAMPIN ? VINP : out_p;
+                in_n = SAMPIN ? VINN : out_n;
+                top_bottoms_p = msb_p * in_p;
+                top_bottoms_n = msb_n * in_n;
+            end
+            bit_bottoms_p = lsb_bits_p * VCM;
+            bit_bottoms_n = lsb_bits_n * VCM;
         end
+        lsb_bottoms_p = bit_bottoms_p;
+        lsb_bottoms_n = bit_bottoms_n;
 
         // Termination: the high level in phase 2 of integration, or T in both phases of a
         // calibration integration; C_E: E in phase 2 of integration, or in both phases with ECAL
@@ -547,6 +560,9 @@ module pyras_core_model (
         top_held = 1'b0;
         lsb_held = 1'b0;
         joined = 1'b0;
+        vo_late = 1'b0;
+        vo_second = 1'b0;
+        vo_hold = 1'b0;
         integrator_reset = 1'b1;
         lsb_max_v = -1.0e9;
         lsb_min_v = 1.0e9;
@@ -555,6 +571,8 @@ module pyras_core_model (
         top_bottoms_n = 0.0;
         lsb_bottoms_p = 0.0;
         lsb_bottoms_n = 0.0;
+        bit_bottoms_p = 0.0;
+        bit_bottoms_n = 0.0;
         top_charge_p = 0.0;
         top_charge_n = 0.0;
         lsb_charge_p = 0.0;

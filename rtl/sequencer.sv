@@ -46,8 +46,8 @@ module pyras_sequencer (
     localparam logic [5:0] LoopDacFirst = 6'd34;
     localparam logic [5:0] IntegrateLast = 6'd41;
     localparam logic [5:0] VoSampleFirst = 6'd42;
-    localparam logic [5:0] FineFirst = 6'd44;
-    localparam logic [5:0] OutputCycle = 6'd52;
+    localparam logic [5:0] FineFirst = 6'd46;
+    localparam logic [5:0] OutputCycle = 6'd54;
     localparam logic [5:0] LastCycle = 6'd63;
 
     // Calibration steps
@@ -97,7 +97,7 @@ module pyras_sequencer (
         logic integration;
         integration = in_integration_at(at, calibration && loop_dac_step);
         return {!calibration && (at < CoarseFirst || integration),
-                at == VoSampleFirst || at == VoSampleFirst + 6'd1 || (calibration && at < CoarseFirst),
+                (at >= VoSampleFirst && at < FineFirst) || (calibration && at < CoarseFirst),
                 integration,
                 !integration && (at < VoSampleFirst || at >= OutputCycle),
                 calibration,

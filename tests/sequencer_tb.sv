@@ -149,9 +149,9 @@ module sequencer_tb;
         scripted = 1'b1;
         @(posedge ready);
         wait_cycle(2);
-        for (int cycle = 2; cycle < 52; cycle++) begin
+        for (int cycle = 2; cycle < 54; cycle++) begin
             if (cycle < 10) cmp_sar = coarse[9 - cycle];
-            else if (cycle >= 44) cmp_sar = fine[51 - cycle];
+            else if (cycle >= 46) cmp_sar = fine[53 - cycle];
             cmp_dsm = cycle >= 11 && cycle <= 41 && cycle - 11 < ones;
             @(posedge clk);
             #1;
@@ -209,8 +209,8 @@ module sequencer_tb;
         logic [9:0] seen = {dac_code, termination, loop_bit};
         logic [9:0] mask = {9'h1ff, step == 8 && integrating};
         logic [5:0] controls = {sample_in, sample_vo, integrate, integrator_reset, cal_mode, loop_dac_fixed};
-        logic [5:0] expected_controls = {1'b0, cycle < 2 || cycle == 42 || cycle == 43, integrating,
-                                         cycle < first || cycle >= 52, 1'b1, step == 8 && integrating};
+        logic [5:0] expected_controls = {1'b0, cycle < 2 || cycle >= 42 && cycle <= 45, integrating,
+                                         cycle < first || cycle >= 54, 1'b1, step == 8 && integrating};
 
         if (cycle == 0 && !phase2 || cycle >= 43) mask[9:1] = '0;
         if (cycle == 42 && phase2) expected = {8'h80, 2'b11};
@@ -385,7 +385,7 @@ module sequencer_tb;
         dut.pass_index = 2'd2;
         @(posedge cal_busy);
         if (dut.weight_index !== 4'd8 || dut.pass_index !== 2'd2) fail("wrapper start: step lost");
-        wait_cycle(52);
+        wait_cycle(54);
         begin
             real reading, expected, tolerance;
             reading = dut.reading_q / 4.0;

@@ -90,7 +90,7 @@ def synthetic_run(weight_zero_fine=(255, 0)):
             record = {}
             for cycle in range(10, 42):
                 record[(cycle, 1)] = 0
-            for cycle in range(44, 52):
+            for cycle in range(46, 54):
                 record[(cycle, 0)] = int(fine_high)
             calibration[(weight, pass_index)] = record
             fine = weight_zero_fine[0] if fine_high else weight_zero_fine[1]
@@ -98,7 +98,7 @@ def synthetic_run(weight_zero_fine=(255, 0)):
                 readings[(weight, pass_index)] = 4 * 6 * (fine - 127)
             else:
                 readings[(weight, pass_index)] = 128 * -30 + 6 * (fine - 127)
-    test = {(cycle, 0): int(cycle == 2) for cycle in list(range(2, 10)) + list(range(44, 52))}
+    test = {(cycle, 0): int(cycle == 2) for cycle in list(range(2, 10)) + list(range(46, 54))}
     test.update({(cycle, 1): 0 for cycle in range(10, 42)})
     tests = {name: dict(test) for name in calibrate.TESTS}
     codes = {name: bench.design_sum(0x80, -30, 0) for name in calibrate.TESTS}

@@ -176,7 +176,7 @@ def test_deck_takes_the_run_settings():
     assert ".param common_mode_shift = 0.1\n" in text
     assert ".param slew = 250.0\n" in text
     assert ".option method=gear reltol=1e-3 klu\n" in text
-    assert "\ntran 1n 51.171875u 0 1.3e-08 uic\n" in text
+    assert "\ntran 1n 53.125u 0 1.3e-08 uic\n" in text
     assert "vsolver" not in text
 
 
@@ -191,7 +191,7 @@ def test_deck_puts_a_comb_of_breakpoints_through_each_window():
         "rsolver solver_comb 0 1meg",
     ]
     assert ".option method=gear reltol=1e-3 klu\n" in text
-    assert "\ntran 1n 51.171875u 0 1.3e-08 uic\n" in text
+    assert "\ntran 1n 53.125u 0 1.3e-08 uic\n" in text
 
 
 def test_window_from_the_start_begins_its_comb_after_zero():

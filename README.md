@@ -232,10 +232,11 @@ one coarse LSB is FS/256 (9.4 mV). VREF tracks the supply.
 | 0–1 | input sampled on the MSB side of each array (16 C_u), top plates at VCM, integrator in reset; the code returns to 0x80 on the falling edge of cycle 0 |
 | 2–9 | coarse SAR, bits 7..0, SAR comparator clocked for the first 25 to 30 ns of phase 2 |
 | 10–41 | residue integration: phase 1 samples the input, phase 2 subtracts the coarse level and E_j·V_E |
-| 42–43 | integrator output sampled back onto the MSB sides; the code returns to 0x80 on the falling edge of cycle 42 |
-| 44–51 | fine SAR |
-| 52 | output sum, READY high for one cycle |
-| 53–63 | idle |
+| 42 | top plates reset in phase 1 with the VO switches open; the code returns to 0x80 on the falling edge and the DAC drives the plates to it |
+| 43–45 | integrator output sampled back onto the MSB sides in every phase 1; between the phases the DAC is off and the plates keep what they took |
+| 46–53 | fine SAR |
+| 54 | output sum, READY high for one cycle |
+| 55–63 | idle |
 
 During the SAR steps the termination unit of the LSB side sits at VCM, so every coarse threshold lies
 half a coarse LSB from the DAC levels and zero input is 4.7 mV from the nearest threshold. During
@@ -253,11 +254,14 @@ clamped to 0..65535, where D_c and D_f are the coarse and fine codes and E_1 is 
 After a calibration the stored weights take the place of the design weights (see Calibration).
 
 The code returns to 0x80 only on the falling edge of the first cycle of a sampling step. The top
-plates are then held at VCM and the DAC is off, so no bottom plate moves while the top plates float,
-and the VO switches close on a near-balanced array (one unit net). The first drawn converter
-returned the code on the rising edge of cycle 43, 2.4 ns after CLK and before the top-plate reset
-closed, which took the N-side bit-7 plate to 1.66 V at tt, and its VO switches joined plates still
-on the coarse levels to the integrator, which read +0.45 FS 6 LSB high at ss_cold.
+plates are then held at VCM and the DAC is off, so no bottom plate moves while the top plates float.
+The VO switches first close in cycle 43, on plates at 0x80, and again in cycles 44 and 45, with the
+DAC off in between, so the plates keep the V_o that they reached and the OTA, which settles slowly
+with sixteen units on its outputs at ss_cold, closes the rest of the gap in each phase 1. The first
+drawn converter returned the code on the rising edge of cycle 43, 2.4 ns after CLK and before the
+top-plate reset closed, which took the N-side bit-7 plate to 1.66 V at tt. Later versions joined
+plates still on the coarse levels to the integrator, or drove them back to 0x80 between two VO
+phases, and read +0.45 FS 6 to 7.6 LSB high at ss_cold (`doc/notes/converter-fine-transfer-ss-cold.md`).
 
 ## Calibration
 
@@ -310,9 +314,9 @@ the opposite. Every signal changes on a clock edge and settles within 3 ns of it
 | T | ignored; the termination unit sits at VCM and moves to the high level in φ2 of integration | termination level, in both phases of integration cycles; VCM outside them |
 | E | loop bit, changed on falling edges: C_E at its level in φ2 of integration, at VCM otherwise | as in conversion; with ECAL high, C_E's level in both phases, changed on both edges |
 | SAMPIN | input sampling, cycles 0 and 1 | low |
-| SAMPVO | V_o sampling, cycles 42 and 43 | also cycles 0 and 1 with RST high: the top plates and the LSB node reset, every LSB-side plate on VCM, the MSB-side plates on the integrator's reset output |
+| SAMPVO | V_o sampling, cycles 42 to 45: the top plates are reset in every phase 1, the VO switches close from cycle 43, and the DAC is off from the middle tap of cycle 43 until SAMPVO falls | also cycles 0 and 1 with RST high: the top plates and the LSB node reset, every LSB-side plate on VCM, the MSB-side plates on the integrator's reset output |
 | INT | integration, cycles 10 to 41 | integration cycles, 10 to 41 (34 to 41 for C_E) |
-| RST | integrator reset, cycles 0 to 9 and 52 to 63 | also every cycle before integration |
+| RST | integrator reset, cycles 0 to 9 and 54 to 63 | also every cycle before integration |
 | CAL | low | high through every calibration conversion. With INT high the top plates are reset in φ1 and the termination unit follows T in both phases. The drivers hold D7..D0, T, E, INT and ECAL in latches from each clock edge until the middle tap of the delay line (bits 6 to 4 about 0.8 ns later at tt), so every plate keeps its level through the edge and takes the new one only after the top plates are held (rising edge) or released (falling edge). With CAL low the latches are open |
 | ECAL | low | high during the integration of the C_E measurement: C_E follows E in both phases, and the loop comparator is ignored |
 | CMP_SAR | from the core: high keeps the trial bit, read on rising edges | as in conversion (fine step) |
@@ -326,9 +330,10 @@ cycles 0 and 1 and then floats. A calibration conversion has no input sampling a
 | 0–1 | reset through SAMPVO and RST; D and T at the φ1 set |
 | 2–9 | integrator held in reset; D and T at the φ1 set |
 | 10–41 | integration of the φ1 set against the φ2 set, loop closed (C_E: held in reset to cycle 33, then 8 cycles with the loop open) |
-| 42–43 | V_o sampled back onto the MSB sides; the code returns to 0x80 on the falling edge of cycle 42 |
-| 44–51 | fine SAR |
-| 52 | the sequencer takes the reading; READY stays low |
+| 42 | top plates reset; the code returns to 0x80 on the falling edge |
+| 43–45 | V_o sampled back onto the MSB sides |
+| 46–53 | fine SAR |
+| 54 | the sequencer takes the reading; READY stays low |
 
 The sets of each weight, as bus levels, follow. Bits above the one measured hold the centre code's
 levels (D7 high, the others low) in both phases, and in the C_E measurement so does every bit but

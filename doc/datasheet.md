@@ -68,13 +68,14 @@ have not been simulated on transistors.
 | 0–1 | the input is sampled on the MSB side of each array, top plates at VCM, integrator in reset |
 | 2–9 | coarse SAR, bits 7 to 0 |
 | 10–41 | residue integration: the input is sampled again in every phase 1 and integrated in phase 2 |
-| 42–43 | the integrator output is sampled back onto the arrays |
-| 44–51 | fine SAR |
-| 52 | DATA takes the new result and READY is high |
-| 53–63 | idle |
+| 42 | the array returns to its centre code |
+| 43–45 | the integrator output is sampled back onto the arrays |
+| 46–53 | fine SAR |
+| 54 | DATA takes the new result and READY is high |
+| 55–63 | idle |
 
 ```
-cycle      51     52     53           63      0      1     ...     51     52
+cycle      53     54     55           63      0      1     ...     53     54
 CLK     ‾|_|‾|_|‾|_|‾|_|‾  ...  ‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾  ...  ‾|_|‾|_|‾|_|‾|_
 READY   ________|‾‾‾‾‾‾|________________________________________________|‾‾‾‾‾‾|___
 DATA    =======X============== result n =====================================X=====
@@ -83,10 +84,10 @@ DATA    =======X============== result n =====================================X==
 | Timing | Value | Note |
 |---|---|---|
 | Conversion period | 64 cycles, 62.5 µs | 16 kS/s at 1.024 MHz |
-| First READY after reset | 52nd rising edge of CLK after RST_N rises | |
-| READY | high from the rising edge that starts cycle 52 to the next rising edge | low through a calibration |
-| DATA | changes on the rising edge that starts cycle 52 and holds for 64 cycles | read it while READY is high or at READY's falling edge |
-| Latency | 52 cycles (50.8 µs) from the start of the conversion | no pipeline |
+| First READY after reset | 54th rising edge of CLK after RST_N rises | |
+| READY | high from the rising edge that starts cycle 54 to the next rising edge | low through a calibration |
+| DATA | changes on the rising edge that starts cycle 54 and holds for 64 cycles | read it while READY is high or at READY's falling edge |
+| Latency | 54 cycles (52.7 µs) from the start of the conversion | no pipeline |
 | Output delay from CLK | at most 3 ns after the edge that moves it | every output, slow corner with a 5 % derate, 0.792 ns of slack on the worst (a DAC code bit), run K |
 
 The code follows the mean of the 32 input samples taken in phase 1 of cycles 10 to 41, as long as the
