@@ -44,7 +44,10 @@ STEP_LIMIT_S = 13e-9
 WINDOW_SPACINGS_S = (0.2e-9, 0.05e-9, 0.01e-9)
 WINDOW_BEFORE_S = 20e-9
 WINDOW_AFTER_S = 80e-9
-MAX_RUNS = 8
+MAX_RUNS = 16
+# A first run gives way to the runs after a stop, which are the longest chains of a bench when every
+# core is busy. Priority changes only the order in which the processes get a core, not their points.
+FIRST_RUN_NICENESS = 5
 STOP_TIME = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
@@ -287,8 +290,9 @@ def _start(conversion, folder):
     run_folder = prepare_folder(conversion, folder)
     log_path = run_folder / f"ngspice.{conversion.attempts}.log"
     log = open(log_path, "w")
+    niceness = FIRST_RUN_NICENESS if conversion.attempts == 1 else 0
     process = subprocess.Popen(["ngspice", "-b", "conversion.sp"], cwd=run_folder,
-                               stdout=log, stderr=subprocess.STDOUT)
+                               stdout=log, stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(niceness))
     return conversion, process, log, log_path, time.monotonic()
 
 

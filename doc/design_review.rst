@@ -313,10 +313,13 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        tap switched and started again from zero. Neither clean-clone run on that circuit landed its
        conversions within an hour, and CI met its two-hour limit.
      - serious
-     - The latches are transmission gates (672 devices, 24 % less run time). The stops remain: a
-       10 pA current tolerance let cuts of three stopped decks run through but not a whole run, and
-       was taken out again. Open: CI stays far above its 45 minutes until the stops or the device
-       count fall further.
+     - The latches are transmission gates (672 devices, 24 % less run time). The stops remain, and
+       their cause is now known: ngspice retries a step from the iterate on which it failed, and the
+       kit's PSP models have no voltage limiting, so a diverged first try never recovers. A stopped
+       conversion now runs again from zero with a comb of breakpoints around the stop, which costs
+       the run up to the stop instead of a whole run at a slower setting, and the deck uses KLU
+       (11 % faster). Open: CI stays above its 45 minutes, because the eighteen conversions alone
+       need about five hours of one core.
      - The drivers check at three corners; the CI log; ``doc/notes/converter-solver-stops.md``.
    * - 34
      - At the specification's crossings the OTA keeps 56.0 dB over ±0.24 V a side at ff, 85 °C and

@@ -280,6 +280,7 @@ case "{behaviour}" in
     "one lands") if [ "$(basename "$PWD")" = "fast" ]; then echo "ready_now = 1.2"; exit 0; fi; sleep 30 ;;
     "stalls once") if [ -e attempted ]; then echo "ready_now = 1.2"; exit 0; fi ;;
     "stalls without a time") echo "doAnalyses: TRAN:  Timestep too small; cause unrecorded."; exit 1 ;;
+    "tells its niceness") nice >> ../niceness; if [ -e attempted ]; then echo "ready_now = 1.2"; exit 0; fi ;;
     "lands") echo start >> ../starts; sleep 0.5; echo end >> ../starts; echo "ready_now = 1.2"; exit 0 ;;
 esac
 touch attempted
@@ -316,6 +317,15 @@ def test_stalled_run_is_repeated_with_a_window_around_the_stop(tmp_path, monkeyp
     deck = (folder / "zero" / "conversion.sp").read_text()
     assert "vsolver solver_comb 0 pwl(0 0 4.878000e-05 0 4.878020e-05 0 " in deck
     assert " 4.888000e-05 0)\n" in deck
+
+
+def test_first_run_gives_way_to_the_run_after_a_stop(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "tells its niceness")
+    conversion = bench.Conversion("zero", 0.0)
+    bench.run_conversions([conversion], folder, 60)
+    base = bench.os.nice(0)
+    seen = [int(line) for line in (folder / "niceness").read_text().split()]
+    assert seen == [base + bench.FIRST_RUN_NICENESS, base]
 
 
 def test_run_that_always_stalls_is_refused(tmp_path, monkeypatch):

@@ -215,3 +215,16 @@ placed after a stop is reliable.
 The charge tolerance of 30 fC took a further 17 % off a run but stopped more often at ss_cold,
 where each stop costs a second run up to it, so the benches use KLU alone. A whole conversion with
 KLU took 704 to 718 s at ss_cold and gave the same codes as the old setting.
+
+## The first whole run with the comb
+
+The clean-clone run of commit "Pending: the fine transfer is met at tt, ss_cold and ff_hot on
+four-cycle V_o sampling" had 9 of its 18 conversions stop at least once. Most second runs landed,
+but on some decks the stops come in clusters, each a microsecond or two after the window of the one
+before: −0.45 FS at ff_hot stopped at 15.63, 39.07 and 40.05 us and landed on its fourth run
+(4,401 s), and the rippled zero input at tt stopped at 15.63, 26.38, 31.26, 32.24 and 34.19 us.
+Each stop costs a run up to it, so such a deck, not the total of the runs, sets the length of the
+whole sign-off run. The benches therefore allow 16 runs a conversion instead of 8, and start every
+first run at a niceness of 5, so that a run after a stop gets about three times the share of a core
+of a first run when more runs than cores are going. Niceness changes only the order in which the
+processes get a core, not their points or codes.
