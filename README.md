@@ -28,31 +28,24 @@ The converter rows come from whole conversions on transistors with the sequencer
 integrator is simulated as drawn (Magic extraction, capacitance only); the arrays, bootstraps,
 comparators and drivers are schematics with estimated wire loads.
 
-Source of the transistor rows: the run `bash .ci/run` on a clean clone of 2026-12-20 (commit
-"Converter benches: thermal-node capacitors taken out again; they moved the solver stops, not removed
-them"), which ran `signoff run` on both configurations. `signoff/integrator.toml` ended SIGNOFF PASS
-and `signoff/pyras.toml` SIGNOFF OPEN, with every row that had a figure met. That circuit had no
-calibration control. The drivers have since gained it, with bus latches that are now transmission
-gates, and the sequencer returns the code to 0x80 on a falling edge. No whole run on the present
-circuit has finished yet, so those transistor rows have not been refreshed. The converter runs on
-the new sequencer since then are `make convert CORNER=tt` on the first calibration drivers (codes
-3270, 32761 and 62254, zero error 1 LSB, coarse error 0, peak V_o 0.203 V, power 11.86 µW) and the
-datasheet's one conversion of +0.2 FS at tt on kit latch cells (code 45870 against an unquantized
-45870.08, `doc/datasheet.md`). The model rows below come from the clean-clone run of commit
-"Drivers: the delay cells of the late bus latches run only in calibration", which finished the
-integrator's configuration and the model's 24 samples but was stopped before its conversions
-landed.
+Source of every row: the run `bash .ci/run` on a clean clone of commit "Pending: the fine transfer is
+met at tt, ss_cold and ff_hot on four-cycle V_o sampling" (2026-12-21, 18:52 to 20:25 UTC, an empty
+HOME), which ran `signoff run` on both configurations. Both ended SIGNOFF PASS. The commit after it
+changes only the order in which the converter benches' processes get a core and how many runs a
+conversion may take, so its figures are the same.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Code error of the three test inputs (% of 65536) | ≤ 1 | 0.012 | 0.012 | 0.015 |
-| Zero input from the line through ±0.45 FS (LSB) | ≤ 16 | 0.5 | 3.5 | 1 |
-| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3269, 32761, 62254 | 3269, 32761, 62260 | 3267, 32761, 62253 |
+| Code error of the three test inputs (% of 65536) | ≤ 1 | 0.011 | 0.011 | 0.015 |
+| Zero input from the line through ±0.45 FS (LSB) | ≤ 16 | 1 | 1 | 2.5 |
+| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3270, 32761, 62254 | 3270, 32761, 62254 | 3267, 32764, 62256 |
 | Coarse error against the ideal coarse code (coarse LSB), own row | ≤ 1 | 0 | 0 | 0 |
+| Fine transfer, code against its unquantized residue (LSB), own row | ≤ 1.5 | 0.34 | 0.73 | 1.19 |
 | Peak settled V_o, differential (V), own row | ≤ 0.48 | 0.203 | 0.185 | 0.222 |
-| Power, both supplies and the references (µW) | ≤ 80 at tt | 11.7 | | |
-| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA (LSB) | ≤ 16 | 0 | 0 | 0 |
-| Supply rejection from the residue (dB), stretch | ≥ 60 | 76.5 | 85.8 | 75.8 |
+| Model against transistors on the zero-input error (LSB) | ≤ 8 | 3 | 0 | 0 |
+| Power, both supplies and the references (µW) | ≤ 80 at tt | 11.9 | 5.8 | 28.5 |
+| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA (LSB) | ≤ 16 | 0 | 0 | 2 |
+| Supply rejection from the residue (dB), stretch | ≥ 60 | 80.2 | 87.0 | 77.6 |
 | OTA DC gain with its load (dB) | ≥ 60 | 75.3 | 77.8 | 71.4 |
 | OTA DC gain at V_o = ±0.24 V a side (dB), own row | ≥ 66 | 72.4 | 74.4 | 67.8 |
 | OTA phase margin (degrees) | ≥ 60 | 76.4 | 84.1 | 76.6 |
@@ -63,51 +56,56 @@ landed.
 | Same, 8 mismatch samples (ns, worst) | ≤ 20 | | 7.68 | |
 | SAR kick on the top-plate difference (mV), own row | ≤ 1 | 0.78 | 0.65 | 0.78 |
 | OTA input-referred offset, 8 mismatch samples (mV, worst), own row | ≤ 4.22 | | 2.22 | |
-| Zero-input code shift, input common mode at VCM ± 0.1 V (LSB), own row | ≤ 16 | | 0 | |
+| Zero-input code shift, input common mode at VCM ± 0.1 V (LSB), own row | ≤ 16 | | 2 | |
 | Unknown sequencer outputs after reset (Icarus) | 0 | 0 | | |
 | Integrator: DRC, LVS, extraction (`signoff/integrator.toml`) | clean, match | pass | | |
-| Fine transfer, code against its unquantized residue (LSB), own row, `make convert` at tt on the first calibration drivers | ≤ 1.5 | 0.37 | not run | not run |
-| Model against transistors on the zero-input error (LSB), same run | ≤ 8 | 3 | not run | not run |
-| Model SNDR after calibration, 8 mismatch samples (dB, least to most) | ≥ 78 | 83.85 to 84.38 | 83.93 to 84.90 | 82.90 to 83.74 |
-| Model SFDR after calibration, 8 mismatch samples (dB) | ≥ 88 | 96.3 to 105.4 | 95.0 to 106.1 | 95.8 to 104.5 |
-| Model SNDR with design weights, same conversions (dB) | | 66.3 to 74.7 | 66.3 to 74.2 | 66.2 to 75.6 |
-| Model SNDR after calibration, nominal capacitors (dB), own row at tt | ≥ 78 | 83.98 | 84.82 | 83.18 |
-| Model SNDR, stretch row (nominal capacitors) | ≥ 84 | 83.98, missed | 84.82, met | 83.18, missed |
+| Model SNDR after calibration, 8 mismatch samples (dB, least to most) | ≥ 78 | 83.81 to 84.58 | 84.07 to 84.81 | 82.94 to 83.92 |
+| Model SFDR after calibration, 8 mismatch samples (dB) | ≥ 88 | 99.4 to 103.2 | 99.5 to 106.8 | 95.1 to 106.0 |
+| Model SNDR with design weights, same conversions (dB) | | 66.3 to 74.6 | 66.3 to 74.1 | 66.2 to 75.5 |
+| Model SNDR after calibration, nominal capacitors (dB), own row at tt | ≥ 78 | 84.46 | 85.05 | 83.60 |
+| Model SNDR, stretch row (nominal capacitors) | ≥ 84 | 84.46, met | 85.05, met | 83.60, missed |
 | Sequencer bench around the model, failures (`signoff sim ... logic`) | 0 | 0 | | |
+| Sequencer through the flow: setup and hold slack (ns), routing violations | ≥ 0, ≥ 0, 0 | 0.663, 0.133, 0 | | |
 
 The power row counts the transistor blocks only. The sequencer runs in Icarus during these benches;
-the flow puts its power at 43.2 µW at 1.024 MHz (typical corner, from the routed netlist's activity
-over eight conversions, commit "Flow: the routed netlist must reproduce the RTL's outputs over the
-activity run"), so the converter draws about 55 µW at tt. That meets the 80 µW row but not the
-sequencer's 10 µW share of the power budget (`doc/notes/flow-sequencer-power.md`).
+the flow of the same run puts its power at 43.3 µW at 1.024 MHz (typical corner, from the routed
+netlist's activity over eight conversions), so the converter draws about 55 µW at tt. That meets the
+80 µW row but not the sequencer's 10 µW share of the power budget (`doc/notes/flow-sequencer-power.md`).
 
-Every zero-input conversion of the run, at all three corners, with and without ripple and at all
-three input common modes, read 32761 (coarse 127, loop sum 0, fine 122). The first drawing of the
-integrator had turned common mode into a differential charge, because its summing-node and top-plate
-wiring was not mirrored, and read 32730 to 32813 over the input common mode at ss_cold. The wiring is
-now drawn as mirror images (`doc/notes/integrator-layout-common-mode.md`).
+Every clean zero-input conversion of the run read 32761 at tt and ss_cold (coarse 127, loop sum 0,
+fine 122) and 32764 at ff_hot. With supply ripple the code moved by 0 at tt and ss_cold and by 2 at
+ff_hot, where the unquantized residue moved by 0.1 LSB across a fine step. Over the input common
+mode at ss_cold the low end read 32759, 0.8 LSB lower in its unquantized residue. The first drawing of
+the integrator had turned common mode into a differential charge, because its summing-node and
+top-plate wiring was not mirrored, and read 32730 to 32813 over the input common mode at ss_cold. The
+wiring is now drawn as mirror images (`doc/notes/integrator-layout-common-mode.md`).
 
-The run of 2026-12-20 took 32 minutes on 8 cores. `.ci/run` gives signoff every core, so the eighteen
-conversions of the three converter benches ran side by side, each in 1,260 to 1,500 s. Three of the
-eighteen stopped with 'timestep too small' and finished on a later solver setting.
+The fine transfer is met at every corner since V_o is sampled over four cycles with the DAC off
+between the VO phases. Before, +0.45 FS read 62262 at ss_cold, 7.6 LSB above its residue, because
+the OTA could not settle the plates' charge within one phase
+(`doc/notes/converter-fine-transfer-ss-cold.md`).
 
-Calibration control made the converter far slower to simulate. The kit latch cells took it from
-468 to 860 MOS devices, and ngspice evaluates each at every Newton iteration, so a conversion at tt
-took about 2,000 s of one core. Two clean-clone runs did not land their conversions within an hour,
-and the landing run of the last commit before this was stopped at its two-hour limit. The latches
-are now transmission gates (672 devices, 24 % less time on the same 15 us cut,
-`doc/notes/drivers-bus-latch-transmission-gates.md`). Half of the conversions of a whole run still
-stopped with 'timestep too small', where a delay-line tap switched, and each stop costs the run up to
-that point. With Newton's current tolerance at 10 pA instead of 1 pA (in two of them with the
-voltage tolerance at 10 µV as well), cuts of three stopped decks ran through, but a clean-clone run on it (started 05:18 UTC on 2026-12-21) had 5 of its 15
-conversions stopped after 32 minutes, about the rate before, so the tolerance went back to the
-default (`doc/notes/converter-solver-stops.md`). With a stop rate near one half, each stopped
-conversion rerun from the start at 1.7 times the cost, and 18 conversions of about 1,500 s of one
-core each, a whole run needs close to two hours on 8 cores, far over the 45 minutes that CI aims at.
-The first conversions of that run to land, after about 50 minutes, read 3270 and 62254 at tt
-(0.19 and 0.33 LSB from their unquantized residues), 3269 at ff_hot (1.04 LSB) and 62262 at ss_cold
-for +0.45 FS, 7.6 LSB above its unquantized 62254.39. That misses the fine-transfer row, so the
-V_o overload of review row 32 is still there at ss_cold, and the row is on the pending list.
+### Run time of the sign-off run
+
+The whole run took 93 minutes on 8 cores (`.ci/run` gives signoff every core), against the 45
+minutes that CI is held to, so `ci_time` stays on the pending list. The eighteen conversions of the
+three converter benches ran side by side, more processes than cores, and took these wall times:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| convert, −0.45 / 0 / +0.45 FS (s) | 2830 (2 runs), 2266, 2243 | 2175, 2200, 2198 | 4401 (4 runs), 2327, 2667 (2 runs) |
+| supply_ripple, clean / ripple (s) | 2286, 5186 (6 runs) | 2210, 2224 | 2332, 3140 (3 runs) |
+| input_common_mode, low / centre / high (s) | | 3818 (5 runs), 1429, 1404 | |
+
+Six of the eighteen conversions stopped with 'timestep too small' at least once. A stopped
+conversion runs again from zero with the same setting and a comb of breakpoints around the stop
+(`doc/notes/converter-solver-stops.md`), which retraces the same points, so every second run got past
+its first stop. But on some decks the stops come in clusters a microsecond or two apart, and each
+costs a run up to it: the rippled zero input at tt stopped five times, at 15.6 to 34.2 us, and landed
+at 86 minutes. Those chains, not the total of the runs, set the length of the run. A conversion
+without a stop takes 940 to 1,030 s of one core; KLU took 11 % off that, and the four-cycle V_o
+sampling (two more cycles and 60 more transistors) put back about as much. The previous landing run
+took 106 minutes with the old fallback, which ran a stopped conversion again whole at reltol 1e-4.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
@@ -442,18 +440,20 @@ That run must reproduce the outputs of the RTL on the same inputs, or the bench 
 
 | Figure | Value | Limit |
 |---|---|---|
-| Worst setup slack, slow corner (the DAC code outputs against their 3 ns) | 0.792 ns | ≥ 0 |
-| Worst hold slack, fast corner (weight registers) | 0.126 ns | ≥ 0 |
+| Worst setup slack, slow corner (the DAC code outputs against their 3 ns) | 0.663 ns | ≥ 0 |
+| Worst hold slack, fast corner (weight registers) | 0.133 ns | ≥ 0 |
 | Violations after detailed routing | 0 | 0 |
-| Power at 1.024 MHz, typical corner | 43.2 µW | |
-| Cells without fill, and their area | 6,614, 79,376 µm² | |
-| Die | 532 by 532 µm | |
+| Power at 1.024 MHz, typical corner | 43.3 µW | |
+| Cells without fill, and their area | 6,571, 79,910 µm² | |
+| Die | 538 by 538 µm | |
 
-The figures come from `signoff sim signoff/pyras.toml flow` on commit "Flow: the routed netlist must
-reproduce the RTL's outputs over the activity run". signoff gives a command bench one core, so that
-run took 968 s on one thread, with the machine loaded by other runs, and `make flow` took 670 s on
-two threads. The longest path between registers, from the loop sum on a falling edge to DATA on the
-next rising one, takes 15.6 ns at the slow corner, in a half period of 488 ns.
+The figures come from the `flow` bench of the clean-clone sign-off run in the Results section, on the
+sequencer with four-cycle V_o sampling, which took 1,306 s on one thread with the machine loaded by
+the converter benches. The picture is of an earlier run of the flow (commit "Flow: the routed
+netlist must reproduce the RTL's outputs over the activity run", 6,614 cells on a die of 532 by
+532 µm), before the sequencer's cycle plan changed; `make flow-png` was not run again. In that run
+the longest path between registers, from the loop sum on a falling edge to DATA on the next rising
+one, took 15.6 ns at the slow corner, in a half period of 488 ns.
 
 The power is four times the sequencer's 10 µW in the power budget, almost all of it clock power of
 the 486 flip-flops and their tree (`doc/notes/flow-sequencer-power.md`). The placement is spread

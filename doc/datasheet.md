@@ -88,7 +88,7 @@ DATA    =======X============== result n =====================================X==
 | READY | high from the rising edge that starts cycle 54 to the next rising edge | low through a calibration |
 | DATA | changes on the rising edge that starts cycle 54 and holds for 64 cycles | read it while READY is high or at READY's falling edge |
 | Latency | 54 cycles (52.7 µs) from the start of the conversion | no pipeline |
-| Output delay from CLK | at most 3 ns after the edge that moves it | every output, slow corner with a 5 % derate, 0.792 ns of slack on the worst (a DAC code bit), run K |
+| Output delay from CLK | at most 3 ns after the edge that moves it | every output, slow corner with a 5 % derate, 0.663 ns of slack on the worst (a DAC code bit), run N |
 
 The code follows the mean of the 32 input samples taken in phase 1 of cycles 10 to 41, as long as the
 input stays within the slew limit below. A ramp through zero in the middle of integration converts
@@ -187,30 +187,30 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Code error of the three test inputs, of 65536 | ≤ 1 | 0.012 | 0.012 | 0.015 | % | 0.0061, zero input alone at ff_hot_low | | T | A, J |
-| Zero input from the line through ±0.45 FS | ≤ 16 | 0.5 | 0.5 | 3.5 | LSB | not run | 5 to 13 at tt, 4 seeds | T | A, E |
-| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62253 | 3269, 32761, 62254 | 3269, 32761, 62260 | | 32764, zero input at ff_hot_low | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | A, E, J |
-| Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | 0, zero input at ff_hot_low | 0 to 1 at tt | T | A, E, J |
-| Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | 0.176, zero input at ff_hot_low | 0.203 to 0.226 at tt | T | A, E, J |
+| Code error of the three test inputs, of 65536 | ≤ 1 | 0.011 | 0.011 | 0.015 | % | 0.0061, zero input alone at ff_hot_low | | T | N, J |
+| Zero input from the line through ±0.45 FS | ≤ 16 | 1 | 1 | 2.5 | LSB | not run | 5 to 13 at tt, 4 seeds | T | N, E |
+| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62254 | 3270, 32761, 62254 | 3270, 32764, 62256 | | 32764, zero input at ff_hot_low | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | N, E, J |
+| Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | 0, zero input at ff_hot_low | 0 to 1 at tt | T | N, E, J |
+| Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | 0.176, zero input at ff_hot_low | 0.203 to 0.226 at tt | T | N, E, J |
 | Same, 0.25 V/ms ramp through zero | ≤ 0.48 | | | | V | not run | 0.202 to 0.216 at ss_cold, 2 seeds | T | F |
-| Code against its unquantized residue (fine transfer) | ≤ 1.5 | 0.19 | 0.37 | 7.6 at ss_cold, +0.45 FS, unmet | LSB | 1.18, zero input at ff_hot_low | not run | T | B, J, L |
-| Model against transistors on the zero-input error | ≤ 8 | not run | 3 | not run | LSB | not run | not run | T, M | B |
-| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA | ≤ 16 | 0 | 0 | 0 | LSB | not run | not run | T | A |
-| Supply rejection from the residue, stretch | ≥ 60 | 75.8 | 76.5 | 85.8 | dB | not run | not run | T | A |
-| Zero-input code shift, input common mode VCM ± 0.1 V | ≤ 16 | | | 0 (ss_cold) | LSB | not run | not run | T | A |
-| Power, both supplies and the references, analog core | | not recorded | 11.7 | not recorded | µW | 15.5, zero input alone at ff_hot_low | 10.6 to 12.3 at tt | T | A, E, J |
+| Code against its unquantized residue (fine transfer) | ≤ 1.5 | 0.34 | 0.34 | 1.19 | LSB | 1.18, zero input at ff_hot_low, on two-cycle V_o sampling | not run | T | N, J |
+| Model against transistors on the zero-input error | ≤ 8 | 0 | 3 | 3 | LSB | not run | not run | T, M | N |
+| Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA | ≤ 16 | 0 | 0 | 2 | LSB | not run | not run | T | N |
+| Supply rejection from the residue, stretch | ≥ 60 | 77.6 | 80.2 | 87.0 | dB | not run | not run | T | N |
+| Zero-input code shift, input common mode VCM ± 0.1 V | ≤ 16 | | | 2 (ss_cold) | LSB | not run | not run | T | N |
+| Power, both supplies and the references, analog core | | 5.8 | 11.9 | 28.5 | µW | 15.5, zero input alone at ff_hot_low | 10.6 to 12.3 at tt | T | N, E, J |
 | Same, three test inputs on the first calibration drivers | | | 11.86 | | µW | | | T | B |
 | Same, +0.2 FS on the kit-latch drivers | | | 11.9 | | µW | | | T | D3 |
-| Power of the converter, analog core and sequencer | ≤ 80 at tt | | 55.1 | | µW | not run | | T, F | B, K |
+| Power of the converter, analog core and sequencer | ≤ 80 at tt | | 55.2 | | µW | not run | | T, F | N |
 | Every MOS terminal pair, −0.45 FS at ff_hot | ≤ 1.6 | | | 1.545 | V | not run | | T | G |
 | Same, zero input and a bit-7 calibration conversion at ff_hot | ≤ 1.6 | | | no reading | V | not run | | T | G2, stopped by hand |
 
-At tt the three codes sit 5 to 8 LSB below their ideal values, which is an offset of about −7 LSB
+At tt the three codes sit 5 to 7 LSB below their ideal values, which is an offset of about −6 LSB
 with a gain error under 0.01 %. The calibration removes neither, because it measures the weights
 against the termination unit and does not see offset.
 
-The converter's power at tt is the analog core's 11.86 µW of run B and the sequencer's 43.2 µW from
-the flow at its typical corner (1.2 V, 25 °C), 55.1 µW in all. That meets the specification's 80 µW
+The converter's power at tt is the analog core's 11.9 µW and the sequencer's 43.3 µW from the flow
+at its typical corner (1.2 V, 25 °C), both from run N, 55.2 µW in all. That meets the specification's 80 µW
 but not the 49 µW of the power budget, because the sequencer draws four times its 10 µW allowance
 (see Sequencer below).
 
@@ -263,10 +263,10 @@ below, on two mismatch samples at tt.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| SNDR after calibration | ≥ 78 | 82.90 | 83.98 | 84.90 | dB | not run | 83.85 to 84.38 at tt, 83.93 to 84.90 at ss_cold, 82.90 to 83.74 at ff_hot | M | C |
-| SFDR after calibration | ≥ 88 | 95.0 | 96.1 | 106.1 | dB | not run | 96.3 to 105.4 at tt, 95.0 to 106.1 at ss_cold, 95.8 to 104.5 at ff_hot | M | C |
-| SNDR, stretch, nominal capacitors | ≥ 84 | 83.18 (ff_hot), unmet | 83.98, unmet | 84.82 (ss_cold), met | dB | not run | | M | C |
-| SNDR with design weights, same conversions | | 66.2 | 84.4 | 84.5 | dB | not run | 66.3 to 74.7 at tt, 66.3 to 74.2 at ss_cold, 66.2 to 75.6 at ff_hot | M | C |
+| SNDR after calibration | ≥ 78 | 82.94 | 84.46 | 85.05 | dB | not run | 83.81 to 84.58 at tt, 84.07 to 84.81 at ss_cold, 82.94 to 83.92 at ff_hot | M | N |
+| SFDR after calibration | ≥ 88 | 95.1 | 106.3 | 108.5 | dB | not run | 99.4 to 103.2 at tt, 99.5 to 106.8 at ss_cold, 95.1 to 106.0 at ff_hot | M | N |
+| SNDR, stretch, nominal capacitors | ≥ 84 | 83.60 (ff_hot), unmet | 84.46, met | 85.05 (ss_cold), met | dB | not run | | M | N |
+| SNDR with design weights, same conversions | | 66.2 | 84.56 | 84.56 | dB | not run | 66.3 to 74.6 at tt, 66.3 to 74.1 at ss_cold, 66.2 to 75.5 at ff_hot | M | N |
 | Largest distance from the fitted line, calibrated | | | | | LSB | not run | 4.5 and 4.7 at tt, seeds 1 and 2 | M | D1 |
 | Same, design weights | | | | | LSB | not run | 13.1 and 12.7 at tt, seeds 1 and 2 | M | D1 |
 | Gain error after calibration, against 2·VREF | | | | | % | not run | +0.004 and −0.231 at tt, seeds 1 and 2 | M | D1 |
@@ -321,7 +321,7 @@ run, so the calibrated weights on transistors have no figure.
 
 ### Sequencer
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (run K). Every corner is timed
+The sequencer is placed and routed by the kit's stock OpenROAD flow (run N). Every corner is timed
 alone on the routed design with the flow's extracted parasitics (nominal RC) and a derate of 5 % either
 way. Every output must settle within 3 ns of the clock edge that moves it. Power is read at the
 typical corner with the switching of a gate-level simulation of the routed netlist over eight
@@ -330,15 +330,16 @@ part of that simulation.
 
 | Parameter | Limit | Value | Unit | Corner | Source | Run |
 |---|---|---|---|---|---|---|
-| Worst setup slack (the DAC code outputs against their 3 ns) | ≥ 0 | 0.792 | ns | slow (1.08 V, 125 °C) | F | K |
-| Worst hold slack (weight registers) | ≥ 0 | 0.126 | ns | fast (1.32 V, −40 °C) | F | K |
-| Violations after detailed routing | 0 | 0 | | | F | K |
-| Power at 1.024 MHz | 10, power budget | 43.2, over the budget | µW | typical (1.2 V, 25 °C) | F | K |
-| Cells without fill | | 6,614 | | | F | K |
-| Cell area | | 79,376 | µm² | | F | K |
-| Die | | 532 by 532 | µm | | F | K |
+| Worst setup slack (the DAC code outputs against their 3 ns) | ≥ 0 | 0.663 | ns | slow (1.08 V, 125 °C) | F | N |
+| Worst hold slack (weight registers) | ≥ 0 | 0.133 | ns | fast (1.32 V, −40 °C) | F | N |
+| Violations after detailed routing | 0 | 0 | | | F | N |
+| Power at 1.024 MHz | 10, power budget | 43.3, over the budget | µW | typical (1.2 V, 25 °C) | F | N |
+| Cells without fill | | 6,571 | | | F | N |
+| Cell area | | 79,910 | µm² | | F | N |
+| Die | | 538 by 538 | µm | | F | N |
 
-Almost all of the power is clock power: 27.1 µW in the 486 flip-flops, nearly all of it at their
+In run K, on the sequencer before V_o sampling took four cycles (43.2 µW), almost all of the power
+was clock power: 27.1 µW in the 486 flip-flops, nearly all of it at their
 clock pins, and 12.2 µW in the clock tree. The logic takes 3.8 µW, and 1.0 µW of the total is
 leakage. 397 of the flip-flops hold calibration state, which changes only during a calibration or
 at its end, so gating their clock during conversions would remove most of the 27.1 µW. That is a
@@ -363,12 +364,13 @@ change to the RTL and has not been made.
 | J | `make crossed-corners` | 2026-12-21 04:07 to 05:49 UTC, record `doc/results/crossed-corners.md` (commit f6014f8); the zero-input conversion stopped once and finished with Gear at reltol 1e-4, on the transmission-gate drivers before the conversion deck's 10 pA current tolerance |
 | K | `signoff sim signoff/pyras.toml flow` | 2026-12-21 03:43, commit dd0f711, 968 s on one thread |
 | L | clean-clone `.ci/run` of commit c105122 (transmission-gate drivers, 10 pA current tolerance) | started 2026-12-21 05:18 UTC; the four conversions that had landed by 06:12 (tt −0.45 and +0.45 FS, ff_hot −0.45 FS, ss_cold +0.45 FS); the run had not finished |
+| N | `bash .ci/run` on a clean clone with an empty HOME (`signoff run` on both configurations, SIGNOFF PASS on both) | 2026-12-21 18:52 to 20:25, commit 6bfba17: the final drivers with four-cycle V_o sampling, KLU and a second run with breakpoints after a solver stop |
 
 Runs A, E, F and G are on a circuit without the calibration control, runs B and H on its first
 version, and runs C and D1 to D3 on drivers that held the bus in kit latch cells. The present
-drivers hold it in transmission gates (commit ce87dd3). These are open in conversion, and the
-drivers check gives the same conversion timing at tt, ss_cold and ff_hot to within a few
-picoseconds, but the conversion rows of runs A, B, D3, E, F and G have not been repeated on them.
+drivers hold it in transmission gates (commit ce87dd3) and sample V_o over four cycles. Run M is on
+them. The mismatch, slew and SOA rows (runs E, F and G) and the one-conversion curve (run D3) have
+not been repeated on them.
 
 ## What 1.2 V costs
 
@@ -462,8 +464,9 @@ input pair and C_F in common centroid, and its summing nodes and top-plate paths
 images. The arrays, bootstraps, comparators and drivers are schematics so far.
 
 The sequencer below is placed and routed by the stock OpenROAD flow on the kit's ihp-sg13g2 platform,
-6,614 cells on a die of 532 by 532 µm (run K). Its placement is spread to 30 % with a free site
+6,571 cells on a die of 538 by 538 µm (run N). Its placement is spread to 30 % with a free site
 beside every cell, because the detailed router did not converge in time on denser placements. The
-picture is drawn by `make flow-png` from the routed GDS of a `make flow` run.
+picture is drawn by `make flow-png` from the routed GDS of a `make flow` run, and shows run K's
+layout (6,614 cells on 532 by 532 µm), before the sequencer's cycle plan changed.
 
 ![sequencer layout](sequencer_layout.png)

@@ -219,7 +219,7 @@ KLU took 704 to 718 s at ss_cold and gave the same codes as the old setting.
 ## The first whole run with the comb
 
 The clean-clone run of commit "Pending: the fine transfer is met at tt, ss_cold and ff_hot on
-four-cycle V_o sampling" had 9 of its 18 conversions stop at least once. Most second runs landed,
+four-cycle V_o sampling" had 6 of its 18 conversions stop at least once. Most second runs landed,
 but on some decks the stops come in clusters, each a microsecond or two after the window of the one
 before: −0.45 FS at ff_hot stopped at 15.63, 39.07 and 40.05 us and landed on its fourth run
 (4,401 s), and the rippled zero input at tt stopped at 15.63, 26.38, 31.26, 32.24 and 34.19 us.
