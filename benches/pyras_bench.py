@@ -128,7 +128,9 @@ def window_comb(windows):
     for start, end, level in windows:
         spacing = WINDOW_SPACINGS_S[level]
         count = math.ceil((end - start) / spacing - 1e-6)
-        corners += [max(start, spacing) + index * spacing for index in range(count + 1)]
+        # A window's last corner may pass the start of the next one when the two nearly touch
+        corners += [time for time in (max(start, spacing) + index * spacing for index in range(count + 1))
+                    if not corners or time > corners[-1]]
     points = " ".join(f"{time:.6e} 0" for time in corners)
     return (f"* Breakpoints around the stops of earlier runs\nvsolver solver_comb 0 pwl(0 0 {points})\n"
             "rsolver solver_comb 0 1meg\n")

@@ -194,6 +194,14 @@ def test_deck_puts_a_comb_of_breakpoints_through_each_window():
     assert "\ntran 1n 53.125u 0 1.3e-08 uic\n" in text
 
 
+def test_comb_times_keep_rising_where_two_windows_nearly_touch():
+    windows = [[10e-6, 10.0005e-6, 0], [10.0005e-6 + 0.1e-9, 10.001e-6, 0]]
+    comb = bench.window_comb(windows)
+    times = [float(value) for value in comb[comb.index("pwl(") + 4:comb.index(")")].split()[0::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[-1] == pytest.approx(10.001e-6)
+
+
 def test_window_from_the_start_begins_its_comb_after_zero():
     conversion = bench.Conversion("zero", 0.0, windows=[[0.0, 0.4e-9, 0]])
     text = bench.deck_text(conversion)
