@@ -157,15 +157,18 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Converter conversions stopped with 'timestep too small' a few ns after a clock edge and ran
        again with another solver setting, which cost up to twice the run time.
      - moderate
-     - Not found after five recorded attempts (cshunt of 0.1 fF and of 1 fF on every node, ideal
+     - Not removed after six recorded attempts (cshunt of 0.1 fF and of 1 fF on every node, ideal
        resistors in the delay line as a diagnosis, reltol 1e-4, 1 fF on the kit resistors' thermal
-       nodes), each of which moved or removed a stop on some decks but not on all. A stop in the SAR
-       comparator's decision window went with its output wiring (row 25). The benches start with
-       Gear, which stopped less often, keep the fallback ladder, and print the runs that each
-       conversion needed.
+       nodes, a 10 pA current tolerance), each of which moved or removed a stop on some decks but not
+       on all. A stop in the SAR comparator's decision window went with its output wiring (row 25).
+       The mechanism is now known: ngspice retries a failed step from the iterate on which it failed,
+       and the kit's PSP models have no voltage limiting, so a diverged first try never recovers. In
+       attempt 7 a stopped conversion runs again from zero with the same setting and a comb of
+       breakpoints around the stop, which costs the run up to the stop rather than a whole run at a
+       slower setting, and the benches print the runs that each conversion needed.
      - ``convert``, ``supply_ripple`` and ``input_common_mode`` (``runs_NAME``,
-       ``conversions_rerun``); the README gives the count of the sign-off run (3 of 18 needed a
-       second run).
+       ``conversions_rerun``); the README gives the count of the sign-off run (6 of 18 needed a
+       second run, one of them six runs).
    * - 18
      - A calibrated sum that weighs each loop bit by w_E/2 reads -0.45 FS 3 % off, because C_E is
        measured against bit 3 and w_E is about 2048 LSB.
