@@ -107,6 +107,12 @@ without a stop takes 940 to 1,030 s of one core; KLU took 11 % off that, and the
 sampling (two more cycles and 60 more transistors) put back about as much. The previous landing run
 took 106 minutes with the old fallback, which ran a stopped conversion again whole at reltol 1e-4.
 
+The benches now start every first run at a niceness of 5, so that the runs after a stop get the
+cores first. A second clean-clone run, of commit "README, datasheet and pending from the clean-clone
+sign-off run of commit 6bfba17" (20:27 UTC), gave the same codes and stops, ended SIGNOFF PASS on
+both configurations, and took 55 minutes: the rippled zero input at tt landed after 3,161 s instead
+of 5,186 s, and −0.45 FS at ff_hot after 2,637 s instead of 4,401 s.
+
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
 which runs for 15.7 µs before anything is read. The operating points under the AC runs converged
