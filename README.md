@@ -32,7 +32,11 @@ Source of every row: the run `bash .ci/run` on a clean clone of commit "Pending:
 met at tt, ss_cold and ff_hot on four-cycle V_o sampling" (2026-12-21, 18:52 to 20:25 UTC, an empty
 HOME), which ran `signoff run` on both configurations. Both ended SIGNOFF PASS. The commit after it
 changes only the order in which the converter benches' processes get a core and how many runs a
-conversion may take, so its figures are the same.
+conversion may take, so its figures are the same. The conversion, supply, common-mode and power rows
+are whole conversions on transistors with the extracted integrator; the OTA and bias rows are the
+extracted integrator with schematic loads; the comparator and SAR-kick rows are schematics; the
+rows named Model come from the real-number model with parameters from block runs at the same corner;
+the sequencer rows come from Icarus and from the routed netlist of the flow.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
