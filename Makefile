@@ -64,7 +64,8 @@ calibration-steps: layout
 	bash benches/run_bench.sh benches/long_runs.toml calibration_steps tt; \
 	status=$$?; bash benches/record.sh calibration_steps tt calibration-steps; exit $$status
 
-# About a day of one core: the 39 conversions run as many at a time as there are cores
+# About half a day of one core: the 21 conversions (passes 0 and 1 of each weight and the three test
+# inputs) run as many at a time as there are cores
 calibrate: layout
 	bash benches/run_bench.sh benches/long_runs.toml calibrate tt; \
 	status=$$?; bash benches/record.sh calibrate tt; exit $$status

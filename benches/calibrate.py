@@ -1,5 +1,12 @@
-"""Full calibration on transistors: 36 calibration conversions and three test inputs on an array with
-planted unit errors, weights from the sequencer replaying the recorded decisions, against a cdac block run."""
+"""Full calibration on transistors: the 36 calibration steps and three test inputs on an array with
+planted unit errors, weights from the sequencer replaying the recorded decisions, against a cdac block run.
+
+Passes 2 and 3 of a weight apply the same code sets in the same order as passes 0 and 1, and the
+sequencer's outputs in them are compared with those of passes 0 and 1 in Icarus before any run. A
+transient without noise then gives the same run, so passes 0 and 1 of each weight are run on
+transistors (18 calibration conversions) and their recorded decisions and readings stand for passes
+2 and 3 as well. On silicon the repeats average comparator noise, which no transient here carries.
+"""
 
 import os
 import re
@@ -16,9 +23,13 @@ RECORDER = ROOT / "benches" / "decision_recorder.sv"
 CALIBRATION_WRAPPER = ROOT / "benches" / "calibration_cosim.sv"
 CONVERSION_WRAPPER = ROOT / "benches" / "sequencer_cosim.sv"
 REPLAY = ROOT / "benches" / "calibration_replay.sv"
+PASS_REPEAT = ROOT / "benches" / "calibration_pass_repeat.sv"
 
 WEIGHTS = range(9)
 PASSES = range(4)
+# Passes run on transistors, and the pass that each repeat takes its run from
+RUN_PASSES = (0, 1)
+REPEATS = {2: 0, 3: 1}
 TESTS = ("minus", "zero", "plus")
 CYCLES = 64
 
@@ -30,7 +41,8 @@ UNIT_LENGTH_UM = 4.5
 TERMINATION_LSB = 256
 QUARTER = 4
 
-# The 39 conversions take about a day of one core, so they get more time than a CI bench's
+# The 21 conversions, most of which stop once or twice, take about half a day of one core, so
+# they get more time than a CI bench's
 BUDGET_S = 8 * 60 * 60
 
 
@@ -151,6 +163,44 @@ def replay_figures(log):
     return weights, codes
 
 
+# Repeated passes
+
+def check_repeated_passes(folder):
+    """Refuses the reuse of passes 0 and 1 unless the sequencer's outputs in passes 2 and 3 equal theirs
+    over a calibration conversion's run, for every weight; returns the count of output changes compared."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "pass_repeat.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(SEQUENCER), str(PASS_REPEAT)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise ReplayError(f"iverilog failed for the pass comparison: {compiled.stderr.strip()}")
+    compared = 0
+    for weight in WEIGHTS:
+        for repeat, run_pass in REPEATS.items():
+            result = subprocess.run(["vvp", "-n", str(image), f"+weight={weight}", f"+pass={run_pass}",
+                                     f"+other={repeat}"], capture_output=True, text=True)
+            compared += pass_comparison(result.stdout + result.stderr, result.returncode, weight, run_pass, repeat)
+    return compared
+
+
+def pass_comparison(log, status, weight, run_pass, repeat):
+    """Output changes compared between two passes of a weight, refused on any difference or a garbled log."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^(compared|mismatches) = (\d+)$", line.strip())
+        if match:
+            values[match.group(1)] = int(match.group(2))
+    if status != 0 or "FATAL" in log or set(values) != {"compared", "mismatches"}:
+        raise ReplayError(f"the comparison of passes {run_pass} and {repeat} of weight {weight} gave no figure")
+    if values["mismatches"]:
+        raise ReplayError(f"the sequencer's outputs in passes {run_pass} and {repeat} of weight {weight} differ "
+                          f"{values['mismatches']} times, so pass {repeat} needs its own run")
+    if values["compared"] == 0:
+        raise ReplayError(f"the comparison of passes {run_pass} and {repeat} of weight {weight} saw no output change")
+    return values["compared"]
+
+
 # Block run
 
 def block_weights(deltas):
@@ -191,7 +241,7 @@ def conversions(folder):
     images = Path(folder) / "images"
     runs = []
     for weight in WEIGHTS:
-        for pass_index in PASSES:
+        for pass_index in RUN_PASSES:
             image = compile_image([SEQUENCER, RECORDER, CALIBRATION_WRAPPER],
                                   [f"WEIGHT={weight}", f"PASS={pass_index}"],
                                   images / f"calibration_{weight}_{pass_index}.vvp")
@@ -210,6 +260,9 @@ def main():
         netlist.write_text(planted_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
         os.environ["SIGNOFF_NETLIST"] = str(netlist)
 
+        compared = check_repeated_passes(Path(folder) / "pass_repeat")
+        print(f"passes 2 and 3 repeat passes 0 and 1: {compared} output changes compared over 9 weights, "
+              "none differs", flush=True)
         started = time.monotonic()
         ports = steps.subckt_ports(netlist.read_text(), "cdac")
         runs = {name: steps.run_weight_deck(name, steps.weight_deck(parameters, ports), folder)
@@ -230,9 +283,11 @@ def main():
                 return
             weight, pass_index = (int(part) for part in conversion.name[1:].split("_pass"))
             result = bench.calibration_result(conversion.values, vdd, weight, pass_index)
-            readings[(weight, pass_index)] = result["reading_lsb"]
-            readings_q[(weight, pass_index)] = round(QUARTER * result["reading_lsb"])
-            calibration[(weight, pass_index)] = parse_decisions(text, True, weight, pass_index)
+            decisions = parse_decisions(text, True, weight, pass_index)
+            for step_pass in [pass_index] + [repeat for repeat, source in REPEATS.items() if source == pass_index]:
+                readings[(weight, step_pass)] = result["reading_lsb"]
+                readings_q[(weight, step_pass)] = round(QUARTER * result["reading_lsb"])
+                calibration[(weight, step_pass)] = decisions
             peaks.append(result["vo_peak_v"])
             print(f"{conversion.name}: reading {result['reading_lsb']:+.2f} LSB, peak V_o {result['vo_peak_v']:.3f} V, "
                   f"{conversion.seconds:.0f} s, {conversion.attempts} run(s)", flush=True)
@@ -268,6 +323,7 @@ def main():
     bench.report("lsb_swing_v", swing)
     bench.report("lsb_rail_margin_v", rail_margin)
     bench.report("vo_peak_v", max(peaks))
+    bench.report("calibration_conversions_run", len(runs_to_make) - len(TESTS))
     bench.report("conversions_rerun", sum(1 for conversion in runs_to_make if conversion.attempts > 1))
     bench.finish()
 

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -146,3 +147,42 @@ def test_replay_output_without_its_figures_is_refused():
     weights, codes = calibrate.replay_figures(log + "calibrated_code_2 = 62259\n")
     assert weights[7] == 32768 and weights[bench.LOOP_DAC_WEIGHT] == 2048
     assert codes == {"minus": 3277, "zero": 32768, "plus": 62259}
+
+
+# Repeated passes
+
+@needs_icarus
+def test_passes_two_and_three_repeat_the_outputs_of_passes_zero_and_one(tmp_path):
+    # 9 weights, two pairs each, and every output change of each pair compared
+    compared = calibrate.check_repeated_passes(tmp_path)
+    assert compared > 18 * 20
+
+
+@needs_icarus
+def test_pass_comparison_sees_the_exchanged_sets(tmp_path):
+    image = tmp_path / "pass_repeat.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(calibrate.SEQUENCER), str(calibrate.PASS_REPEAT)],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(image), "+weight=3", "+pass=0", "+other=1"],
+                            capture_output=True, text=True)
+    with pytest.raises(calibrate.ReplayError, match="differ"):
+        calibrate.pass_comparison(result.stdout, result.returncode, 3, 0, 1)
+
+
+def test_pass_comparison_counts_and_refusals():
+    assert calibrate.pass_comparison("compared = 78\nmismatches = 0\n", 0, 0, 0, 2) == 78
+    with pytest.raises(calibrate.ReplayError, match="differ 3 times"):
+        calibrate.pass_comparison("compared = 78\nmismatches = 3\n", 0, 0, 0, 2)
+    with pytest.raises(calibrate.ReplayError, match="no output change"):
+        calibrate.pass_comparison("compared = 0\nmismatches = 0\n", 0, 0, 0, 2)
+    for garbled in ("", "compared = 78\n", "compared = 7x\nmismatches = 0\n", "FATAL: give +weight=W\n"):
+        with pytest.raises(calibrate.ReplayError, match="gave no figure"):
+            calibrate.pass_comparison(garbled, 0, 0, 0, 2)
+    with pytest.raises(calibrate.ReplayError, match="gave no figure"):
+        calibrate.pass_comparison("compared = 78\nmismatches = 0\n", 1, 0, 0, 2)
+
+
+def test_only_passes_zero_and_one_run_on_transistors(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibrate, "compile_image", lambda sources, defines, image: image)
+    names = [run.name for run in calibrate.conversions(tmp_path)]
+    assert names == [f"w{w}_pass{p}" for w in range(9) for p in (0, 1)] + list(calibrate.TESTS)
