@@ -41,9 +41,6 @@ UNIT_LENGTH_UM = 4.5
 TERMINATION_LSB = 256
 QUARTER = 4
 
-# The 21 conversions, most of which stop once or twice, take about half a day of one core, so
-# they get more time than a CI bench's
-BUDGET_S = 8 * 60 * 60
 
 
 class ReplayError(Exception):
@@ -293,7 +290,7 @@ def main():
                   f"{conversion.seconds:.0f} s, {conversion.attempts} run(s)", flush=True)
 
         runs_to_make = conversions(folder)
-        bench.run_conversions(runs_to_make, folder, BUDGET_S, landed, jobs=os.cpu_count())
+        bench.run_conversions(runs_to_make, folder, bench.LONG_RUN_BUDGET_S, landed, jobs=os.cpu_count())
         weights, calibrated_codes = replay(calibration, readings_q, tests, design_codes, Path(folder) / "replay")
         extremes = steps.lsb_node_extremes([c for c in runs_to_make if c.name not in TESTS])
         design_zero = bench.signed_zero_error(design_codes)

@@ -240,7 +240,7 @@ def main():
                   f"fine {result['fine']}), peak V_o {result['vo_peak_v']:.3f} V, {conversion.seconds:.0f} s, "
                   f"{bench.run_summary(conversion)}", flush=True)
 
-        bench.run_conversions(conversions, folder, bench.BUDGET_S, landed)
+        bench.run_conversions(conversions, folder, bench.LONG_RUN_BUDGET_S, landed)
         pairs = pair_figures(readings)
         extremes = lsb_node_extremes(conversions)
     except (bench.MeasurementError, BlockError, OSError, KeyError) as error:

@@ -28,6 +28,9 @@ INTEGRATION_CYCLES = range(10, 42)
 # With the model's runs beside them, no conversion of the sign-off run had landed after 40 minutes on
 # 8 cores, so one that stops twice can't finish within an hour.
 BUDGET_S = 120 * 60
+# Time for the long runs of the make targets, whose decks run two conversions or stop more often, and
+# which share the machine with each other
+LONG_RUN_BUDGET_S = 8 * 60 * 60
 
 # Solver settings
 # A conversion runs with Gear, reltol 1e-3, a 13 ns step limit and the KLU solver, which took 11 %

@@ -21,7 +21,7 @@ mkdir -p doc/results
     echo '```'
     for log in $(find "$out/spec/$bench" -name command.log | sort); do
         echo "$(basename "$(dirname "$log")"):"
-        grep -E '^block run|^[a-z0-9_]+: |^refused|_v = |_lsb = |^soa_|^swsoa_|^  n\.' "$log" | sed 's/^/  /'
+        grep -E '^block run|^passes |^[a-z0-9_]+: |^refused|_v = |_lsb = |^soa_|^swsoa_|^  n\.' "$log" | sed 's/^/  /'
     done
     echo '```'
     echo

@@ -37,7 +37,7 @@ def main():
             print(f"{conversion.name}: landed after {conversion.seconds:.0f} s and {conversion.attempts} run(s)",
                   flush=True)
 
-        bench.run_conversions(conversions, folder, bench.BUDGET_S, landed)
+        bench.run_conversions(conversions, folder, bench.LONG_RUN_BUDGET_S, landed)
         for name in INPUTS:
             bench.check_code(name, results[name]["code"])
         pairs = []
