@@ -200,10 +200,11 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 | Zero-input code shift, input common mode VCM ± 0.1 V | ≤ 16 | | | 2 (ss_cold) | LSB | not run | not run | T | N |
 | Power, both supplies and the references, analog core | | 5.8 | 11.9 | 28.5 | µW | 15.5, zero input alone at ff_hot_low | 10.6 to 12.3 at tt | T | N, E, J |
 | Same, three test inputs on the first calibration drivers | | | 11.86 | | µW | | | T | B |
-| Same, +0.2 FS on the kit-latch drivers | | | 11.9 | | µW | | | T | D3 |
+| Same, +0.2 FS | | | 11.9 | | µW | | | T | D4 |
 | Power of the converter, analog core and sequencer | ≤ 80 at tt | | 55.2 | | µW | not run | | T, F | N |
 | Every MOS terminal pair, −0.45 FS at ff_hot | ≤ 1.6 | | | 1.545 | V | not run | | T | G |
-| Same, zero input and a bit-7 calibration conversion at ff_hot | ≤ 1.6 | | | no reading | V | not run | | T | G2, stopped by hand |
+| Same, zero input through the second conversion at ff_hot | ≤ 1.6 | | | 1.727, unmet (1,313 points on 9 devices) | V | not run | | T | G3 |
+| Same, a bit-7 calibration conversion at ff_hot | ≤ 1.6 | | | 1.688, unmet (729 points on 18 devices) | V | not run | | T | G3 |
 
 At tt the three codes sit 5 to 7 LSB below their ideal values, which is an offset of about −6 LSB
 with a gain error under 0.01 %. The calibration removes neither, because it measures the weights
@@ -295,29 +296,46 @@ the gain at system level.
 `make calibration-steps` runs calibration conversions of bit 0, bit 7 and C_E at tt, each with its
 sets in both orders, started at their step by a wrapper of the sequencer. A step's δ is half the
 difference of its two readings and its offset half their sum. Each δ is held against a block run of
-the same array, which gives what an exact calibration reads. The run on the present drivers (run I)
-was stopped by hand after 78 minutes to free the cores, so it wrote no record. Three of its six
-conversions gave a reading. Bit 0 with the sets (A, B) and bit 7 in both orders stopped with
-'timestep too small' on five of the six solver settings each and gave none.
+the same array, which gives what an exact calibration reads. In run I2 on the present drivers all
+six conversions landed, five of them after one or two solver stops.
 
 | Parameter | Limit | Reading | Block run | Unit | Source | Run |
 |---|---|---|---|---|---|---|
-| C_E readings, sets (A, B) and (B, A) | | −6.00, −6.00 | | LSB | T | I |
-| δ_E, C_E against bit 3 | within 4 of the block run | 0.00 | −0.001 | LSB | T | I |
-| Offset of the C_E readings | | −6.0 | | LSB | T | I |
-| Bit 0 reading, sets (B, A) | | −6.00 | | LSB | T | I |
-| δ_0, bit 0 against the termination unit | within 4 of the block run | no reading | −0.001 | LSB | T | I |
-| δ_7, bit 7 against bits 6 to 0 and the termination unit | within 4 of the block run | no reading | −0.090 | LSB | T | I |
-| Peak settled integrator output | ≤ 0.48 | 0.009 (C_E), 0.197 (bit 0, B, A) | | V | T | I |
-| Floating LSB node, distance from VCM and margin to the rails | ≤ 0.56, ≥ 0 | not read, because the target reads them only once every conversion has landed | | V | T | I |
+| Bit 0 readings, sets (A, B) and (B, A) | | −7.50, −7.50 | | LSB | T | I2 |
+| Bit 7 readings, sets (A, B) and (B, A) | | −7.50, −6.00 | | LSB | T | I2 |
+| C_E readings, sets (A, B) and (B, A) | | −6.00, −6.00 | | LSB | T | I2 |
+| δ_0, bit 0 against the termination unit | within 4 of the block run | 0.00 | −0.001 | LSB | T | I2 |
+| δ_7, bit 7 against bits 6 to 0 and the termination unit | within 4 of the block run | −0.75 | −0.090 | LSB | T | I2 |
+| δ_E, C_E against bit 3 | within 4 of the block run | 0.00 | −0.001 | LSB | T | I2 |
+| Offsets of the bit 0, bit 7 and C_E readings | | −7.5, −6.75, −6.0 | | LSB | T | I2 |
+| Peak settled integrator output | ≤ 0.48 | 0.197 (bits 0 and 7), 0.011 (C_E) | | V | T | I2 |
+| Floating LSB node, largest distance from VCM | ≤ 0.56 | 0.639, unmet (bit 7) | 0.42 | V | T | I2 |
+| Floating LSB node, smallest margin to the rails | ≥ 0 | −0.039, unmet (bit 7, 1.239 V for about 7 ns) | 0.18 | V | T | I2 |
 | δ_0, δ_7 and δ_E on the first calibration drivers | within 4 of the block run | +1.5, −212.8 (unmet), −3.0 | −0.001, −0.09, −0.001 | LSB | T | H |
-| Full calibration on an array with planted unit errors (`make calibrate`) | | not run, because its 39 conversions need about 16 hours of one core | | | T | |
+| Full calibration on an array with planted unit errors (`make calibrate`) | | not run to the end | | | T | Q1, Q2 |
 
-On the first calibration drivers every reading came out about −280 LSB off, because the reference
-switches' charge went into the top-plate reset at the falling edge. The drivers have since held the
-bus from each clock edge to the middle tap of their delay line, first in kit latch cells and now in
-transmission gates. `make calibrate` is built and tested on hand-worked decisions but has not been
-run, so the calibrated weights on transistors have no figure.
+A reading moves in steps of 1.5 LSB, one fine step, so δ moves in steps of 0.75 LSB. δ_7 is one
+such step from the block run, and δ_0 and δ_E are within a hundredth of it. The offsets, −6 to
+−7.5 LSB, are common to both orders and cancel in δ; the bench reads them as an input offset of
+about −0.2 mV.
+
+The LSB rows are missed in bit 7's conversions alone. Its exchange flips every LSB-side plate at
+once, so the floating LSB node swings 0.92 V between the phases, from 0.047 V to 1.151 V settled, and
+overshoots each edge by a further 20 to 90 mV for a few nanoseconds while bit 7 catches up
+(`doc/notes/calibration-lsb-node-headroom.md`). At the highest point the reset switch's PMOS drain
+junction sees 39 mV of forward bias; δ_7 shows no charge lost at the resolution of the reading. The
+rows stay unmet until the LSB node is held or reset in bit 7's exchange.
+
+`make calibrate` converts on an array with one unit each of bits 7, 5 and 1 drawn longer, records
+the comparator decisions of every run and replays them through the sequencer in Icarus. Passes 2
+and 3 of a weight apply the same sets as passes 0 and 1, and the bench first compares the
+sequencer's outputs in both over a conversion's run for every weight (1,308 output changes, none
+different), so that it runs 18 calibration conversions and the three test inputs and reuses each
+run's decisions for the repeated pass. Neither run reached its figures. Run Q1, the full 39
+conversions, and run Q2, the 21, were stopped by hand after 45 and 68 minutes: the eight
+conversions of each first wave had stopped 10 and 9 times with 'timestep too small', at 11.2 to
+33.7 µs, and none had landed, which puts the whole calibration at about three runs a conversion,
+beyond the hours left for it. The calibrated weights on transistors have no figure.
 
 ### Sequencer
 
@@ -447,13 +465,15 @@ bench's DC-only closure of the loop shapes the curve, so it is drawn from 1 kHz.
 ![integrator output and loop bits of one conversion](datasheet/conversion.png)
 
 Settled V_o 10 ns before the end of phase 2 of each integration cycle, and the loop bit E of that
-cycle, for an input of +0.2 FS at tt (run D3, transistors with the extracted integrator). The dashed
+cycle, for an input of +0.2 FS at tt (run D4, transistors with the extracted integrator). The dashed
 lines are the ±0.48 V of the swing row. The conversion read code 45870 (coarse 178, loop sum +2,
 fine 115) against an unquantized residue of 45870.08 and an ideal 45875.2, with the coarse code
 right. The residue of about +0.17 coarse LSB moves V_o up by 2·G·r every two cycles until the loop
 repeats a +1 in cycles 32 and 33. The peak settled V_o is 0.187 V, and the floating LSB nodes stayed
 between 0.18 and 1.02 V, inside the rails. The core drew 11.9 µW from both supplies and the
-references. The run took 1995 s of one core on the first solver setting.
+references. The conversion stopped with 'timestep too small' at 34.19 and 40.05 µs and landed on its
+third run, after 6,687 s on a machine that carried four other long runs. Run D3, on the kit-latch
+drivers, read the same code and peak.
 
 ## Layout
 
@@ -466,7 +486,7 @@ images. The arrays, bootstraps, comparators and drivers are schematics so far.
 The sequencer below is placed and routed by the stock OpenROAD flow on the kit's ihp-sg13g2 platform,
 6,571 cells on a die of 538 by 538 µm (run N). Its placement is spread to 30 % with a free site
 beside every cell, because the detailed router did not converge in time on denser placements. The
-picture is drawn by `make flow-png` from the routed GDS of a `make flow` run, and shows run K's
-layout (6,614 cells on 532 by 532 µm), before the sequencer's cycle plan changed.
+picture is drawn by `make flow-png` from the routed GDS of its own flow run (run P), which gave the
+same cells, die, slacks and power as run N.
 
 ![sequencer layout](sequencer_layout.png)
