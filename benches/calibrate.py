@@ -42,7 +42,6 @@ TERMINATION_LSB = 256
 QUARTER = 4
 
 
-
 class ReplayError(Exception):
     """A replay or a decision record that gives no trustworthy figure."""
 
@@ -258,7 +257,7 @@ def main():
         os.environ["SIGNOFF_NETLIST"] = str(netlist)
 
         compared = check_repeated_passes(Path(folder) / "pass_repeat")
-        print(f"passes 2 and 3 repeat passes 0 and 1: {compared} output changes compared over 9 weights, "
+        print(f"passes 2 and 3 repeat passes 0 and 1: {compared} output changes compared over {len(WEIGHTS)} weights, "
               "none differs", flush=True)
         started = time.monotonic()
         ports = steps.subckt_ports(netlist.read_text(), "cdac")

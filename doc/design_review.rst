@@ -7,7 +7,8 @@ the plan and worked concrete cases through it. A second review of the plan added
 hand, which gave rows 15 to 21, the drawn integrator and the SOA run gave rows 22 to 24, and the
 mismatch run gave row 25. The drawn converter was then converted at inputs that no bench uses and
 its waveforms read, and the plan's calibration and model sections were worked through by hand,
-which gave rows 26 to 32. Each row gives the failing case as it stood in the plan, the fix taken into the
+which gave rows 26 to 32. Rows 33 and 34 came from the sign-off runs and the crossings, and rows
+35 and 36 from the calibration-steps and SOA runs on the present drivers. Each row gives the failing case as it stood in the plan, the fix taken into the
 design, and the bench or test that covers it now. Where the part that carries a fix is not built
 yet, the row says so, and the part stands in ``signoff/pending``.
 
@@ -261,8 +262,9 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - The LSB node has its own reset, on SAMPIN or SAMPVO only. A calibration conversion resets it
        once, in cycles 0 and 1 through SAMPVO with every LSB-side plate on VCM, and it floats
        afterwards.
-     - ``make calibration-steps`` and the logic bench print the LSB node's extremes. The bit-7
-       calibration conversion in the ff_hot terminal-pair run is not built yet.
+     - ``make calibration-steps`` and the logic bench print the LSB node's extremes; the node now
+       stays off the rails but for the bit-7 exchange (row 35). ``make soa`` runs a bit-7
+       calibration conversion at ff_hot (row 36).
    * - 28
      - Weights of a calibration on transistors compared with the kit's area change of the planted
        units alone would miss a bridge error of 0.1 % by 4 to 33 LSB.
@@ -331,3 +333,23 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Listed, not mended: the OTA fix lies in the drawn integrator's cascode-bias resistors, and a
        larger MSB-side reference PMOS took fs to 0.68 mV but ff_hot past 1 mV.
      - ``make crossed-corners`` (``doc/results/crossed-corners.md``).
+   * - 35
+     - In bit 7's calibration conversions every LSB-side plate flips at each exchange, so the floating
+       LSB node swings 0.92 V between the phases (0.047 to 1.151 V settled at tt) and overshoots to
+       0.027 and 1.239 V for a few nanoseconds after each edge, past the LSB-node rows of
+       ``make calibration-steps`` (0.639 V from VCM against 0.56 V, 39 mV past the supply).
+     - moderate
+     - Not mended. δ_7 read −0.75 LSB against −0.09 LSB from the block run, one quantum of the
+       reading, so no lost charge shows yet. The node must be held or reset in bit 7's exchange
+       (``doc/notes/calibration-lsb-node-headroom.md``); the row stands in ``signoff/pending``.
+     - ``make calibration-steps`` (``doc/results/calibration-steps.md``).
+   * - 36
+     - At ff_hot the C_E plates leave their references about 4 ns after a rising edge of integration
+       and drift apart until their VCM switches close, to 1.72 and −0.34 V for about 0.1 ns each
+       time, 1.727 V across the N-side VCM switch. The bit-7 calibration conversion overshoots stack
+       nodes of the drivers' gates to 1.688 V.
+     - serious
+     - Not mended. The C_E handover needs its VCM switch on before the reference switch lets go
+       (``doc/notes/converter-ce-plate-ff-hot.md``); the row stands in ``signoff/pending``.
+     - ``make soa`` (zero input and the bit-7 calibration conversion read from their saved
+       waveforms; −0.45 FS has no reading on the present drivers).
