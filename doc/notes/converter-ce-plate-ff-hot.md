@@ -5,7 +5,10 @@ the second conversion and the bit-7 calibration conversion at ff_hot. Its −0.4
 still in its fourth run when the bench's two-hour budget ran out, because the machine carried four
 other long runs beside it, so the target wrote no figure. The terminal pairs of the two landed runs
 were read afterwards from their saved waveforms with the bench's own reader
-(`benches/terminal_voltages.py`, the same call that `benches/soa.py` makes).
+(`benches/terminal_voltages.py`, the same call that `benches/soa.py` makes). A second `make soa`,
+started at 01:26 UTC for −0.45 FS, was stopped by hand after 11 minutes: its deck, which saves every
+node, ran at about 29 s of a core per microsecond, so the four runs that −0.45 FS needs in all
+(stops at 15.63, 39.07 and 40.05 µs, then two whole conversions) would have taken about 100 minutes.
 
 | Run | MOS devices | Accepted points | Devices past 1.6 V | Points past 1.6 V | Worst pair |
 |---|---|---|---|---|---|
