@@ -259,7 +259,7 @@ transistors, and the SNDR rows below come from the model.
 
 Coherent −1 dBFS sine of 4096 conversions in bin 7 (27.3 Hz), after a full calibration through the
 sequencer. Typ is the tt run with nominal capacitors. Min and Max include the eight mismatch samples
-at each corner. The rows of run D1 come from the staircase and the amplitude sweep behind the curves
+at each corner. The rows of run D5 come from the staircase and the amplitude sweep behind the curves
 below, on two mismatch samples at tt.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
@@ -268,18 +268,18 @@ below, on two mismatch samples at tt.
 | SFDR after calibration | ≥ 88 | 95.1 | 106.3 | 108.5 | dB | not run | 99.4 to 103.2 at tt, 99.5 to 106.8 at ss_cold, 95.1 to 106.0 at ff_hot | M | N |
 | SNDR, stretch, nominal capacitors | ≥ 84 | 83.60 (ff_hot), unmet | 84.46, met | 85.05 (ss_cold), met | dB | not run | | M | N |
 | SNDR with design weights, same conversions | | 66.2 | 84.56 | 84.56 | dB | not run | 66.3 to 74.6 at tt, 66.3 to 74.1 at ss_cold, 66.2 to 75.5 at ff_hot | M | N |
-| Largest distance from the fitted line, calibrated | | | | | LSB | not run | 4.5 and 4.7 at tt, seeds 1 and 2 | M | D1 |
-| Same, design weights | | | | | LSB | not run | 13.1 and 12.7 at tt, seeds 1 and 2 | M | D1 |
-| Gain error after calibration, against 2·VREF | | | | | % | not run | +0.004 and −0.231 at tt, seeds 1 and 2 | M | D1 |
-| Same, design weights | | | | | % | not run | +0.022 and +0.002 at tt, seeds 1 and 2 | M | D1 |
-| Offset, zero input | | | | | LSB | not run | −99.6 and +18.0 at tt, seeds 1 and 2 | M | D1 |
-| SNDR at −60 dBFS after calibration, plus 60 dB (dynamic range) | | | | | dB | not run | 86.5 and 86.3 at tt, seeds 1 and 2 | M | D1 |
-| Noise and distortion at −60 dBFS, input-referred | | | | | µV rms | not run | 40.2 and 41.0 at tt, seeds 1 and 2 | M | D1 |
+| Largest distance from the fitted line, calibrated | | | | | LSB | not run | 4.5 and 4.3 at tt, seeds 1 and 2 | M | D5 |
+| Same, design weights | | | | | LSB | not run | 13.9 and 13.2 at tt, seeds 1 and 2 | M | D5 |
+| Gain error after calibration, against 2·VREF | | | | | % | not run | −0.018 and −0.315 at tt, seeds 1 and 2 | M | D5 |
+| Same, design weights | | | | | % | not run | +0.022 and +0.001 at tt, seeds 1 and 2 | M | D5 |
+| Offset, zero input | | | | | LSB | not run | −99.4 and +18.1 at tt, seeds 1 and 2 | M | D5 |
+| SNDR at −60 dBFS after calibration, plus 60 dB (dynamic range) | | | | | dB | not run | 86.7 and 86.1 at tt, seeds 1 and 2 | M | D5 |
+| Noise and distortion at −60 dBFS, input-referred | | | | | µV rms | not run | 39.1 and 41.9 at tt, seeds 1 and 2 | M | D5 |
 | Sequencer bench around the model, failures | 0 | | 0 | | | | | L, M | C |
 | Unknown sequencer outputs after reset | 0 | | 0 | | | | | L | C |
 
-The seeds of run D1 are the first two samples of run C at tt, and their −1 dBFS figures are the same
-to the last digit. The offset of each sample comes from the OTA's input-referred offset of that
+Run D5 draws the capacitor mismatch of seeds 1 and 2 at tt, on the model with four-cycle V_o
+sampling; at −1 dBFS it read 84.20 and 84.48 dB SNDR, inside the spread of run N's eight samples. The offset of each sample comes from the OTA's input-referred offset of that
 sample (−3.04 and +0.66 mV in its block runs). The summing node settles to the offset in every
 transfer, so it reaches the input scaled by the top plate's capacitance over the sampling
 capacitance, about 1.2. Where the offset matters, the system must remove it, for example by
@@ -383,12 +383,19 @@ change to the RTL and has not been made.
 | K | `signoff sim signoff/pyras.toml flow` | 2026-12-21 03:43, commit dd0f711, 968 s on one thread |
 | L | clean-clone `.ci/run` of commit c105122 (transmission-gate drivers, 10 pA current tolerance) | started 2026-12-21 05:18 UTC; the four conversions that had landed by 06:12 (tt −0.45 and +0.45 FS, ff_hot −0.45 FS, ss_cold +0.45 FS); the run had not finished |
 | N | `bash .ci/run` on a clean clone with an empty HOME (`signoff run` on both configurations, SIGNOFF PASS on both) | 2026-12-21 18:52 to 20:25, commit 6bfba17: the final drivers with four-cycle V_o sampling, KLU and a second run with breakpoints after a solver stop |
+| D4 | `signoff sim benches/datasheet_runs.toml datasheet_conversion --corner tt` (the run of `make datasheet-conversion-data`) | 2026-12-21 23:21 to 2026-12-22 01:13, commit 85927f4, present drivers; three runs after solver stops, beside four other long runs |
+| D5 | `signoff sim benches/datasheet_runs.toml datasheet_model --corner tt --samples 2 -j 2` (the run of `make datasheet-model-data`, two samples side by side) | 2026-12-22 01:23 to 01:36, commit 43d3251; an earlier run of the target at a low priority ran out of its hour on sample 1 |
+| G3 | `make soa` | 2026-12-21 23:21 to 2026-12-22 01:20, commit 85927f4, present drivers; −0.45 FS ran out of the two-hour budget in its fourth run, so the target wrote no figure, and zero input and the bit-7 calibration conversion were read afterwards from their saved waveforms with the bench's reader (`doc/notes/converter-ce-plate-ff-hot.md`) |
+| I2 | `make calibration-steps` | 2026-12-21 23:21 to 2026-12-22 01:02, commit 85927f4, present drivers, record `doc/results/calibration-steps.md` |
+| P | `make flow-png` (its own flow run) | 2026-12-21 23:24 to 2026-12-22 01:17, commit 85927f4, at a low priority beside the long runs |
+| Q1 | `make calibrate`, 39 conversions | 2026-12-21 23:20, commit 85927f4, stopped by hand after 45 minutes with none landed |
+| Q2 | `make calibrate`, 21 conversions | 2026-12-22 00:16, commit 9c3cf71, stopped by hand after 68 minutes with none landed |
 
 Runs A, E, F and G are on a circuit without the calibration control, runs B and H on its first
 version, and runs C and D1 to D3 on drivers that held the bus in kit latch cells. The present
-drivers hold it in transmission gates (commit ce87dd3) and sample V_o over four cycles. Run M is on
-them. The mismatch, slew and SOA rows (runs E, F and G) and the one-conversion curve (run D3) have
-not been repeated on them.
+drivers hold it in transmission gates (commit ce87dd3) and sample V_o over four cycles. Runs N, D4,
+D5, G3, I2, P, Q1 and Q2 are on them. The mismatch and slew rows (runs E and F) have not been
+repeated on them.
 
 ## What 1.2 V costs
 
@@ -436,7 +443,7 @@ line names the run that wrote it. `make datasheet-data` reruns them.
 Code less the straight line fitted to it, over a staircase of 2048 inputs from −0.49 to +0.49 FS,
 one conversion a step, with the design weights (the coarse code, loop bits and fine code read from
 the bus) and after calibration (DATA). Model at tt with the capacitor mismatch of seed 1 and noise on,
-run D1. With design weights the error steps at the coarse transitions, where the array's units
+run D5. With design weights the error steps at the coarse transitions, where the array's units
 differ. After calibration only the noise and the leak pattern are left.
 
 ### Output spectrum, model
@@ -444,13 +451,13 @@ differ. After calibration only the noise and the leak pattern are left.
 ![output spectrum](datasheet/spectrum.png)
 
 The −1 dBFS sine of the model bench (4096 conversions, bin 7), with the same seed and parameters as
-run D1, in dB against a full-scale sine. Its SNDR and SFDR are the rows of the table above for this sample.
+run D5, in dB against a full-scale sine. Its SNDR and SFDR are the rows of the table above for this sample.
 
 ### SNDR over input amplitude, model
 
 ![SNDR over amplitude](datasheet/sndr_amplitude.png)
 
-The same sine at −80, −60, −40, −30, −20, −10, −6, −3 and −1 dBFS, each after its own calibration, run D1.
+The same sine at −80, −60, −40, −30, −20, −10, −6, −3 and −1 dBFS, each after its own calibration, run D5.
 
 ### OTA loop gain
 
