@@ -460,11 +460,12 @@ That run must reproduce the outputs of the RTL on the same inputs, or the bench 
 
 The figures come from the `flow` bench of the clean-clone sign-off run in the Results section, on the
 sequencer with four-cycle V_o sampling, which took 1,306 s on one thread with the machine loaded by
-the converter benches. The picture is of an earlier run of the flow (commit "Flow: the routed
-netlist must reproduce the RTL's outputs over the activity run", 6,614 cells on a die of 532 by
-532 µm), before the sequencer's cycle plan changed; `make flow-png` was not run again. In that run
-the longest path between registers, from the loop sum on a falling edge to DATA on the next rising
-one, took 15.6 ns at the slow corner, in a half period of 488 ns.
+the converter benches. The picture comes from a `make flow-png` run of 2026-12-22 (its own flow
+run, commit "README: the source of each group of rows in the results table, extracted, schematic,
+model or logic", whose RTL is that of the sign-off run), which gave the same cells, die, slacks and power. In an earlier run
+of the flow, before the sequencer's cycle plan changed, the longest path between registers, from the
+loop sum on a falling edge to DATA on the next rising one, took 15.6 ns at the slow corner, in a
+half period of 488 ns.
 
 The power is four times the sequencer's 10 µW in the power budget, almost all of it clock power of
 the 486 flip-flops and their tree (`doc/notes/flow-sequencer-power.md`). The placement is spread
