@@ -192,7 +192,7 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 | Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62254 | 3270, 32761, 62254 | 3270, 32764, 62256 | | 32764, zero input at ff_hot_low | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | N, E, J |
 | Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | 0, zero input at ff_hot_low | 0 to 1 at tt | T | N, E, J |
 | Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | 0.176, zero input at ff_hot_low | 0.203 to 0.226 at tt | T | N, E, J |
-| Same, 0.25 V/ms ramp through zero | ≤ 0.48 | | | | V | not run | 0.202 to 0.216 at ss_cold, 2 seeds | T | F |
+| Same, 0.25 V/ms ramp through zero | ≤ 0.48 | | | | V | not run | 0.213 to 0.249 at ss_cold, 2 seeds | T | F2 |
 | Code against its unquantized residue (fine transfer) | ≤ 1.5 | 0.34 | 0.34 | 1.19 | LSB | 1.18, zero input at ff_hot_low, on two-cycle V_o sampling | not run | T | N, J |
 | Model against transistors on the zero-input error | ≤ 8 | 0 | 3 | 3 | LSB | not run | not run | T, M | N |
 | Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA | ≤ 16 | 0 | 0 | 2 | LSB | not run | not run | T | N |
@@ -389,13 +389,14 @@ change to the RTL and has not been made.
 | I2 | `make calibration-steps` | 2026-12-21 23:21 to 2026-12-22 01:02, commit 85927f4, present drivers, record `doc/results/calibration-steps.md` |
 | P | `make flow-png` (its own flow run) | 2026-12-21 23:24 to 2026-12-22 01:17, commit 85927f4, at a low priority beside the long runs |
 | Q1 | `make calibrate`, 39 conversions | 2026-12-21 23:20, commit 85927f4, stopped by hand after 45 minutes with none landed |
+| F2 | `make slew` | 2026-12-22 00:17 to 01:49, commit 9c3cf71, present drivers, record `doc/results/slew.md`; both seeds stopped once and landed on their second run |
 | Q2 | `make calibrate`, 21 conversions | 2026-12-22 00:16, commit 9c3cf71, stopped by hand after 68 minutes with none landed |
 
 Runs A, E, F and G are on a circuit without the calibration control, runs B and H on its first
 version, and runs C and D1 to D3 on drivers that held the bus in kit latch cells. The present
 drivers hold it in transmission gates (commit ce87dd3) and sample V_o over four cycles. Runs N, D4,
-D5, G3, I2, P, Q1 and Q2 are on them. The mismatch and slew rows (runs E and F) have not been
-repeated on them.
+D5, F2, G3, I2, P, Q1 and Q2 are on them. The mismatch rows (run E) have not been repeated on
+them.
 
 ## What 1.2 V costs
 
