@@ -53,8 +53,8 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Row 1 is held on nominal capacitors at every corner. Mismatch is the calibration's job and is
        judged in the model over mismatch samples.
      - ``convert`` on nominal capacitors, and the ``model`` rows over 8 mismatch samples at each
-       corner. Transistor conversions under mismatch with calibrated weights (``make calibrate``) are
-       not built yet.
+       corner. Transistor conversions with calibrated weights on an array with planted unit errors
+       (``make calibrate``) are built and have not run to the end.
    * - 5
      - The plan never checked DRC, LVS or the extracted netlist of the drawn integrator.
      - serious
@@ -271,7 +271,7 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - moderate
      - The expected weights come from a cdac block run of the same netlist.
      - ``make calibration-steps`` (δ against ``benches/cdac_weights.sp``). ``make calibrate`` with
-       planted unit errors is not built yet.
+       planted unit errors is built and has not run to the end.
    * - 29
      - Scaling the open-loop C_E reading by 4 and then using w_E = w_3 + 4·δ_E gives each loop bit
        0.23 LSB too much for a 2σ C_E error, a sawtooth of 1.9 LSB at every coarse code.
