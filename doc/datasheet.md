@@ -188,17 +188,17 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 | Parameter | Limit | Min | Typ | Max | Unit | Crossings | Mismatch | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | Code error of the three test inputs, of 65536 | ≤ 1 | 0.011 | 0.011 | 0.015 | % | 0.0061, zero input alone at ff_hot_low | | T | N, J |
-| Zero input from the line through ±0.45 FS | ≤ 16 | 1 | 1 | 2.5 | LSB | not run | 5 to 13 at tt, 4 seeds | T | N, E |
-| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62254 | 3270, 32761, 62254 | 3270, 32764, 62256 | | 32764, zero input at ff_hot_low | 3234 to 3307, 32743 to 32792, 62226 to 62287 | T | N, E, J |
-| Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | 0, zero input at ff_hot_low | 0 to 1 at tt | T | N, E, J |
-| Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | 0.176, zero input at ff_hot_low | 0.203 to 0.226 at tt | T | N, E, J |
+| Zero input from the line through ±0.45 FS | ≤ 16 | 1 | 1 | 2.5 | LSB | not run | 6 to 19.5 at tt, 4 seeds (19.5 past 16, design weights) | T | N, E2 |
+| Codes at −0.45, 0, +0.45 FS (ideal 3276.8, 32768, 62259.2) | | 3267, 32761, 62254 | 3270, 32761, 62254 | 3270, 32764, 62256 | | 32764, zero input at ff_hot_low | 3246 to 3333, 32725 to 32829, 62231 to 62317 | T | N, E2, J |
+| Coarse code against the ideal coarse code | ≤ 1 | 0 | 0 | 0 | coarse LSB | 0, zero input at ff_hot_low | 0 to 1 at tt | T | N, E2, J |
+| Peak settled integrator output, differential | ≤ 0.48 | 0.185 | 0.203 | 0.222 | V | 0.176, zero input at ff_hot_low | 0.198 to 0.232 at tt | T | N, E2, J |
 | Same, 0.25 V/ms ramp through zero | ≤ 0.48 | | | | V | not run | 0.213 to 0.249 at ss_cold, 2 seeds | T | F2 |
 | Code against its unquantized residue (fine transfer) | ≤ 1.5 | 0.34 | 0.34 | 1.19 | LSB | 1.18, zero input at ff_hot_low, on two-cycle V_o sampling | not run | T | N, J |
 | Model against transistors on the zero-input error | ≤ 8 | 0 | 3 | 3 | LSB | not run | not run | T, M | N |
 | Zero-input code shift, 30 mVpp at 1.024 MHz on VDDA | ≤ 16 | 0 | 0 | 2 | LSB | not run | not run | T | N |
 | Supply rejection from the residue, stretch | ≥ 60 | 77.6 | 80.2 | 87.0 | dB | not run | not run | T | N |
 | Zero-input code shift, input common mode VCM ± 0.1 V | ≤ 16 | | | 2 (ss_cold) | LSB | not run | not run | T | N |
-| Power, both supplies and the references, analog core | | 5.8 | 11.9 | 28.5 | µW | 15.5, zero input alone at ff_hot_low | 10.6 to 12.3 at tt | T | N, E, J |
+| Power, both supplies and the references, analog core | | 5.8 | 11.9 | 28.5 | µW | 15.5, zero input alone at ff_hot_low | 11.8 to 12.6 at tt | T | N, E2, J |
 | Same, three test inputs on the first calibration drivers | | | 11.86 | | µW | | | T | B |
 | Same, +0.2 FS | | | 11.9 | | µW | | | T | D4 |
 | Power of the converter, analog core and sequencer | ≤ 80 at tt | | 55.2 | | µW | not run | | T, F | N |
@@ -389,14 +389,14 @@ change to the RTL and has not been made.
 | I2 | `make calibration-steps` | 2026-12-21 23:21 to 2026-12-22 01:02, commit 85927f4, present drivers, record `doc/results/calibration-steps.md` |
 | P | `make flow-png` (its own flow run) | 2026-12-21 23:24 to 2026-12-22 01:17, commit 85927f4, at a low priority beside the long runs |
 | Q1 | `make calibrate`, 39 conversions | 2026-12-21 23:20, commit 85927f4, stopped by hand after 45 minutes with none landed |
+| E2 | `make mismatch` | 2026-12-22 01:26 to 02:27, commit b2907c4, present drivers, record `doc/results/mismatch.md`; 7 of the 12 conversions stopped once and landed on their second run |
 | F2 | `make slew` | 2026-12-22 00:17 to 01:49, commit 9c3cf71, present drivers, record `doc/results/slew.md`; both seeds stopped once and landed on their second run |
 | Q2 | `make calibrate`, 21 conversions | 2026-12-22 00:16, commit 9c3cf71, stopped by hand after 68 minutes with none landed |
 
 Runs A, E, F and G are on a circuit without the calibration control, runs B and H on its first
 version, and runs C and D1 to D3 on drivers that held the bus in kit latch cells. The present
 drivers hold it in transmission gates (commit ce87dd3) and sample V_o over four cycles. Runs N, D4,
-D5, F2, G3, I2, P, Q1 and Q2 are on them. The mismatch rows (run E) have not been repeated on
-them.
+D5, E2, F2, G3, I2, P, Q1 and Q2 are on them.
 
 ## What 1.2 V costs
 
