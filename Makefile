@@ -4,7 +4,7 @@ BUILD := build
 RTL := rtl/sequencer.sv
 PYTHON ?= python3
 
-.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa calibration-steps calibrate crossed-corners signoff clean
+.PHONY: all rtl test test-rtl test-python lint convert supply-ripple mismatch slew soa calibration-steps calibrate crossed-corners signoff solver-stops clean
 
 all: rtl layout
 
@@ -94,6 +94,10 @@ crossed-corners: rtl layout
 
 signoff: rtl layout
 	signoff run signoff/pyras.toml
+
+# The record of solver stops from the conversion runs of the last sign-off run (make signoff or CI)
+solver-stops:
+	$(PYTHON) benches/solver_stops.py $(BUILD)/signoff/pyras/spec
 
 clean:
 	rm -rf $(BUILD)

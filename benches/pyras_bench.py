@@ -1,5 +1,8 @@
 """Transistor conversions of the Pyras core in ngspice, with the sequencer in Icarus through d_cosim."""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -52,6 +55,12 @@ MAX_RUNS = 16
 # core is busy. Priority changes only the order in which the processes get a core, not their points.
 FIRST_RUN_NICENESS = 5
 STOP_TIME = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+# Stops of earlier runs of the sign-off decks, written by benches/solver_stops.py. A stop is
+# repeatable on the same deck, so a conversion whose deck is in the record starts with the windows of
+# its recorded stops and lands in one run where it needed several. A stop that the record does not
+# hold still opens a window and runs the conversion again.
+SOLVER_STOPS = ROOT / "benches" / "solver_stops.txt"
+STOPS_FILE = "solver_stops.txt"
 
 
 class MeasurementError(Exception):
@@ -75,6 +84,14 @@ class Conversion:
     sequencer: Path = SEQUENCER_VVP
     saves: tuple = ()
     control: str = ""
+    # Corner and deck settings under which its stops are recorded, and the recorded stops
+    record_key: tuple = None
+    recorded_stops: tuple = ()
+    new_stops: list = field(default_factory=list)
+    # The run of the same deck that another bench of the sign-off run made, where this one was read
+    shared_from: str = ""
+    share: Path = None
+    lock: object = None
 
 
 # Deck
@@ -175,6 +192,162 @@ def describe_windows(windows):
                      f"{end * 1e6:.3f} us" for start, end, level in windows)
 
 
+# Record of solver stops
+
+def settings_key(conversion):
+    """The deck settings under which a conversion's stops are recorded, or None for a deck that has
+    more than these settings (SOA, calibration, saves, its own sequencer or stop time)."""
+    if (conversion.soa or conversion.cal or conversion.saves or conversion.control or conversion.stop_s
+            or Path(conversion.sequencer) != Path(SEQUENCER_VVP)):
+        return None
+    return (f"input_fraction={conversion.input_fraction!r} ripple_vpp={conversion.ripple_vpp!r} "
+            f"common_mode_shift={conversion.common_mode_shift!r} slew={conversion.slew!r}")
+
+
+def record_line(corner, settings, stops):
+    """One line of the record: corner | settings | stops in the order they came, or 'none'."""
+    times = " ".join(f"{stop:.6g}" for stop in stops) if stops else "none"
+    return f"{corner} | {settings} | {times}"
+
+
+def parse_record_line(line, where):
+    """(corner, settings) and the stops of one record line; a garbled line is refused."""
+    fields = [field.strip() for field in line.split("|")]
+    if len(fields) != 3 or not fields[0] or not fields[1] or not fields[2]:
+        raise MeasurementError(f"{where}: {line!r} is not 'corner | settings | stops'")
+    corner, settings, times = fields
+    if times == "none":
+        return (corner, settings), []
+    stops = []
+    for time_text in times.split():
+        try:
+            stop = float(time_text)
+        except ValueError:
+            raise MeasurementError(f"{where}: {time_text!r} is not a time") from None
+        if not math.isfinite(stop) or stop < 0:
+            raise MeasurementError(f"{where}: {time_text!r} is not a time in a run")
+        stops.append(stop)
+    return (corner, settings), stops
+
+
+def read_stop_record(path=None):
+    """Recorded stops by (corner, settings). The record is part of the benches, so a missing or
+    garbled one is refused."""
+    path = Path(SOLVER_STOPS if path is None else path)
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing")
+    record = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, stops = parse_record_line(line, f"{path.name} line {number}")
+        if key in record:
+            raise MeasurementError(f"{path.name} line {number}: {key[0]} {key[1]} is recorded twice")
+        record[key] = stops
+    return record
+
+
+def windows_from_stops(stops):
+    """The windows that the stops opened, in the order that they came."""
+    windows = []
+    for stop in stops:
+        windows = add_window(windows, stop)
+    return windows
+
+
+def seed_windows(conversion, corner_name, record):
+    """Starts a conversion with the windows of its recorded stops."""
+    settings = settings_key(conversion)
+    if settings is None:
+        return
+    conversion.record_key = (corner_name, settings)
+    conversion.recorded_stops = tuple(record.get(conversion.record_key, ()))
+    conversion.windows = windows_from_stops(conversion.recorded_stops)
+
+
+def write_run_stops(conversion, run_folder):
+    """The stops behind the windows of the run now starting, for benches/solver_stops.py."""
+    if conversion.record_key is None:
+        return
+    stops = list(conversion.recorded_stops) + conversion.new_stops
+    (Path(run_folder) / STOPS_FILE).write_text(record_line(*conversion.record_key, stops) + "\n")
+
+
+# Conversions shared between benches
+
+def shared_folder(folder):
+    """Folder in which the benches of one sign-off run share the conversions of identical decks, or
+    None outside a sign-off run's spec folder. Sign-off empties the folder at the start of each run,
+    so nothing is shared between runs."""
+    spec = Path(folder).resolve().parent.parent
+    return spec / "shared_conversions" if spec.name == "spec" else None
+
+
+def share_key(conversion):
+    """Hash of everything that a conversion's run reads: its deck, the cells, the corner's header,
+    the core, the sequencer image and the ngspice set-up. Comment lines of the included netlists are
+    left out: sign-off names the bench in the first line of the cells."""
+    digest = hashlib.sha256(deck_text(conversion).encode())
+    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], CORE):
+        lines = Path(path).read_text(errors="replace").splitlines()
+        digest.update(b"\0" + "\n".join(line for line in lines if not line.startswith("*")).encode())
+    digest.update(b"\0" + Path(conversion.sequencer).read_bytes())
+    digest.update(b"\0" + SPICEINIT.encode() + os.environ["PDK_ROOT"].encode())
+    return digest.hexdigest()[:32]
+
+
+def _claim(conversion):
+    """'run' where this bench now holds the deck, 'landed' where another bench's run of it was read,
+    and 'taken' while another bench runs it. A bench holds a deck through an exclusive lock on its
+    file, which the system lets go when the bench ends, however it ends."""
+    conversion.share.parent.mkdir(parents=True, exist_ok=True)
+    lock = open(conversion.share.with_suffix(".lock"), "a")
+    try:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        lock.close()
+        return "taken"
+    landed = conversion.share.with_suffix(".json")
+    if landed.exists():
+        try:
+            _read_shared(conversion, landed)
+        finally:
+            lock.close()
+        return "landed"
+    conversion.lock = lock
+    return "run"
+
+
+def _read_shared(conversion, landed):
+    try:
+        run = json.loads(landed.read_text())
+        text = Path(run["log"]).read_text(errors="replace")
+        conversion.seconds, conversion.attempts = float(run["seconds"]), int(run["attempts"])
+        conversion.windows, conversion.shared_from = run["windows"], run["folder"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{conversion.name}: the shared run in {landed} can't be read: {error}") from None
+    conversion.values = parse_values(text)
+
+
+def _publish(conversion, log_path):
+    """Writes where the landed run lies for the other benches, then lets the deck go."""
+    if conversion.lock is None:
+        return
+    landed = conversion.share.with_suffix(".json")
+    run = {"log": str(Path(log_path).resolve()), "seconds": conversion.seconds, "attempts": conversion.attempts,
+           "windows": conversion.windows, "folder": str(Path(log_path).resolve().parent)}
+    partial = landed.with_suffix(".part")
+    partial.write_text(json.dumps(run))
+    partial.replace(landed)
+    _let_go(conversion)
+
+
+def _let_go(conversion):
+    if conversion.lock is not None:
+        conversion.lock.close()
+        conversion.lock = None
+
+
 def _insert_before(text, pattern, lines):
     """Lines added to the deck ahead of the one line that matches pattern."""
     expression = re.compile(pattern, re.MULTILINE)
@@ -212,10 +385,11 @@ def prepare_folder(conversion, folder):
             link.unlink()
         link.symlink_to(Path(target).resolve())
     (run_folder / "conversion.sp").write_text(deck_text(conversion))
+    write_run_stops(conversion, run_folder)
     return run_folder
 
 
-def run_conversions(conversions, folder, budget_s, on_finish=None, jobs=None):
+def run_conversions(conversions, folder, budget_s, on_finish=None, jobs=None, shared=None):
     """Runs every conversion as its own ngspice process, side by side, each in its own folder.
 
     A run that stops with 'Timestep too small' starts again at once with a solver window around the
@@ -223,71 +397,108 @@ def run_conversions(conversions, folder, budget_s, on_finish=None, jobs=None):
     its tightest window or in each of MAX_RUNS runs, and a run still going when the budget is spent
     end the bench. on_finish(conversion) is
     called as each conversion lands. With jobs, at most that many run at a time, the rest waiting
-    in order.
+    in order. With a shared folder, a deck that another bench runs is waited for and read from
+    that bench's run instead of run twice; if that bench ends without it, this one runs it.
     """
     for image in {Path(conversion.sequencer) for conversion in conversions}:
         if not image.exists():
             raise MeasurementError(f"{image} is missing: run make first")
     if jobs is not None and jobs < 1:
         raise MeasurementError(f"{jobs} jobs can run no conversion")
+    if shared is not None:
+        for conversion in conversions:
+            conversion.share = Path(shared) / share_key(conversion)
     deadline = time.monotonic() + budget_s
     waiting = list(conversions)
     first = waiting[:] if jobs is None else waiting[:jobs]
     del waiting[:len(first)]
-    running = []
+    state = _Runs(folder, deadline, on_finish, waiting)
     try:
-        running += [_start(conversion, folder) for conversion in first]
-        _watch(running, folder, deadline, on_finish, waiting)
+        for conversion in first:
+            state.begin(conversion)
+        state.watch()
     finally:
-        # A refusal, a failed run or an interrupt must not leave ngspice processes behind
-        for _, process, log, _, _ in running:
+        # A refusal, a failed run or an interrupt must not leave ngspice processes or held decks behind
+        for _, process, log, _, _ in state.running:
             process.kill()
             process.wait()
             log.close()
+        for conversion in conversions:
+            _let_go(conversion)
 
 
-def _watch(running, folder, deadline, on_finish, waiting):
-    # Waiting runs start as others land, and a stopped run restarts itself, so none waits on an empty list
-    failures = []
-    while running and not failures:
-        time.sleep(0.2)
-        for entry in list(running):
-            conversion, process, log, log_path, start = entry
-            status = process.poll()
-            if status is None and time.monotonic() < deadline:
-                continue
-            if status is None:
-                process.kill()
-                process.wait()
-                status = "time-out"
-            running.remove(entry)
-            conversion.seconds += time.monotonic() - start
-            log.close()
-            text = log_path.read_text(errors="replace")
-            if status == 0 and "Timestep too small" not in text:
-                conversion.values = parse_values(text)
-                if on_finish:
-                    on_finish(conversion)
-                if waiting:
-                    running.append(_start(waiting.pop(0), folder))
-            elif status != "time-out" and "Timestep too small" in text:
-                try:
-                    stopped_at = stop_time(text)
-                    conversion.windows = add_window(conversion.windows, stopped_at)
-                except MeasurementError as error:
-                    failures.append(f"{conversion.name}: {error}")
-                    continue
-                print(f"{conversion.name}: timestep too small at {stopped_at * 1e6:.4f} us after "
-                      f"{conversion.seconds:.0f} s, run again with {describe_windows(conversion.windows)}",
-                      flush=True)
-                if conversion.attempts >= MAX_RUNS:
-                    failures.append(f"{conversion.name}: timestep too small in each of {MAX_RUNS} runs")
+class _Runs:
+    """The conversions of one bench: running, waiting for another bench's run, or queued."""
+
+    def __init__(self, folder, deadline, on_finish, waiting):
+        self.folder, self.deadline, self.on_finish, self.waiting = folder, deadline, on_finish, waiting
+        self.running, self.held, self.failures = [], [], []
+
+    def begin(self, conversion):
+        """Starts a conversion, or reads or waits for another bench's run of the same deck."""
+        claim = _claim(conversion) if conversion.share is not None and conversion.lock is None else "run"
+        if claim == "run":
+            self.running.append(_start(conversion, self.folder))
+        elif claim == "taken":
+            self.held.append(conversion)
+        else:
+            self.land(conversion)
+
+    def land(self, conversion):
+        if self.on_finish:
+            self.on_finish(conversion)
+        if self.waiting:
+            self.begin(self.waiting.pop(0))
+
+    def watch(self):
+        # Waiting runs start as others land, and a stopped run restarts itself, so none waits on an empty list
+        while (self.running or self.held) and not self.failures:
+            time.sleep(0.2)
+            for conversion in list(self.held):
+                self.held.remove(conversion)
+                if time.monotonic() >= self.deadline:
+                    self.failures.append(f"{conversion.name}: time-out waiting for another bench's run of its deck")
                 else:
-                    running.append(_start(conversion, folder))
+                    self.begin(conversion)
+            for entry in list(self.running):
+                self.check(entry)
+        if self.failures:
+            raise MeasurementError("; ".join(self.failures))
+
+    def check(self, entry):
+        conversion, process, log, log_path, start = entry
+        status = process.poll()
+        if status is None and time.monotonic() < self.deadline:
+            return
+        if status is None:
+            process.kill()
+            process.wait()
+            status = "time-out"
+        self.running.remove(entry)
+        conversion.seconds += time.monotonic() - start
+        log.close()
+        text = log_path.read_text(errors="replace")
+        if status == 0 and "Timestep too small" not in text:
+            conversion.values = parse_values(text)
+            _publish(conversion, log_path)
+            self.land(conversion)
+        elif status != "time-out" and "Timestep too small" in text:
+            try:
+                stopped_at = stop_time(text)
+                conversion.windows = add_window(conversion.windows, stopped_at)
+            except MeasurementError as error:
+                self.failures.append(f"{conversion.name}: {error}")
+                return
+            conversion.new_stops.append(stopped_at)
+            print(f"{conversion.name}: timestep too small at {stopped_at * 1e6:.4f} us after "
+                  f"{conversion.seconds:.0f} s, run again with {describe_windows(conversion.windows)}",
+                  flush=True)
+            if conversion.attempts >= MAX_RUNS:
+                self.failures.append(f"{conversion.name}: timestep too small in each of {MAX_RUNS} runs")
             else:
-                failures.append(f"{conversion.name}: ngspice ended with {status}")
-    if failures:
-        raise MeasurementError("; ".join(failures))
+                self.running.append(_start(conversion, self.folder))
+        else:
+            self.failures.append(f"{conversion.name}: ngspice ended with {status}")
 
 
 def _start(conversion, folder):
@@ -484,8 +695,13 @@ def calibration_result(values, vdd, weight, pass_index):
 def convert(conversions, corner, folder, budget_s=BUDGET_S):
     """Runs the conversions side by side and reads each; any conversion without a result ends the bench.
 
-    Each conversion is printed as it lands, with its code, run time and the runs that it needed.
+    Each conversion starts with the windows of its recorded stops, and a deck that another bench of
+    the same sign-off run also converts is run once for both. Each conversion is printed as it
+    lands, with its code, run time and the runs that it needed.
     """
+    record = read_stop_record()
+    for conversion in conversions:
+        seed_windows(conversion, corner["name"], record)
     results = {}
 
     def landed(conversion):
@@ -495,17 +711,26 @@ def convert(conversions, corner, folder, budget_s=BUDGET_S):
               f"fine {result['fine']}), unquantized {result['unquantized']:.2f}, peak V_o {result['vo_peak_v']:.3f} V, "
               f"{conversion.seconds:.0f} s, {run_summary(conversion)}", flush=True)
 
-    run_conversions(conversions, folder, budget_s, landed)
+    run_conversions(conversions, folder, budget_s, landed, shared=shared_folder(folder))
     for conversion in conversions:
         check_code(conversion.name, results[conversion.name]["code"])
     return results
 
 
 def run_summary(conversion):
-    """The runs that a conversion needed, and its solver windows."""
+    """The runs that a conversion needed, its solver windows, and where it was run if another bench ran it."""
+    recorded = len(conversion.recorded_stops)
     if conversion.attempts <= 1:
-        return "one run"
-    return f"{conversion.attempts} runs, the last with {describe_windows(conversion.windows)}"
+        summary = "one run"
+        if conversion.windows:
+            summary += f" with {describe_windows(conversion.windows)}"
+    else:
+        summary = f"{conversion.attempts} runs, the last with {describe_windows(conversion.windows)}"
+    if recorded:
+        summary += f", {recorded} of its stops from the record"
+    if conversion.shared_from:
+        summary += f", read from the run of the same deck in {conversion.shared_from}"
+    return summary
 
 
 def report_runs(conversions, results):

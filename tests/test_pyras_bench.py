@@ -290,6 +290,9 @@ case "{behaviour}" in
     "stalls without a time") echo "doAnalyses: TRAN:  Timestep too small; cause unrecorded."; exit 1 ;;
     "tells its niceness") nice >> ../niceness; if [ -e attempted ]; then echo "ready_now = 1.2"; exit 0; fi ;;
     "lands") echo start >> ../starts; sleep 0.5; echo end >> ../starts; echo "ready_now = 1.2"; exit 0 ;;
+    "counts") echo "$PWD" >> "$RUN_COUNT"; sleep 1; echo "ready_now = 1.2"; exit 0 ;;
+    "first bench fails") echo "$PWD" >> "$RUN_COUNT"; sleep 1
+        case "$PWD" in */first/*) exit 3 ;; esac; echo "ready_now = 1.2"; exit 0 ;;
 esac
 touch attempted
 echo "doAnalyses: TRAN:  Timestep too small; time = 4.88e-05"
@@ -439,3 +442,150 @@ def test_no_jobs_is_refused(tmp_path, monkeypatch):
     folder = fake_environment(tmp_path, monkeypatch, "lands")
     with pytest.raises(bench.MeasurementError, match="0 jobs"):
         bench.run_conversions([bench.Conversion("zero", 0.0)], folder, 60, jobs=0)
+
+
+# Recorded stops
+
+def test_record_line_reads_back_with_its_stops_in_order():
+    line = bench.record_line("tt", "input_fraction=0.0", [2.63822e-05, 1.56326e-05])
+    assert line == "tt | input_fraction=0.0 | 2.63822e-05 1.56326e-05"
+    assert bench.parse_record_line(line, "here") == (("tt", "input_fraction=0.0"), [2.63822e-05, 1.56326e-05])
+
+
+def test_record_line_without_stops_reads_none():
+    line = bench.record_line("ff_hot", "input_fraction=0.45", [])
+    assert line.endswith("| none")
+    assert bench.parse_record_line(line, "here") == (("ff_hot", "input_fraction=0.45"), [])
+
+
+@pytest.mark.parametrize("line", ["tt | input_fraction=0.0", "tt | input_fraction=0.0 | 1.5e-5 x",
+                                  "tt | input_fraction=0.0 | -1e-6", " | input_fraction=0.0 | none",
+                                  "tt | input_fraction=0.0 | nan"])
+def test_garbled_record_line_is_refused(line):
+    with pytest.raises(bench.MeasurementError):
+        bench.parse_record_line(line, "here")
+
+
+def test_record_reads_each_deck_and_refuses_a_repeated_one(tmp_path):
+    record = tmp_path / "stops.txt"
+    record.write_text("# comment\ntt | a=1 | 1e-05\n\nss_cold | a=1 | none\n")
+    assert bench.read_stop_record(record) == {("tt", "a=1"): [1e-05], ("ss_cold", "a=1"): []}
+    record.write_text("tt | a=1 | 1e-05\ntt | a=1 | 2e-05\n")
+    with pytest.raises(bench.MeasurementError, match="twice"):
+        bench.read_stop_record(record)
+
+
+def test_missing_record_is_refused(tmp_path):
+    with pytest.raises(bench.MeasurementError, match="missing"):
+        bench.read_stop_record(tmp_path / "none.txt")
+
+
+def test_committed_record_reads():
+    record = bench.read_stop_record()
+    assert all(corner in ("tt", "ss_cold", "ff_hot") for corner, _ in record)
+
+
+def test_recorded_stops_open_the_windows_of_the_runs_that_found_them():
+    conversion = bench.Conversion("ripple", 0.0, ripple_vpp=0.03)
+    key = ("tt", bench.settings_key(conversion))
+    bench.seed_windows(conversion, "tt", {key: [20e-6, 10e-6]})
+    assert conversion.recorded_stops == (20e-6, 10e-6)
+    assert conversion.windows == [[pytest.approx(9.98e-6), pytest.approx(10.08e-6), 0],
+                                  [pytest.approx(19.98e-6), pytest.approx(20.08e-6), 0]]
+    other = bench.Conversion("ripple", 0.0, ripple_vpp=0.03)
+    bench.seed_windows(other, "ss_cold", {key: [20e-6]})
+    assert other.windows == [] and other.record_key == ("ss_cold", key[1])
+
+
+@pytest.mark.parametrize("conversion", [bench.Conversion("soa", 0.0, soa=True), bench.Conversion("cal", 0.0, cal=True),
+                                        bench.Conversion("saves", 0.0, saves=("v(x)",))])
+def test_deck_with_more_than_the_settings_is_not_recorded(conversion):
+    assert bench.settings_key(conversion) is None
+    bench.seed_windows(conversion, "tt", {})
+    assert conversion.record_key is None and conversion.windows == []
+
+
+def test_run_folder_keeps_the_stops_behind_each_run(tmp_path, monkeypatch):
+    folder = fake_environment(tmp_path, monkeypatch, "stalls once")
+    conversion = bench.Conversion("zero", 0.0, sequencer=bench.SEQUENCER_VVP)
+    bench.seed_windows(conversion, "tt", {("tt", bench.settings_key(conversion)): [1e-05]})
+    bench.run_conversions([conversion], folder, 60)
+    assert conversion.attempts == 2
+    line = (folder / "zero" / bench.STOPS_FILE).read_text().strip()
+    assert bench.parse_record_line(line, "here")[1] == [1e-05, pytest.approx(4.88e-05)]
+
+
+# Conversions shared between benches of one sign-off run
+
+def run_in_threads(runs):
+    """Runs (conversion, folder, shared) of two benches at once; returns each bench's error or None."""
+    import threading
+    errors = [None] * len(runs)
+
+    def run(index, conversion, folder, shared):
+        try:
+            bench.run_conversions([conversion], folder, 60, shared=shared)
+        except bench.MeasurementError as error:
+            errors[index] = str(error)
+
+    threads = []
+    for index, (conversion, folder, shared) in enumerate(runs):
+        threads.append(threading.Thread(target=run, args=(index, conversion, folder, shared)))
+        threads[-1].start()
+        bench.time.sleep(0.3)
+    for thread in threads:
+        thread.join()
+    return errors
+
+
+def shared_setup(tmp_path, monkeypatch, behaviour):
+    folder = fake_environment(tmp_path, monkeypatch, behaviour)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("RUN_COUNT", str(tmp_path / "count"))
+    return folder, tmp_path / "spec" / "shared_conversions"
+
+
+def test_same_deck_of_two_benches_runs_once(tmp_path, monkeypatch):
+    folder, shared = shared_setup(tmp_path, monkeypatch, "counts")
+    first, second = bench.Conversion("zero", 0.0), bench.Conversion("clean", 0.0)
+    errors = run_in_threads([(first, folder / "first", shared), (second, folder / "second", shared)])
+    assert errors == [None, None]
+    assert len((tmp_path / "count").read_text().split()) == 1
+    assert first.values == second.values == {"ready_now": 1.2}
+    assert first.shared_from == "" and second.shared_from.endswith("first/zero")
+    assert "read from the run of the same deck in" in bench.run_summary(second)
+
+
+def test_different_decks_are_not_shared(tmp_path, monkeypatch):
+    folder, shared = shared_setup(tmp_path, monkeypatch, "counts")
+    first, second = bench.Conversion("clean", 0.0), bench.Conversion("ripple", 0.0, ripple_vpp=0.03)
+    assert run_in_threads([(first, folder / "first", shared), (second, folder / "second", shared)]) == [None, None]
+    assert len((tmp_path / "count").read_text().split()) == 2
+    assert not first.shared_from and not second.shared_from
+
+
+def test_deck_of_a_bench_that_fails_is_run_by_the_one_waiting(tmp_path, monkeypatch):
+    folder, shared = shared_setup(tmp_path, monkeypatch, "first bench fails")
+    first, second = bench.Conversion("zero", 0.0), bench.Conversion("clean", 0.0)
+    errors = run_in_threads([(first, folder / "first", shared), (second, folder / "second", shared)])
+    assert "ngspice ended with 3" in errors[0] and errors[1] is None
+    runs = (tmp_path / "count").read_text().split()
+    assert len(runs) == 2 and runs[1].endswith("second/clean")
+    assert second.values == {"ready_now": 1.2} and not second.shared_from
+
+
+def test_other_cells_make_another_deck_and_another_comment_does_not(tmp_path, monkeypatch):
+    shared_setup(tmp_path, monkeypatch, "counts")
+    conversion = bench.Conversion("zero", 0.0)
+    (tmp_path / "cells.spice").write_text("* The cells of bench convert\nr1 a b 1k\n")
+    before = bench.share_key(conversion)
+    (tmp_path / "cells.spice").write_text("* The cells of bench supply_ripple\nr1 a b 1k\n")
+    assert bench.share_key(conversion) == before
+    (tmp_path / "cells.spice").write_text("* The cells of bench convert\nr1 a b 2k\n")
+    assert bench.share_key(conversion) != before
+
+
+def test_decks_are_shared_only_inside_a_sign_off_spec_folder(tmp_path):
+    assert bench.shared_folder(tmp_path / "spec" / "convert" / "tt") == (tmp_path / "spec" / "shared_conversions").resolve()
+    assert bench.shared_folder(tmp_path / "sim" / "convert" / "tt") is None
