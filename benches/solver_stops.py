@@ -1,15 +1,6 @@
-"""Writes the record of solver stops (benches/solver_stops.txt) from the conversion run folders of a
-sign-off run.
+"""Record of solver stops from the conversion run folders of a sign-off run.
 
-    python3 benches/solver_stops.py SPEC_FOLDER [RECORD]
-
-SPEC_FOLDER is a sign-off run's spec folder (build/signoff/pyras/spec), whose conversion runs lie in
-BENCH/CORNER/NAME. A run folder gives the stops behind the windows of its last run, from the stop
-file that the bench writes at each start or, in folders of runs before the bench wrote one, from the
-logs of its earlier runs, and then the stop of its last run if that run stopped too. The deck in the
-folder must be the one that the benches write for those settings and windows, so a folder that is
-not a conversion of the sign-off decks, or whose stops were misread, is refused. Lines of the record
-for decks that this run did not convert are kept.
+Usage: python3 benches/solver_stops.py SPEC_FOLDER [RECORD]
 """
 
 import datetime
@@ -89,7 +80,14 @@ def settings_values(settings):
 
 
 def read_run_folder(folder):
-    """(corner, settings) and the stops of one conversion's runs, checked against its deck."""
+    """(corner, settings) and the stops of one conversion's runs, checked against its deck.
+
+    The stops behind the windows of the last run come from the stop file that the bench writes at
+    each start, or, in folders of runs before the bench wrote one, from the logs of the earlier
+    runs. The stop of the last run follows where that run stopped and was not run again. The deck
+    must be the one that the benches write for those settings and windows, so a folder that holds
+    another deck, or whose stops were misread, is refused.
+    """
     folder = Path(folder)
     deck_path = folder / "conversion.sp"
     if not deck_path.exists():
@@ -138,7 +136,7 @@ def run_folders(spec):
 
 
 def merged_record(spec, record_path):
-    """The record with the decks of this run replaced, and the other lines kept."""
+    """The record with the decks of this run replaced, and the lines of decks it did not convert kept."""
     record = bench.read_stop_record(record_path) if Path(record_path).exists() else {}
     seen = {}
     for folder in run_folders(spec):
@@ -168,7 +166,7 @@ def record_text(record, spec):
 
 def main(arguments):
     if len(arguments) not in (1, 2):
-        print(__doc__.strip().splitlines()[2].strip())
+        print(__doc__.strip().splitlines()[-1])
         return 2
     spec = arguments[0]
     record_path = Path(arguments[1]) if len(arguments) == 2 else bench.SOLVER_STOPS

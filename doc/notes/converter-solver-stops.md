@@ -228,3 +228,25 @@ whole sign-off run. The benches therefore allow 16 runs a conversion instead of 
 first run at a niceness of 5, so that a run after a stop gets about three times the share of a core
 of a first run when more runs than cores are going. Niceness changes only the order in which the
 processes get a core, not their points or codes.
+
+## Recorded stops and shared decks
+
+The chains set the length of the sign-off run, and the clean-clone run of commit a589e2b ran out of
+CI's two hours with the rippled zero input at tt in its fifth run. A stop is repeatable on the same
+deck, on this machine and across runs: the rippled zero input at tt stopped at 15.63, 26.38 and
+31.26 µs in the runs of 07f44c7 and a589e2b alike. So the benches now keep a record of the stops
+(`benches/solver_stops.txt`, one line for each corner and deck, written by
+`benches/solver_stops.py` from the run folders of a sign-off run with `make solver-stops`). Each
+conversion starts with the windows of its recorded stops, and a stop that the record does not hold
+still opens a window and runs the conversion again. A recorded stop that no longer comes, after a
+change of the circuit, costs only its window's breakpoints.
+
+The three converter benches also converted the same zero-input deck up to three times at a corner:
+`convert`'s zero input, `supply_ripple`'s clean input and, at ss_cold, `input_common_mode`'s centre.
+A deck is now run once in a sign-off run. Each bench hashes what a run reads (its deck, the cells,
+the corner's header, the core, the sequencer image and the ngspice set-up) and takes an exclusive
+lock on that hash in the run's spec folder. The bench that holds the lock runs the deck, and the
+others wait and read its log when it lands. If the bench that holds the lock ends without landing,
+the system lets the lock go and a waiting bench runs the deck itself. Sign-off empties the folder
+at the start of every run, so nothing is shared between runs. Fourteen conversions remain of the
+eighteen.
