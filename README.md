@@ -115,7 +115,8 @@ times on 8 cores (signoff -j 8):
 Every code equalled that of the run above, and the configuration ended SIGNOFF PASS after
 91 minutes. `input_common_mode` started 24 minutes after the other converter benches, behind the
 model's samples, and ran alone at the end, so `.ci/run` now gives signoff twice as many jobs as
-cores. The record now holds all sixteen stops of that run.
+cores. The record now holds all sixteen stops of that run. The clean-clone `.ci/run` of commit a4107eb, with the whole record, ended SIGNOFF PASS
+on both configurations in 66 minutes, every conversion landing in one run with the same codes.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
