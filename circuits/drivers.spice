@@ -174,12 +174,14 @@ XELO ELO e_drive_bar held_e EHI VDDD VSS sg13g2_nor3_1 $ drive at VDDD
 XELOB ELOB ELO VDDD VSS sg13g2_inv_1
 
 * VCM switches of C_E and the termination unit
-* Outside integration both sit on VCM. In integration they reach VCM with the LSB bits in phase 1 of a
-* conversion. In calibration the termination unit never does, and C_E does only in phase 1 of bit
-* calibration. When INT falls in calibration they leave their references at the middle tap, with the
-* bits, and reach VCM at the late tap, with the LSB-side bits. A move to VCM while the LSB-side bits
-* floated took those plates to 1.64 V at tt.
-XVCMPH phase1_vcm phase1_late INT VDDD VSS sg13g2_nand2b_1 $ the late phase or not INT
+* Outside integration both sit on VCM. In phase 1 of a conversion's integration they reach VCM with
+* the top-plate reset on the early tap and stay there through the late phase. Waiting for the late
+* tap left the C_E plates floating for 3.5 ns after their references let go, and the top plates'
+* moves carried them to 1.72 and -0.34 V at ff_hot. In calibration the termination unit never
+* reaches VCM, and C_E does only in phase 1 of bit calibration. When INT falls in calibration they
+* leave their references at the middle tap, with the bits, and reach VCM at the late tap, with the
+* LSB-side bits. A move to VCM while the LSB-side bits floated took those plates to 1.64 V at tt.
+XVCMPH phase1_vcm TOPRSTB INT phase1_late_bar VDDD VSS sg13g2_nand3_1 $ INT in the middle, so no stack node floats as a switch opens beside it
 XCALINT calibration_integrate_bar CAL INT VDDD VSS sg13g2_nand2_1
 XMIDTB MIDTB phase1_vcm calibration_integrate_bar int_late_bar VDDD VSS sg13g2_nand3_1
 XMIDT MIDT MIDTB VDDD VSS sg13g2_inv_1
