@@ -1,6 +1,6 @@
 # C_E plates past the terminal-pair limit at ff_hot
 
-`make soa` on the present drivers (run of 2026-12-22, ended 01:20 UTC) landed zero input through
+`make soa` on the drivers of commit ea21ef7, before the fix below (run of 2026-12-22, ended 01:20 UTC), landed zero input through
 the second conversion and the bit-7 calibration conversion at ff_hot. Its −0.45 FS conversion was
 still in its fourth run when the bench's two-hour budget ran out, because the machine carried four
 other long runs beside it, so the target wrote no figure. The terminal pairs of the two landed runs
@@ -42,9 +42,53 @@ The worst pairs are inside kit cells of the drivers: 1.688 V on a series PMOS of
 and 1.641 V between drain and gate of the bus gates of bits 6 to 4 (NAND3, 53 points each), so
 stack nodes of those cells overshoot the rails while their inputs switch.
 
+## Fix
+
+In a conversion's integration, PH2 ends the E drive right after a rising clock edge, and the VCM
+switches of C_E and the termination unit closed only at the late tap. The top-plate reset closes at
+the early tap in the same phase and moves the top plates, and the floating C_E plates followed. The
+gate that opens those VCM switches (XVCMPH) is now a NAND3 of TOPRSTB, INT and the late phase, so
+the switches close with the top-plate reset and stay closed through the late phase. Calibration is
+unchanged, because MIDT there is held off by CAL and INT, and C_E reaches VCM only through the
+calibration phase.
+
+The first order of the NAND3's inputs put TOPRSTB next to VSS and INT next to the output. Outside
+integration its two lower stack nodes then floated as TOPRSTB and the late phase opened, and each
+opening pushed them 0.3 V below VSS (1.620 V drain to source on the INT device, 7 points). With
+TOPRSTB next to the output and the late phase next to VSS, the middle node rose to 1.586 V instead,
+pumped up by the late-phase device turning on while both of its sides floated. INT now sits in the
+middle. Outside integration the middle device is off and each switching device has a driven node on
+one side, and in integration the last switch to open is the one at VSS.
+
+A 20 µs cut of the zero-input conversion at ff_hot (sampling, the coarse SAR and ten integration
+cycles) was run on commits ea21ef7 and c3ed843 with the settings of the soa bench's zero input
+(SOA warnings on, every node saved) and a 20 µs stop, from a scratch script that calls
+`run_conversions` and `terminal_voltages.terminal_pairs` and was not kept. It gives:
+
+| Figure at ff_hot, first 20 µs of zero input | Before | After |
+|---|---|---|
+| N-side C_E plate (V) | −0.004 to 1.720 | −0.004 to 1.334 |
+| P-side C_E plate (V) | −0.337 to 1.324 | −0.024 to 1.324 |
+| Devices past 1.6 V | 5 (worst 1.727 V, XMMEN) | none (worst 1.514 V, a stack of the MID5 gate) |
+| XVCMPH stack nodes (V) | | −0.119 to 1.185 |
+
+The same cut after the change at tt puts the C_E plates within −0.021 and 1.212 V (worst pair
+1.426 V, a stack of the E gate), and at ss_cold within −0.016 and 1.090 V (worst pair 1.321 V).
+
+`benches/drivers_check.sp` after the change:
+
+| Figure | tt | ss_cold | ff_hot (before) | ff_hot |
+|---|---|---|---|---|
+| reset lead (ns) | 2.976 | 4.061 | 2.359 | 2.320 |
+| smallest break-before-make margin (ns) | 0.575 | 0.984 | 0.400 | 0.358 |
+| termination unit, VCM switch against its reference switch (ns) | 4.211 | 5.961 | 6.637 | 3.564 |
+| calibration, reset margin at a rising edge (ns) | 2.869 | 3.906 | 2.268 | 2.221 |
+
+TOPRSTB carries one more gate, so TOPRST rises about 40 ps later at ff_hot, and the calibration
+margins move by as much. The C_E and termination switches now meet VCM 3.6 ns after their reference
+switches open at ff_hot, against 6.6 ns before.
+
 ## Open
 
-The row stays unmet. The C_E handover needs its VCM switch on before the reference switch lets go,
-or a break short enough that the plate cannot drift, and the gate stacks of the drivers need their
-overshoot read at the transistor level. Neither was changed in this run. −0.45 FS has no reading on
-the present drivers.
+The bit-7 calibration conversion's stack-node overshoot (1.688 V) was not changed, and the whole
+`make soa` run on the present drivers is recorded in the results of that target.
