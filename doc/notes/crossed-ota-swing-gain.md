@@ -49,3 +49,30 @@ The fix is in the integrator, which is drawn. Shorter cascode-bias resistors (XR
 can spare, which is little at ss_cold, where their own headroom is 0.13 V. That changes the layout
 script and the drawn cell, needs the integrator's DRC, LVS and extraction again, and moves the OTA's
 figures at every corner, so the miss stays listed until the integrator is next redrawn.
+
+## Attempt on the cascode bias
+
+We swept XRP and XRN apart on the schematic at ff_hot_low. The best swing gain is about 64.4 dB,
+with XRP at 0.55 to 0.6 and XRN at 0.75 to 0.8 of their lengths. XRP alone tops out near 62 dB and
+XRN alone near 59 dB, and shorter resistors push the folding sources or the sinks into triode, so
+the gain at rest falls too. At ±0.24 V a side about 0.30 V is left between each output and its
+rail, and the cascode and its current source each need 0.133 to 0.140 V there, the saturation
+voltage of all four devices at 85 C. Any static bias only moves the folding and sink nodes, which
+the resistors already do, so the bias cannot close the row.
+
+With XRP at 86.4 µm and XRN at 139.2 µm, redrawn and run through the integrator's sign-off (DRC,
+LVS, extraction and start-up passed, both planted faults caught), the extracted OTA read
+
+| Row | tt | ss_cold | ff_hot | ff_hot_low | ss_bcs_cold_low |
+|---|---|---|---|---|---|
+| DC gain (dB) | 75.30 → 74.07 | 77.82 → 74.78 | 71.38 → 71.12 | 70.06 → 69.54 | 75.31 → 71.89 |
+| swing gain (dB) | 72.43 → 72.23 | 74.43 → 72.35 | 67.76 → 69.50 | 55.95 → 64.15 | 70.85 → 69.05 |
+| phase margin (deg) | 76.42 → 78.01 | 84.10 → 86.35 | 76.59 → 77.63 | 77.99 → 79.29 | 85.00 → 87.65 |
+
+and the other crossings kept every OTA row. The folding sources keep only 0.086 V at ss_cold, and
+the `ota_ac` deck stopped with 'timestep too small' in its opening transient at some neighbouring
+lengths (XRN of 8 × 17.3 µm at ff_hot, XRP of 6 × 14.2 µm at ss_bcs_cold_low). The change was not
+merged, because it leaves the row missed, takes 2 to 3 dB of margin at ss_cold and would move
+every converter deck. The fix has to come from the output stage, its cascode or sink sizes or the
+output common mode.
+
