@@ -102,21 +102,22 @@ of commit e920454 ran past CI's two hours.
 A stop is repeatable on the same deck, so the benches now start each deck with the windows of its
 recorded stops (`benches/solver_stops.txt`, written by `make solver-stops` from a sign-off run's
 folders), and a deck that two benches convert (the zero input of `convert`, the clean input of
-`supply_ripple` and the centre of `input_common_mode`) is run once in a sign-off run. The sign-off
-run of commit 3eac20b on a clean clone, with a record that still lacked two stops, took these wall
-times on 8 cores (signoff -j 8):
+`supply_ripple` and the centre of `input_common_mode`) is run once in a sign-off run. A circuit
+change moves the stops, so the record is written again from a sign-off run after each one. Its
+present lines come from the sign-off run of commit 57c3739 on a clean clone (2026-12-22, 15:56 to
+16:56 UTC, 8 cores, signoff -j 16), the first on the drivers whose C_E and termination switches
+reach VCM with the top-plate reset. That run met fourteen stops that the earlier record lacked, ran
+while `make soa` kept three more conversions going, and took these wall times:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert, −0.45 / 0 / +0.45 FS (s) | 3296, 3250, 3226 | 3136, 3173, 3156 | 3416, 3309, 3328 |
-| supply_ripple, clean / ripple (s) | shared, 4198 (2 runs) | shared, 3108 | shared, 3259 |
-| input_common_mode, low / centre / high (s) | | 3918 (2 runs), shared, 2307 | |
+| convert, −0.45 / 0 / +0.45 FS (s) | 2778, 2755, 2722 | 2723, 2351 (3 runs), 3141 (3 runs) | 3536 (2 runs), 2254 (3 runs), 1251 (2 runs) |
+| supply_ripple, clean / ripple (s) | shared, 2814 | shared, 2771 (3 runs) | shared, 3481 (2 runs) |
+| input_common_mode, low / centre / high (s) | | 2500 (2 runs), shared, 1812 (3 runs) | |
 
-Every code equalled that of the run above, and the configuration ended SIGNOFF PASS after
-91 minutes. `input_common_mode` started 24 minutes after the other converter benches, behind the
-model's samples, and ran alone at the end, so `.ci/run` now gives signoff twice as many jobs as
-cores. The record now holds all sixteen stops of that run. The clean-clone `.ci/run` of commit a4107eb, with the whole record, ended SIGNOFF PASS
-on both configurations in 66 minutes, every conversion landing in one run with the same codes.
+It ended SIGNOFF PASS after 60 minutes, and the record now holds its 30 stops. The earlier record,
+from the run of commit 3eac20b, let the clean-clone `.ci/run` of commit a4107eb land every
+conversion in one run and end SIGNOFF PASS on both configurations in 66 minutes.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
