@@ -6,9 +6,9 @@ the plan and worked concrete cases through it. A second review of the plan added
 (rows 12 to 14). The first converter on transistors was then reviewed from its waveforms and by
 hand, which gave rows 15 to 21, the drawn integrator and the SOA run gave rows 22 to 24, and the
 mismatch run gave row 25. The drawn converter was then converted at inputs that no bench uses and
-its waveforms read, and the plan's calibration and model sections were worked through by hand,
+its waveforms read, and the plan's calibration and model sections were worked through step by step,
 which gave rows 26 to 32. Rows 33 and 34 came from the sign-off runs and the crossings, and rows
-35 and 36 from the calibration-steps and SOA runs on the present drivers. Each row gives the failing case as it stood in the plan, the fix taken into the
+35 and 36 from the calibration-steps and SOA runs on the drivers of commit 85927f4. Each row gives the failing case as it stood in the plan, the fix taken into the
 design, and the bench or test that covers it now. Where the part that carries a fix is not built
 yet, the row says so, and the part stands in ``signoff/pending``.
 
@@ -349,7 +349,10 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        time, 1.727 V across the N-side VCM switch. The bit-7 calibration conversion overshoots stack
        nodes of the drivers' gates to 1.688 V.
      - serious
-     - Not mended. The C_E handover needs its VCM switch on before the reference switch lets go
-       (``doc/notes/converter-ce-plate-ff-hot.md``); the row stands in ``signoff/pending``.
-     - ``make soa`` (zero input and the bit-7 calibration conversion read from their saved
-       waveforms; −0.45 FS has no reading on the present drivers).
+     - Partly mended. The VCM switches of C_E and the termination unit now close with the top-plate
+       reset, and the C_E plates of a conversion stay within −0.024 and 1.334 V. The E gate's PMOS
+       stack floats as INT falls and reaches 1.683 V in every conversion, and the bit-7 calibration
+       conversion's stacks are unchanged (``doc/notes/converter-ce-plate-ff-hot.md``); the row stands
+       in ``signoff/pending``.
+     - ``make soa`` on commit c3ed843 (``doc/results/soa.md``), 842 points on 26 devices past
+       1.6 V, and a 20 µs cut of zero input before and after the change.

@@ -202,9 +202,9 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 | Same, three test inputs on the first calibration drivers | | | 11.86 | | µW | | | T | B |
 | Same, +0.2 FS | | | 11.9 | | µW | | | T | D4 |
 | Power of the converter, analog core and sequencer | ≤ 80 at tt | | 55.2 | | µW | not run | | T, F | N |
-| Every MOS terminal pair, −0.45 FS at ff_hot | ≤ 1.6 | | | 1.545 | V | not run | | T | G |
-| Same, zero input through the second conversion at ff_hot | ≤ 1.6 | | | 1.727, unmet (1,313 points on 9 devices) | V | not run | | T | G3 |
-| Same, a bit-7 calibration conversion at ff_hot | ≤ 1.6 | | | 1.688, unmet (729 points on 18 devices) | V | not run | | T | G3 |
+| Every MOS terminal pair, −0.45 FS at ff_hot | ≤ 1.6 | | | 1.683, unmet (117 points on 4 devices) | V | not run | | T | G4 |
+| Same, zero input through the second conversion at ff_hot | ≤ 1.6 | | | 1.683, unmet (18 points on 4 devices) | V | not run | | T | G4 |
+| Same, a bit-7 calibration conversion at ff_hot | ≤ 1.6 | | | 1.687, unmet (707 points on 18 devices) | V | not run | | T | G4 |
 
 At tt the three codes sit 5 to 7 LSB below their ideal values, which is an offset of about −6 LSB
 with a gain error under 0.01 %. The calibration removes neither, because it measures the weights
@@ -296,7 +296,7 @@ the gain at system level.
 `make calibration-steps` runs calibration conversions of bit 0, bit 7 and C_E at tt, each with its
 sets in both orders, started at their step by a wrapper of the sequencer. A step's δ is half the
 difference of its two readings and its offset half their sum. Each δ is held against a block run of
-the same array, which gives what an exact calibration reads. In run I2 on the present drivers all
+the same array, which gives what an exact calibration reads. In run I2 on the drivers before the C_E handover change all
 six conversions landed, five of them after one or two solver stops.
 
 | Parameter | Limit | Reading | Block run | Unit | Source | Run |
@@ -376,21 +376,22 @@ change to the RTL and has not been made.
 | E | `make mismatch` | 2026-12-20 14:37, before the calibration control |
 | F | `make slew` | 2026-12-20 15:52, before the calibration control |
 | G | `make soa` | 2026-12-20 16:34, before the code's return to 0x80 moved to a falling edge |
-| G2 | `make soa` | 2026-12-21 03:01, present drivers, stopped by hand after 45 minutes to free the cores, no reading |
+| G2 | `make soa` | 2026-12-21 03:01, drivers of that day, stopped by hand after 45 minutes to free the cores, no reading |
 | H | `make calibration-steps` | 2026-12-20 21:31, first calibration drivers |
-| I | `make calibration-steps` | 2026-12-21 03:02, present drivers (commit ce87dd3), stopped by hand after 78 minutes, no record written |
+| I | `make calibration-steps` | 2026-12-21 03:02, drivers of that day (commit ce87dd3), stopped by hand after 78 minutes, no record written |
 | J | `make crossed-corners` | 2026-12-21 04:07 to 05:49 UTC, record `doc/results/crossed-corners.md` (commit f6014f8); the zero-input conversion stopped once and finished with Gear at reltol 1e-4, on the transmission-gate drivers before the conversion deck's 10 pA current tolerance |
 | K | `signoff sim signoff/pyras.toml flow` | 2026-12-21 03:43, commit dd0f711, 968 s on one thread |
 | L | clean-clone `.ci/run` of commit c105122 (transmission-gate drivers, 10 pA current tolerance) | started 2026-12-21 05:18 UTC; the four conversions that had landed by 06:12 (tt −0.45 and +0.45 FS, ff_hot −0.45 FS, ss_cold +0.45 FS); the run had not finished |
 | N | `bash .ci/run` on a clean clone with an empty HOME (`signoff run` on both configurations, SIGNOFF PASS on both) | 2026-12-21 18:52 to 20:25, commit 6bfba17: the final drivers with four-cycle V_o sampling, KLU and a second run with breakpoints after a solver stop |
-| D4 | `signoff sim benches/datasheet_runs.toml datasheet_conversion --corner tt` (the run of `make datasheet-conversion-data`) | 2026-12-21 23:21 to 2026-12-22 01:13, commit 85927f4, present drivers; three runs after solver stops, beside four other long runs |
+| D4 | `signoff sim benches/datasheet_runs.toml datasheet_conversion --corner tt` (the run of `make datasheet-conversion-data`) | 2026-12-21 23:21 to 2026-12-22 01:13, commit 85927f4, drivers before the C_E handover change; three runs after solver stops, beside four other long runs |
 | D5 | `signoff sim benches/datasheet_runs.toml datasheet_model --corner tt --samples 2 -j 2` (the run of `make datasheet-model-data`, two samples side by side) | 2026-12-22 01:23 to 01:36, commit 43d3251; an earlier run of the target at a low priority ran out of its hour on sample 1 |
-| G3 | `make soa` | 2026-12-21 23:21 to 2026-12-22 01:20, commit 85927f4, present drivers; −0.45 FS ran out of the two-hour budget in its fourth run, so the target wrote no figure, and zero input and the bit-7 calibration conversion were read afterwards from their saved waveforms with the bench's reader (`doc/notes/converter-ce-plate-ff-hot.md`) |
-| I2 | `make calibration-steps` | 2026-12-21 23:21 to 2026-12-22 01:02, commit 85927f4, present drivers, record `doc/results/calibration-steps.md` |
+| G3 | `make soa` | 2026-12-21 23:21 to 2026-12-22 01:20, commit 85927f4, drivers before the C_E handover change; −0.45 FS ran out of the two-hour budget in its fourth run, so the target wrote no figure, and zero input and the bit-7 calibration conversion were read afterwards from their saved waveforms with the bench's reader (`doc/notes/converter-ce-plate-ff-hot.md`) |
+| G4 | `make soa`, record `doc/results/soa.md` | 2026-12-22 15:35 to 17:08 UTC, commit c3ed843, the drivers whose C_E and termination switches reach VCM with the top-plate reset, beside a sign-off run; every conversion landed, in 3 to 5 runs |
+| I2 | `make calibration-steps` | 2026-12-21 23:21 to 2026-12-22 01:02, commit 85927f4, drivers before the C_E handover change, record `doc/results/calibration-steps.md` |
 | P | `make flow-png` (its own flow run) | 2026-12-21 23:24 to 2026-12-22 01:17, commit 85927f4, at a low priority beside the long runs |
 | Q1 | `make calibrate`, 39 conversions | 2026-12-21 23:20, commit 85927f4, stopped by hand after 45 minutes with none landed |
-| E2 | `make mismatch` | 2026-12-22 01:26 to 02:27, commit b2907c4, present drivers, record `doc/results/mismatch.md`; 7 of the 12 conversions stopped once and landed on their second run |
-| F2 | `make slew` | 2026-12-22 00:17 to 01:49, commit 9c3cf71, present drivers, record `doc/results/slew.md`; both seeds stopped once and landed on their second run |
+| E2 | `make mismatch` | 2026-12-22 01:26 to 02:27, commit b2907c4, drivers before the C_E handover change, record `doc/results/mismatch.md`; 7 of the 12 conversions stopped once and landed on their second run |
+| F2 | `make slew` | 2026-12-22 00:17 to 01:49, commit 9c3cf71, drivers before the C_E handover change, record `doc/results/slew.md`; both seeds stopped once and landed on their second run |
 | Q2 | `make calibrate`, 21 conversions | 2026-12-22 00:16, commit 9c3cf71, stopped by hand after 68 minutes with none landed |
 
 Runs A, E, F and G are on a circuit without the calibration control, runs B and H on its first

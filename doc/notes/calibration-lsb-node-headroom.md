@@ -1,6 +1,6 @@
 # LSB nodes past the rows in the bit-7 calibration conversions
 
-`make calibration-steps` on the present drivers (run of 2026-12-22 01:02 UTC at tt) met the δ row
+`make calibration-steps` on the drivers before the C_E handover change (run of 2026-12-22 01:02 UTC at tt) met the δ row
 and the integrator swing, and missed both LSB-node rows of the project's own: the floating LSB nodes
 reached 1.239 V and 0.027 V, 0.639 V from VCM against 0.56 V, and 39 mV past the supply against a
 margin of at least 0.

@@ -1,6 +1,6 @@
 # C_E plates past the terminal-pair limit at ff_hot
 
-`make soa` on the drivers of commit ea21ef7, before the fix below (run of 2026-12-22, ended 01:20 UTC), landed zero input through
+`make soa` on the drivers before the fix below (commit 85927f4, run of 2026-12-22, ended 01:20 UTC), landed zero input through
 the second conversion and the bit-7 calibration conversion at ff_hot. Its −0.45 FS conversion was
 still in its fourth run when the bench's two-hour budget ran out, because the machine carried four
 other long runs beside it, so the target wrote no figure. The terminal pairs of the two landed runs
@@ -75,6 +75,15 @@ cycles) was run on commits ea21ef7 and c3ed843 with the settings of the soa benc
 The same cut after the change at tt puts the C_E plates within −0.021 and 1.212 V (worst pair
 1.426 V, a stack of the E gate), and at ss_cold within −0.016 and 1.090 V (worst pair 1.321 V).
 
+The whole `make soa` run on commit c3ed843 (`doc/results/soa.md`) landed all three conversions.
+Over both conversions of zero input and of −0.45 FS the C_E plates stay within −0.024 and 1.334 V.
+
+| Run | Devices past 1.6 V | Points past 1.6 V | Worst pair |
+|---|---|---|---|
+| zero input, two conversions | 4 (before 9) | 18 (before 1,313) | 1.683 V, the E gate's output-side PMOS |
+| −0.45 FS, two conversions | 4 (no reading before) | 117 | 1.683 V, the same device |
+| bit-7 calibration conversion | 18 (before 18) | 707 (before 729) | 1.687 V, the same device |
+
 `benches/drivers_check.sp` after the change:
 
 | Figure | tt | ss_cold | ff_hot (before) | ff_hot |
@@ -88,7 +97,24 @@ TOPRSTB carries one more gate, so TOPRST rises about 40 ps later at ff_hot, and 
 margins move by as much. The C_E and termination switches now meet VCM 3.6 ns after their reference
 switches open at ff_hot, against 6.6 ns before.
 
+## The E gate's stack at the end of integration
+
+`make soa` on commit c3ed843 found the worst pair of −0.45 FS inside the E gate (XEDR, the kit's
+NOR3), 1.683 V drain to source on its output-side PMOS for 14 points, at 40.53 µs, the rising edge
+where INT falls. The bit-7 calibration conversion reads 1.687 V on the same device at the same
+edge. The PMOS stack of XEDR runs from held INT's inverse at VDDD through MIDE to the select at the
+output. At that edge the select has already turned its PMOS off with PH2, then held INT's inverse
+and MIDE rise 0.1 ns apart and turn off the two devices above it. Both stack nodes float at VDDD as
+they do, and the channel charge of MIDE's device, the last to turn off, lands on them and lifts
+them to 1.69 V while the output falls to VSS. The cut of zero input above ended before that edge.
+
+The order that should hold them is MIDE at VDDD, held INT in the middle and the select at the
+output, so that the last device to turn off puts half of its charge into VDDD and a single stack
+node takes the rest. It was not changed in this run, because the conversion decks would have needed
+their solver stops recorded again.
+
 ## Open
 
-The bit-7 calibration conversion's stack-node overshoot (1.688 V) was not changed, and the whole
-`make soa` run on the present drivers is recorded in the results of that target.
+The E gate's order above, and the bit-7 calibration conversion's overshoots in the bus gates of
+bits 6 to 4 and the C_E plate in calibration, are not mended. The N-side plates of bit 7 in zero
+input (1.601 V, 2 points) and of bit 1 in −0.45 FS (1.603 V, 39 points) were not read further.
