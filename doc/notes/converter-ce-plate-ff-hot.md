@@ -110,7 +110,7 @@ them to 1.69 V while the output falls to VSS. The cut of zero input above ended 
 
 The order that should hold them is MIDE at VDDD, held INT in the middle and the select at the
 output, so that the last device to turn off puts half of its charge into VDDD and a single stack
-node takes the rest. We tried it on a copy of commit 7510768 with the same scratch cut, run to
+node takes the rest. We tried it on a copy of commit e5a116b with the same scratch cut, run to
 42 µs so that it passes the INT fall. Both stack nodes of XEDR stayed within 0.000 and 1.498 V and
 its output-side pair within 1.466 V, and `benches/drivers_check.sp` at ff_hot kept every margin of
 the table above. The order was not merged, because every conversion deck would have needed its
