@@ -115,9 +115,13 @@ while `make soa` kept three more conversions going, and took these wall times:
 | supply_ripple, clean / ripple (s) | shared, 2814 | shared, 2771 (3 runs) | shared, 3481 (2 runs) |
 | input_common_mode, low / centre / high (s) | | 2500 (2 runs), shared, 1812 (3 runs) | |
 
-It ended SIGNOFF PASS after 60 minutes, and the record now holds its 30 stops. The earlier record,
-from the run of commit 3eac20b, let the clean-clone `.ci/run` of commit a4107eb land every
-conversion in one run and end SIGNOFF PASS on both configurations in 66 minutes.
+It ended SIGNOFF PASS after 60 minutes, and the record now holds its 30 stops. With it the
+clean-clone `.ci/run` of commit e5a116b (16:58 to 17:32 UTC, empty HOME) landed every conversion in
+one run, in 1,646 to 1,935 s, with the codes of the recording run, and ended SIGNOFF PASS on both
+configurations in 34 minutes. The earlier clean-clone run of commit a4107eb, on the earlier record,
+also landed every conversion in one run but took 3,100 to 3,800 s a conversion and 66 minutes in
+all. The difference was not traced. `make soa` and a 42 µs cut of zero input ran
+beside the first 10 and 20 minutes of the e5a116b run.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
