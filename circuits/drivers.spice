@@ -166,7 +166,9 @@ XCALPH2 calibration_phase2 phase1_copy bit_calibration_bar VDDD VSS sg13g2_nor2_
 XCALPH1 calibration_phase1 phase1_copy EHIB ELOB bit_calibration VDDD VSS sg13g2_and4_1
 XESELB e_select_bar calibration_bar PH2 CAL held_ecal calibration_phase2 VDDD VSS sg13g2_a221oi_1
 XINTB held_int_bar held_int VDDD VSS sg13g2_inv_1
-XEDR e_drive held_int_bar MIDE e_select_bar VDDD VSS sg13g2_nor3_1 $ held INT, the select and not MIDE
+* MIDE sits on the PMOS at VDDD. When INT falls, held INT and MIDE turn their PMOS off last, and with
+* MIDE in the middle the two stack nodes floated at VDDD and took its channel charge to 1.69 V.
+XEDR e_drive MIDE held_int_bar e_select_bar VDDD VSS sg13g2_nor3_1 $ held INT, the select and not MIDE
 XEDRB e_drive_bar e_drive VDDD VSS sg13g2_inv_1
 XEHIB EHIB ELOB held_e e_drive VDDD VSS sg13g2_nand3_1 $ drive at VSS
 XEHI EHI EHIB VDDD VSS sg13g2_inv_1
