@@ -108,16 +108,16 @@ and MIDE rise 0.1 ns apart and turn off the two devices above it. Both stack nod
 they do, and the channel charge of MIDE's device, the last to turn off, lands on them and lifts
 them to 1.69 V while the output falls to VSS. The cut of zero input above ended before that edge.
 
-The order that should hold them is MIDE at VDDD, held INT in the middle and the select at the
+The order that holds them is MIDE at VDDD, held INT in the middle and the select at the
 output, so that the last device to turn off puts half of its charge into VDDD and a single stack
 node takes the rest. We tried it on a copy of commit e5a116b with the same scratch cut, run to
 42 µs so that it passes the INT fall. Both stack nodes of XEDR stayed within 0.000 and 1.498 V and
 its output-side pair within 1.466 V, and `benches/drivers_check.sp` at ff_hot kept every margin of
-the table above. The order was not merged, because every conversion deck would have needed its
-solver stops recorded again and there was no time left for that run and CI.
+the table above. The order is now in the drivers (commit f8a3c53), and the drivers check on it
+reads the margins of the table above at tt, ss_cold and ff_hot to within 6 ps.
 
 ## Open
 
-The E gate's order above, and the bit-7 calibration conversion's overshoots in the bus gates of
-bits 6 to 4 and the C_E plate in calibration, are not mended. The N-side plates of bit 7 in zero
+The bit-7 calibration conversion's overshoots in the bus gates of bits 6 to 4 and in the C_E
+plate in calibration are not mended. The N-side plates of bit 7 in zero
 input (1.601 V, 2 points) and of bit 1 in −0.45 FS (1.603 V, 39 points) were not read further.
