@@ -104,24 +104,25 @@ recorded stops (`benches/solver_stops.txt`, written by `make solver-stops` from 
 folders), and a deck that two benches convert (the zero input of `convert`, the clean input of
 `supply_ripple` and the centre of `input_common_mode`) is run once in a sign-off run. A circuit
 change moves the stops, so the record is written again from a sign-off run after each one. Its
-present lines come from the sign-off run of commit 57c3739 on a clean clone (2026-12-22, 15:56 to
-16:56 UTC, 8 cores, signoff -j 16), the first on the drivers whose C_E and termination switches
-reach VCM with the top-plate reset. That run met fourteen stops that the earlier record lacked, ran
-while `make soa` kept three more conversions going, and took these wall times:
+present lines come from the sign-off run of commit f8a3c53 on a clean clone (2026-12-22, 17:38 to
+18:36 UTC, 8 cores, signoff -j 16), the first on the drivers whose C_E and termination switches
+reach VCM with the top-plate reset and whose E gate has MIDE at VDDD. That run met eleven stops that
+the earlier record lacked, ran while `make soa` kept three more conversions going, and took these
+wall times:
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert, −0.45 / 0 / +0.45 FS (s) | 2778, 2755, 2722 | 2723, 2351 (3 runs), 3141 (3 runs) | 3536 (2 runs), 2254 (3 runs), 1251 (2 runs) |
-| supply_ripple, clean / ripple (s) | shared, 2814 | shared, 2771 (3 runs) | shared, 3481 (2 runs) |
-| input_common_mode, low / centre / high (s) | | 2500 (2 runs), shared, 1812 (3 runs) | |
+| convert, −0.45 / 0 / +0.45 FS (s) | 2496, 2485, 2480 | 1813 (2 runs), 3159 (2 runs), 2521 | 2647, 2603, 2605 |
+| supply_ripple, clean / ripple (s) | shared, 1555 (2 runs) | shared, 1594 (3 runs) | shared, 2581 |
+| input_common_mode, low / centre / high (s) | | 2707 (2 runs), shared, 3147 (6 runs) | |
 
-It ended SIGNOFF PASS after 60 minutes, and the record now holds its 30 stops. With it the
-clean-clone `.ci/run` of commit e5a116b (16:58 to 17:32 UTC, empty HOME) landed every conversion in
-one run, in 1,646 to 1,935 s, with the codes of the recording run, and ended SIGNOFF PASS on both
-configurations in 34 minutes. The earlier clean-clone run of commit a4107eb, on the earlier record,
-also landed every conversion in one run but took 3,100 to 3,800 s a conversion and 66 minutes in
-all. The difference was not traced. `make soa` and a 42 µs cut of zero input ran
-beside the first 10 and 20 minutes of the e5a116b run.
+It ended SIGNOFF PASS after 58 minutes, and the record now holds its 41 stops. The record before
+it, from the run of commit 57c3739 on the C_E change alone, let the clean-clone `.ci/run` of commit
+e5a116b (16:58 to 17:32 UTC, empty HOME) land every conversion in one run, in 1,646 to 1,935 s,
+with the codes of the recording run, and end SIGNOFF PASS on both configurations in 34 minutes. The
+earlier clean-clone run of commit a4107eb also landed every conversion in one run but took 3,100 to
+3,800 s a conversion and 66 minutes in all. The difference was not traced. `make soa` and a 42 µs
+cut of zero input ran beside the first 10 and 20 minutes of the e5a116b run.
 
 signoff notes that an operating point of `ota_ac` converged only by ngspice's transient fallback.
 In that run it was the starting point of the transient that settles the clocked CMFB at ss_cold,
