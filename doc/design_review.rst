@@ -351,8 +351,9 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - serious
      - Partly mended. The VCM switches of C_E and the termination unit now close with the top-plate
        reset, and the C_E plates of a conversion stay within −0.024 and 1.334 V. The E gate's PMOS
-       stack floats as INT falls and reaches 1.683 V in every conversion, and the bit-7 calibration
-       conversion's stacks are unchanged (``doc/notes/converter-ce-plate-ff-hot.md``); the row stands
-       in ``signoff/pending``.
-     - ``make soa`` on commit c3ed843 (``doc/results/soa.md``), 842 points on 26 devices past
-       1.6 V, and a 20 µs cut of zero input before and after the change.
+       stack, which floated as INT fell and reached 1.683 V, now has MIDE at VDDD. The conversions
+       still pass 1.6 V by a few millivolts on N-side bit plates, and the bit-7 calibration
+       conversion's stacks reach 1.642 V (``doc/notes/converter-ce-plate-ff-hot.md``); the row
+       stands in ``signoff/pending``.
+     - ``make soa`` on commits c3ed843 and f8a3c53 (``doc/results/soa.md`` holds the second, 822 points on 23
+       devices past 1.6 V on f8a3c53), and scratch cuts of zero input before and after each change.

@@ -202,9 +202,9 @@ Design weights and nominal capacitors, test inputs −0.45, 0 and +0.45 FS.
 | Same, three test inputs on the first calibration drivers | | | 11.86 | | µW | | | T | B |
 | Same, +0.2 FS | | | 11.9 | | µW | | | T | D4 |
 | Power of the converter, analog core and sequencer | ≤ 80 at tt | | 55.2 | | µW | not run | | T, F | N |
-| Every MOS terminal pair, −0.45 FS at ff_hot | ≤ 1.6 | | | 1.683, unmet (117 points on 4 devices) | V | not run | | T | G4 |
-| Same, zero input through the second conversion at ff_hot | ≤ 1.6 | | | 1.683, unmet (18 points on 4 devices) | V | not run | | T | G4 |
-| Same, a bit-7 calibration conversion at ff_hot | ≤ 1.6 | | | 1.687, unmet (707 points on 18 devices) | V | not run | | T | G4 |
+| Every MOS terminal pair, −0.45 FS at ff_hot | ≤ 1.6 | | | 1.603, unmet (102 points on 3 devices) | V | not run | | T | G5 |
+| Same, zero input through the second conversion at ff_hot | ≤ 1.6 | | | 1.601, unmet (6 points on 3 devices) | V | not run | | T | G5 |
+| Same, a bit-7 calibration conversion at ff_hot | ≤ 1.6 | | | 1.642, unmet (714 points on 17 devices) | V | not run | | T | G5 |
 
 At tt the three codes sit 5 to 7 LSB below their ideal values, which is an offset of about −6 LSB
 with a gain error under 0.01 %. The calibration removes neither, because it measures the weights
@@ -386,7 +386,8 @@ change to the RTL and has not been made.
 | D4 | `signoff sim benches/datasheet_runs.toml datasheet_conversion --corner tt` (the run of `make datasheet-conversion-data`) | 2026-12-21 23:21 to 2026-12-22 01:13, commit 85927f4, drivers before the C_E handover change; three runs after solver stops, beside four other long runs |
 | D5 | `signoff sim benches/datasheet_runs.toml datasheet_model --corner tt --samples 2 -j 2` (the run of `make datasheet-model-data`, two samples side by side) | 2026-12-22 01:23 to 01:36, commit 43d3251; an earlier run of the target at a low priority ran out of its hour on sample 1 |
 | G3 | `make soa` | 2026-12-21 23:21 to 2026-12-22 01:20, commit 85927f4, drivers before the C_E handover change; −0.45 FS ran out of the two-hour budget in its fourth run, so the target wrote no figure, and zero input and the bit-7 calibration conversion were read afterwards from their saved waveforms with the bench's reader (`doc/notes/converter-ce-plate-ff-hot.md`) |
-| G4 | `make soa`, record `doc/results/soa.md` | 2026-12-22 15:35 to 17:08 UTC, commit c3ed843, the drivers whose C_E and termination switches reach VCM with the top-plate reset, beside a sign-off run; every conversion landed, in 3 to 5 runs |
+| G4 | `make soa` | 2026-12-22 15:35 to 17:08 UTC, commit c3ed843, the drivers whose C_E and termination switches reach VCM with the top-plate reset, beside a sign-off run; every conversion landed, in 3 to 5 runs |
+| G5 | `make soa`, record `doc/results/soa.md` | 2026-12-22 17:38 to 19:08 UTC, commit f8a3c53, the drivers of G4 with MIDE on the E gate's PMOS at VDDD, beside a sign-off run and CI; every conversion landed, in 2 to 5 runs |
 | I2 | `make calibration-steps` | 2026-12-21 23:21 to 2026-12-22 01:02, commit 85927f4, drivers before the C_E handover change, record `doc/results/calibration-steps.md` |
 | P | `make flow-png` (its own flow run) | 2026-12-21 23:24 to 2026-12-22 01:17, commit 85927f4, at a low priority beside the long runs |
 | Q1 | `make calibrate`, 39 conversions | 2026-12-21 23:20, commit 85927f4, stopped by hand after 45 minutes with none landed |

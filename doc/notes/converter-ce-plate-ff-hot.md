@@ -75,7 +75,7 @@ cycles) was run on commits ea21ef7 and c3ed843 with the settings of the soa benc
 The same cut after the change at tt puts the C_E plates within −0.021 and 1.212 V (worst pair
 1.426 V, a stack of the E gate), and at ss_cold within −0.016 and 1.090 V (worst pair 1.321 V).
 
-The whole `make soa` run on commit c3ed843 (`doc/results/soa.md`) landed all three conversions.
+The whole `make soa` run on commit c3ed843 (2026-12-22, 15:35 to 17:08 UTC, its record since replaced by the next run's) landed all three conversions.
 Over both conversions of zero input and of −0.45 FS the C_E plates stay within −0.024 and 1.334 V.
 
 | Run | Devices past 1.6 V | Points past 1.6 V | Worst pair |
@@ -83,6 +83,14 @@ Over both conversions of zero input and of −0.45 FS the C_E plates stay within
 | zero input, two conversions | 4 (before 9) | 18 (before 1,313) | 1.683 V, the E gate's output-side PMOS |
 | −0.45 FS, two conversions | 4 (no reading before) | 117 | 1.683 V, the same device |
 | bit-7 calibration conversion | 18 (before 18) | 707 (before 729) | 1.687 V, the same device |
+
+With the E gate's new order below, `make soa` on commit f8a3c53 (`doc/results/soa.md`) reads
+
+| Run | Devices past 1.6 V | Points past 1.6 V | Worst pair |
+|---|---|---|---|
+| zero input, two conversions | 3 | 6 | 1.601 V, the N-side plate of bit 7 |
+| −0.45 FS, two conversions | 3 | 102 | 1.603 V, the N-side plate of bit 1 |
+| bit-7 calibration conversion | 17 | 714 | 1.642 V, a PMOS of the bus gates of bits 6 to 4 |
 
 `benches/drivers_check.sp` after the change:
 
@@ -118,6 +126,7 @@ reads the margins of the table above at tt, ss_cold and ff_hot to within 6 ps.
 
 ## Open
 
-The bit-7 calibration conversion's overshoots in the bus gates of bits 6 to 4 and in the C_E
-plate in calibration are not mended. The N-side plates of bit 7 in zero
-input (1.601 V, 2 points) and of bit 1 in −0.45 FS (1.603 V, 39 points) were not read further.
+The bit-7 calibration conversion's overshoots in the bus gates of bits 6 to 4, their bus latches
+and the C_E plate in calibration (1.633 V) are not mended. The N-side plates of bit 7 in zero input
+(1.601 V) and of bit 1 in −0.45 FS (1.603 V) pass the limit by a few millivolts and were not read
+further.
