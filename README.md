@@ -116,7 +116,10 @@ wall times:
 | supply_ripple, clean / ripple (s) | shared, 1555 (2 runs) | shared, 1594 (3 runs) | shared, 2581 |
 | input_common_mode, low / centre / high (s) | | 2707 (2 runs), shared, 3147 (6 runs) | |
 
-It ended SIGNOFF PASS after 58 minutes, and the record now holds its 41 stops. The record before
+It ended SIGNOFF PASS after 58 minutes, and the record now holds its 41 stops. With it the
+clean-clone `.ci/run` of commit 6231d70 (18:47 to 19:20 UTC, empty HOME, `make soa` beside its
+first 21 minutes) landed every conversion in one run, in 1,660 to 1,838 s, with the codes of the
+recording run, and ended SIGNOFF PASS on both configurations in 33 minutes. The record before
 it, from the run of commit 57c3739 on the C_E change alone, let the clean-clone `.ci/run` of commit
 e5a116b (16:58 to 17:32 UTC, empty HOME) land every conversion in one run, in 1,646 to 1,935 s,
 with the codes of the recording run, and end SIGNOFF PASS on both configurations in 34 minutes. The
