@@ -48,7 +48,7 @@ The fix is in the integrator, which is drawn. Shorter cascode-bias resistors (XR
 173 µm of rhigh) would move the folding node up and the sink node down by what the current sources
 can spare, which is little at ss_cold, where their own headroom is 0.13 V. That changes the layout
 script and the drawn cell, needs the integrator's DRC, LVS and extraction again, and moves the OTA's
-figures at every corner, so the miss stays listed until the integrator is next redrawn.
+figures at every corner. The attempt below shows that the resistors alone fall short.
 
 ## Attempt on the cascode bias
 
@@ -61,7 +61,9 @@ voltage of all four devices at 85 C. Any static bias only moves the folding and 
 the resistors already do, so the bias cannot close the row.
 
 With XRP at 86.4 µm and XRN at 139.2 µm, redrawn and run through the integrator's sign-off (DRC,
-LVS, extraction and start-up passed, both planted faults caught), the extracted OTA read
+LVS, extraction and start-up passed, both planted faults caught), the extracted OTA read, in
+`signoff sim` runs of `ota_ac` on 2026-12-22 (commit 2eaad07 on an unmerged branch, against runs of
+ea21ef7 that gave the recorded figures again)
 
 | Row | tt | ss_cold | ff_hot | ff_hot_low | ss_bcs_cold_low |
 |---|---|---|---|---|---|
