@@ -46,7 +46,8 @@ stack nodes of those cells overshoot the rails while their inputs switch.
 
 In a conversion's integration, PH2 ends the E drive right after a rising clock edge, and the VCM
 switches of C_E and the termination unit closed only at the late tap. The top-plate reset closes at
-the early tap in the same phase and moves the top plates, and the floating C_E plates followed. The
+the early tap in the same phase and moves the top plates, which most likely carried the floating
+C_E plates with them (the top plates' own waveforms were not read at those edges). The
 gate that opens those VCM switches (XVCMPH) is now a NAND3 of TOPRSTB, INT and the late phase, so
 the switches close with the top-plate reset and stay closed through the late phase. Calibration is
 unchanged, because MIDT there is held off by CAL and INT, and C_E reaches VCM only through the
@@ -130,3 +131,9 @@ The bit-7 calibration conversion's overshoots in the bus gates of bits 6 to 4, t
 and the C_E plate in calibration (1.633 V) are not mended. The N-side plates of bit 7 in zero input
 (1.601 V) and of bit 1 in −0.45 FS (1.603 V) pass the limit by a few millivolts and were not read
 further.
+
+What was read of the waveforms: the extremes of the C_E and termination plates, the stack nodes of
+XVCMPH and XEDR with their inputs around the edges above, and every MOS terminal pair. The codes,
+the coarse and fine results and the peak V_o of the conversions are those that the benches print.
+The settled top plates at each sampling instant and the comparators' inputs at each decision were
+not read again for these changes.
